@@ -1,0 +1,85 @@
+* loop_low: loop gain of G1, G2 and G3 by double injection, low range
+.include cells/wire_load.spice
+.include cells/pseudo_res.spice
+.include cells/atten_in.spice
+.include cells/atten_fb.spice
+.include cells/ota_g1.spice
+.include cells/ota_g2.spice
+.include cells/ota_g3.spice
+.param range_v=0
+
+* supplies, reference and bias
+vdd vdd 0 {vdd}
+vref vref 0 0.6
+vrg rg 0 {range_v}
+rrg rg range 10k
+bib vdd ibias i=20n*(temper+273.15)/300.15
+xbias ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
+
+* Build three copies of the core from its blocks, each opened at one OTA output.
+* A probe is a series source from the OTA output (driver side) to its net, and
+* a current source into the net.
+
+* copy 1, opened at G1
+vs1 src1 0 dc 0.6
+rs1 src1 in1 10k
+xai1 in1 va1 vref vdd 0 atten_in
+xaf1 fo1 vb1 vref vdd 0 atten_fb
+xg11 vref va1 g1 vbg1 vbg1h vdd 0 ota_g1
+vp1 va1 g1 dc 0 ac 0
+ip1 0 va1 dc 0 ac 0
+xg21 va1 vb1 fo1 vbg2 vbg2h range rangeb vdd 0 ota_g2
+xg31 fo1 vref vb1 vbg3 vdd 0 ota_g3
+xb1 fo1 out1 vbbuf vdd 0 buffer
+cl1 out1 0 15p
+
+* copy 2, opened at G2
+vs2 src2 0 dc 0.6
+rs2 src2 in2 10k
+xai2 in2 va2 vref vdd 0 atten_in
+xaf2 fo2 vb2 vref vdd 0 atten_fb
+xg12 vref va2 va2 vbg1 vbg1h vdd 0 ota_g1
+xg22 va2 vb2 g2 vbg2 vbg2h range rangeb vdd 0 ota_g2
+vp2 fo2 g2 dc 0 ac 0
+ip2 0 fo2 dc 0 ac 0
+xg32 fo2 vref vb2 vbg3 vdd 0 ota_g3
+xb2 fo2 out2 vbbuf vdd 0 buffer
+cl2 out2 0 15p
+
+* copy 3, opened at G3
+vs3 src3 0 dc 0.6
+rs3 src3 in3 10k
+xai3 in3 va3 vref vdd 0 atten_in
+xaf3 fo3 vb3 vref vdd 0 atten_fb
+xg13 vref va3 va3 vbg1 vbg1h vdd 0 ota_g1
+xg23 va3 vb3 fo3 vbg2 vbg2h range rangeb vdd 0 ota_g2
+xg33 fo3 vref g3 vbg3 vdd 0 ota_g3
+vp3 vb3 g3 dc 0 ac 0
+ip3 0 vb3 dc 0 ac 0
+xb3 fo3 out3 vbbuf vdd 0 buffer
+cl3 out3 0 15p
+
+.control
+set num_threads=1
+save v(va1) v(g1) i(vp1) v(fo2) v(g2) i(vp2) v(vb3) v(g3) i(vp3)
+op
+
+* voltage injection
+alter vp1 acmag=1
+alter vp2 acmag=1
+alter vp3 acmag=1
+ac dec 50 0.1 1meg
+write loop_low.raw v(va1) v(g1) i(vp1) v(fo2) v(g2) i(vp2) v(vb3) v(g3) i(vp3)
+
+* current injection
+alter vp1 acmag=0
+alter vp2 acmag=0
+alter vp3 acmag=0
+alter ip1 acmag=1
+alter ip2 acmag=1
+alter ip3 acmag=1
+ac dec 50 0.1 1meg
+set appendwrite
+write loop_low.raw v(va1) v(g1) i(vp1) v(fo2) v(g2) i(vp2) v(vb3) v(g3) i(vp3)
+.endc
+.end

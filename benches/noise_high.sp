@@ -1,0 +1,33 @@
+* noise_high: integrated output noise, high range
+.include cells/channel.spice
+.param range_v={vdd}
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+vref vref 0 0.6
+vrg rg 0 {range_v}
+rrg rg range 10k
+bib vdd ibias i=20n*(temper+273.15)/300.15
+bibl vddl ibiasl i=20n*(temper+273.15)/300.15
+
+* source with 10 kOhm impedance
+vsrc src 0 dc 0.6 ac 1
+rsrc src in 10k
+
+* channel, loaded by an identical channel
+xdut in out vref ibias range vdd 0 channel
+xload out out2 vref ibiasl range vddl 0 channel
+
+.control
+set num_threads=1
+op
+
+* spectrum, then the per-device totals
+noise v(out) vsrc dec 50 100 10k 1
+setplot noise1
+write noise_high.raw onoise_spectrum
+setplot noise2
+write noise_high_devices.raw all
+.endc
+.end

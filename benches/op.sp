@@ -1,0 +1,46 @@
+* op: headroom of G2 and the buffer with fout forced to 0.3 and 0.9 V, high range
+.include cells/wire_load.spice
+.include cells/ota_g2.spice
+
+* supplies, reference and bias
+vdd vdd 0 {vdd}
+vref vref 0 0.6
+vrg rg 0 {vdd}
+rrg rg range 10k
+bib vdd ibias i=20n*(temper+273.15)/300.15
+xbias ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
+
+* G2 inputs at the plan's worst, va = vref + 25 mV
+vva va 0 0.625
+vvb vb 0 0.6
+
+* G2 and the buffer at each end of the swing
+xg2l va vb fl vbg2 vbg2h range rangeb vdd 0 ota_g2
+vfl fl 0 0.3
+xbl fl bl vbbuf vdd 0 buffer
+cbl bl 0 15p
+xg2h va vb fh vbg2 vbg2h range rangeb vdd 0 ota_g2
+vfh fh 0 0.9
+xbh fh bh vbbuf vdd 0 buffer
+cbh bh 0 15p
+
+.control
+set num_threads=1
+op
+
+* margin is |vds| - |vdsat| of each device, in mV
+let tail_l = abs(@m.xg2l.xt1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xg2l.xt1b.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_h = abs(@m.xg2h.xt1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xg2h.xt1b.msky130_fd_pr__pfet_01v8[vdsat])
+let tail_margin_mv = 1000*tail_l
+if tail_h < tail_l
+  let tail_margin_mv = 1000*tail_h
+end
+let pair_margin_mv = 1000*(abs(@m.xg2h.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xg2h.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let mirror_margin_mv = 1000*(abs(@m.xg2l.xn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg2l.xn2.msky130_fd_pr__nfet_01v8[vdsat]))
+let buffer_margin_mv = 1000*(abs(@m.xbh.xt1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbh.xt1b.msky130_fd_pr__pfet_01v8[vdsat]))
+let source_h = v(xg2h.sb)
+let buffer_h = v(bh)
+echo "op: G2 source $&source_h V at fout 0.9 V, buffer output $&buffer_h V"
+print tail_margin_mv pair_margin_mv mirror_margin_mv buffer_margin_mv
+.endc
+.end

@@ -1,0 +1,32 @@
+* supply: channel supply current, high range, no tone
+.include cells/channel.spice
+.param range_v={vdd}
+
+* supplies and reference
+vdd vdd 0 {vdd}
+vddl vddl 0 {vdd}
+vref vref 0 0.6
+vrg rg 0 {range_v}
+rrg rg range 10k
+bib vdd ibias i=20n*(temper+273.15)/300.15
+bibl vddl ibiasl i=20n*(temper+273.15)/300.15
+
+* quiet source with 10 kOhm impedance
+vsrc src 0 dc 0.6
+rsrc src in 10k
+
+* channel, loaded by an identical channel
+xdut in out vref ibias range vdd 0 channel
+xload out out2 vref ibiasl range vddl 0 channel
+
+.control
+set num_threads=1
+save i(vdd)
+op
+tran 10u 5m 0 10u
+meas tran drawn avg i(vdd) from=3m to=5m
+let idd_ua = -drawn*1e6
+echo "supply: vdd current includes the 20 nA master current"
+print idd_ua
+.endc
+.end

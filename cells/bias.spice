@@ -1,0 +1,81 @@
+* Bias mirror bank
+
+.subckt bias ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd vss
+
+* Sink the master current
+* Every group of NMOS units sits under a wide cascode that shares its gate. The unit drains then stay
+* near 0.1 V at any output voltage, and each copy matches the diode within about 0.2%.
+* Copies made with m also get mult, so the kit scales their mismatch to the group's area.
+XMC0 ibias ibias unit0 vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4 $ W/L 53 times the unit, holds its drain near 0.1 V
+XMN0a unit0 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 nA unit, moderate inversion, 20 um2 for matching
+XMN0b unit0 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMN0c unit0 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMN0d unit0 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+
+* Decode range
+XMI1 rangeb range vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device, L=0.5 for low leakage
+XMI2 rangeb range vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device, L=0.5 for low leakage
+
+* Steer the high-range gates
+* The extra units are switched at their gates, so no switch carries mirror current.
+XMS1 high_gate range ibias vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries no DC current
+XMS2 high_gate rangeb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, only holds the extra gates at vss
+
+* Mirror into the G1 tail reference
+* G1 and G2 keep this current in both ranges, because their high-range slices are switched on instead.
+* The kit's models end at L=20.2, so every L=40 device is two L=20 devices in series.
+* The tails outside must be built the same way, as copies of this W=4 unit (m and mult), because
+* a single W=32 device carries about 30% less than eight units.
+XMPg1a g1_mid vbg1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail unit, W=4 L=40 in two halves
+XMPg1b vbg1 vbg1 g1_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower half of the unit
+XMCg1l vbg1 ibias g1_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ same current density as XMC0
+XMNg1_1 g1_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMNg1_2 g1_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+
+* Mirror into the G2 tail reference
+XMPg2a g2_mid vbg2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail unit, W=4 L=40 in two halves
+XMPg2b vbg2 vbg2 g2_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower half of the unit
+XMCg2l vbg2 ibias g2_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ same current density as XMC0
+XMNg2_1 g2_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMNg2_2 g2_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+
+* Mirror into the buffer tail reference
+XMPbufa buf_mid vbbuf vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail unit, W=4 L=40 in two halves
+XMPbufb vbbuf vbbuf buf_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower half of the unit
+XMCbufl vbbuf ibias buf_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ same current density as XMC0
+XMNbuf_1 buf_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMNbuf_2 buf_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMCbufh vbbuf high_gate buf_high vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8 $ same current density as XMC0
+XMNbuf_3 buf_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, high range only
+XMNbuf_4 buf_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, high range only
+XMNbuf_5 buf_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, high range only
+XMNbuf_6 buf_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, high range only
+XMNbuf_7 buf_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, high range only
+XMNbuf_8 buf_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, high range only
+XMNbuf_9 buf_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, high range only
+XMNbuf_10 buf_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, high range only
+
+* Mirror into the G3 tail reference
+* The kit's models do not scale with W at these currents, so a single W=32 device would bias a W=1
+* tail about four times too high. The reference is 32 copies of the W=1 tail instead.
+XMPg3a g3_mid vbg3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32 $ 32 G3 tail units, W=32 L=40 in all
+XMPg3b vbg3 vbg3 g3_mid vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32 $ lower half of the units
+XMCg3l vbg3 ibias g3_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same current density as XMC0
+XMNg3_1 g3_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+XMCg3h vbg3 high_gate g3_high vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4 $ same current density as XMC0
+XMNg3_2 g3_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, high range only
+XMNg3_3 g3_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, high range only
+XMNg3_4 g3_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, high range only
+XMNg3_5 g3_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy, high range only
+
+* Switch the high-range slices of G1 and G2
+* In the low range the slice gates are pulled to vdd, so those tails are off. In the high range they
+* join the reference line through a transmission gate and copy it exactly.
+XMH1p vbg1h range vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMH1n vbg1 range vbg1h vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMH1t vbg1 rangeb vbg1h vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMH2p vbg2h range vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMH2n vbg2 range vbg2h vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMH2t vbg2 rangeb vbg2h vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+
+.ends bias
