@@ -44,6 +44,8 @@ mc: tools venv
 	signoff sim $(CONFIG) mc --corner tt -j $(JOBS)
 
 check: tools venv test
+	@echo "Items still open (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
 	signoff run $(CONFIG)
 
 model layout datasheet:

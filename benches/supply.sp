@@ -21,12 +21,13 @@ xload out out2 vref ibiasl range vddl 0 channel
 
 .control
 set num_threads=1
-save i(vdd)
+save i(vdd) v(vdd)
 op
 tran 10u 5m 0 10u
 meas tran drawn avg i(vdd) from=3m to=5m
 let idd_ua = -drawn*1e6
+let power_uw = idd_ua*v(vdd)[0]
 echo "supply: vdd current includes the 20 nA master current"
-print idd_ua
+print idd_ua power_uw
 .endc
 .end

@@ -13,7 +13,7 @@ bib vdd ibias i=20n*(temper+273.15)/300.15
 bibl vddl ibiasl i=20n*(temper+273.15)/300.15
 
 * frequency steps of 20/fc each, 0.5 fc to 2 fc and back
-vfr fr 0 pwl(0 {0.5*fc} {20/fc} {0.5*fc} {20/fc+1n} {0.63*fc} {40/fc} {0.63*fc} {40/fc+1n} {0.794*fc}
+vfr fr 0 pwl(0 0 1n {0.5*fc} {20/fc} {0.5*fc} {20/fc+1n} {0.63*fc} {40/fc} {0.63*fc} {40/fc+1n} {0.794*fc}
 + {60/fc} {0.794*fc} {60/fc+1n} {fc} {80/fc} {fc} {80/fc+1n} {1.26*fc} {100/fc} {1.26*fc} {100/fc+1n} {1.587*fc}
 + {120/fc} {1.587*fc} {120/fc+1n} {2*fc} {160/fc} {2*fc} {160/fc+1n} {1.587*fc} {180/fc} {1.587*fc}
 + {180/fc+1n} {1.26*fc} {200/fc} {1.26*fc} {200/fc+1n} {fc} {220/fc} {fc} {220/fc+1n} {0.794*fc}
@@ -22,7 +22,9 @@ vfr fr 0 pwl(0 {0.5*fc} {20/fc} {0.5*fc} {20/fc+1n} {0.63*fc} {40/fc} {0.63*fc} 
 * phase-continuous tone: integrate the frequency into a phase
 bph 0 ph i=6.283185307*v(fr)
 cph ph 0 1
-bsrc src 0 v=0.6+amp*sin(v(ph))
+rph ph 0 1e12
+bsrc tone 0 v=0.6+amp*sin(v(ph))
+vac src tone dc 0 ac 1
 rsrc src in 10k
 
 * channel, loaded by an identical channel
