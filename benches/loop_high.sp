@@ -1,11 +1,5 @@
 * loop_high: loop gain of G1, G2 and G3 by double injection, high range
-.include cells/wire_load.spice
-.include cells/pseudo_res.spice
-.include cells/atten_in.spice
-.include cells/atten_fb.spice
-.include cells/ota_g1.spice
-.include cells/ota_g2.spice
-.include cells/ota_g3.spice
+.include cells/channel.spice
 .param range_v={vdd}
 
 * supplies, reference and bias
@@ -14,6 +8,7 @@ vref vref 0 0.6
 vrg rg 0 {range_v}
 rrg rg range 10k
 bib vdd ibias i=20n*(temper+273.15)/300.15
+vddl vddl 0 {vdd}
 xbias ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
 
 * Build three copies of the core from its blocks, each opened at one OTA output.
@@ -31,7 +26,11 @@ ip1 0 va1 dc 0 ac 0
 xg21 va1 vb1 fo1 vbg2 vbg2h range rangeb vdd 0 ota_g2
 xg31 fo1 vref vb1 vbg3 vdd 0 ota_g3
 xb1 fo1 out1 vbbuf vdd 0 buffer
-cl1 out1 0 15p
+xwa1 va1 0 wire_load c=30f
+xwb1 vb1 0 wire_load c=30f
+xwf1 fo1 0 wire_load c=40f
+bibl1 vddl ibl1 i=20n*(temper+273.15)/300.15
+xload1 out1 next1 vref ibl1 range vddl 0 channel
 
 * copy 2, opened at G2
 vs2 src2 0 dc 0.6
@@ -44,7 +43,11 @@ vp2 fo2 g2 dc 0 ac 0
 ip2 0 fo2 dc 0 ac 0
 xg32 fo2 vref vb2 vbg3 vdd 0 ota_g3
 xb2 fo2 out2 vbbuf vdd 0 buffer
-cl2 out2 0 15p
+xwa2 va2 0 wire_load c=30f
+xwb2 vb2 0 wire_load c=30f
+xwf2 fo2 0 wire_load c=40f
+bibl2 vddl ibl2 i=20n*(temper+273.15)/300.15
+xload2 out2 next2 vref ibl2 range vddl 0 channel
 
 * copy 3, opened at G3
 vs3 src3 0 dc 0.6
@@ -57,7 +60,11 @@ xg33 fo3 vref g3 vbg3 vdd 0 ota_g3
 vp3 vb3 g3 dc 0 ac 0
 ip3 0 vb3 dc 0 ac 0
 xb3 fo3 out3 vbbuf vdd 0 buffer
-cl3 out3 0 15p
+xwa3 va3 0 wire_load c=30f
+xwb3 vb3 0 wire_load c=30f
+xwf3 fo3 0 wire_load c=40f
+bibl3 vddl ibl3 i=20n*(temper+273.15)/300.15
+xload3 out3 next3 vref ibl3 range vddl 0 channel
 
 .control
 set num_threads=1

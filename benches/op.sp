@@ -1,6 +1,5 @@
 * op: headroom of G2 and the buffer with fout forced to 0.3 and 0.9 V, high range
-.include cells/wire_load.spice
-.include cells/ota_g2.spice
+.include cells/channel.spice
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
@@ -8,21 +7,24 @@ vref vref 0 0.6
 vrg rg 0 {vdd}
 rrg rg range 10k
 bib vdd ibias i=20n*(temper+273.15)/300.15
+vddl vddl 0 {vdd}
+bibl1 vddl ibl1 i=20n*(temper+273.15)/300.15
+bibl2 vddl ibl2 i=20n*(temper+273.15)/300.15
 xbias ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
 
 * G2 inputs at the plan's worst, va = vref + 25 mV
 vva va 0 0.625
 vvb vb 0 0.6
 
-* G2 and the buffer at each end of the swing
+* G2 and the buffer at each end of the swing, each buffer loaded by a channel
 xg2l va vb fl vbg2 vbg2h range rangeb vdd 0 ota_g2
 vfl fl 0 0.3
 xbl fl bl vbbuf vdd 0 buffer
-cbl bl 0 15p
+xloadl bl nextl vref ibl1 range vddl 0 channel
 xg2h va vb fh vbg2 vbg2h range rangeb vdd 0 ota_g2
 vfh fh 0 0.9
 xbh fh bh vbbuf vdd 0 buffer
-cbh bh 0 15p
+xloadh bh nexth vref ibl2 range vddl 0 channel
 
 .control
 set num_threads=1

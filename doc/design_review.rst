@@ -46,7 +46,7 @@ The plan was reviewed before design work began, by reviewers who read only the r
      - A pseudo-resistor on vb competing with G3 turns G1 and G2 offsets into fout error.
      - serious
      - Back-to-back pfet_01v8 pseudo-resistors of W = 0.42, L = 1 with each well on its gate end, about 3.4 pS at ff and 70 C against about 2 nS for G3.
-     - Current-voltage sweeps of the pseudo-resistor at tt, ss at 0 C and ff at 70 C, in scratch decks that are not kept in the project, and ``mc`` in the low band: mean + 3 sigma of 12.9 mV over 30 samples.
+     - ``pres`` bench, held by the row pseudo_res_share at every corner: 5.6 pS against 2.39 nS for G3 at fast_hot (0.24%), gmin included. ``mc`` in the low band: mean + 3 sigma of 12.9 mV over 30 samples.
    * - 8
      - A 400 um2 G3 adds 0.5 to 0.9 pF on fout, counted twelvefold in p2.
      - minor

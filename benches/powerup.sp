@@ -1,0 +1,27 @@
+* powerup: supply ramp from 0 V, low range, no tone
+.include cells/channel.spice
+
+* supply ramped over 100 us, reference and master current with it
+vdd vdd 0 pwl(0 0 100u {vdd})
+vref vrefs 0 pwl(0 0 100u 0.6)
+rref vrefs vref 10k
+vrg rg 0 0
+rrg rg range 10k
+bib vdd ibias i=20n*(temper+273.15)/300.15*min(max(time/100u, 0), 1)
+bibl vdd ibiasl i=20n*(temper+273.15)/300.15*min(max(time/100u, 0), 1)
+
+* quiet source with 10 kOhm impedance
+vsrc src 0 dc 0.6
+rsrc src in 10k
+
+* channel, loaded by an identical channel
+xdut in out vref ibias range vdd 0 channel
+xload out out2 vref ibiasl range vdd 0 channel
+
+.control
+set num_threads=1
+save v(xdut.fout) v(out) v(xdut.xcore.va) v(xdut.xcore.vb) v(vref)
+tran 10u 1 0 1m uic
+write powerup.raw v(xdut.fout) v(out) v(xdut.xcore.va) v(xdut.xcore.vb) v(vref)
+.endc
+.end
