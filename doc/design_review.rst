@@ -41,7 +41,7 @@ The plan was reviewed before design work began, by reviewers who read only the r
      - The THD bench drove the nominal frequency, and one rescale of the drive can land below 0.6 Vpp.
      - serious
      - ``thd_low`` and ``thd_high`` find f0 with .ac and iterate the drive until the output is 0.600 to 0.606 Vpp.
-     - Sign-off run: every corner converged in two or three iterations, printed in run.log; the swing rows read 0.6008 to 0.603 V.
+     - Sign-off run: every corner converged within two iterations, printed in run.log; the swing rows read 0.6008 to 0.603 V.
    * - 7
      - A pseudo-resistor on vb competing with G3 turns G1 and G2 offsets into fout error.
      - serious
