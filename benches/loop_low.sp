@@ -10,59 +10,44 @@ rrg rg range 10k
 bib vdd ibias i=20n*(temper+273.15)/300.15
 vddl vddl 0 {vdd}
 xbias ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
+cw1 vbg1 0 30f
+cw2 vbg1h 0 30f
+cw3 vbg2 0 40f
+cw4 vbg2h 0 40f
+cw5 vbg3 0 60f
+cw6 vbbuf 0 40f
 
-* Build three copies of the core from its blocks, each opened at one OTA output.
-* A probe is a series source from the OTA output (driver side) to its net, and
-* a current source into the net.
+* Three copies of the core, each opened at one OTA output between the output port
+* and its net. A probe is a series source from the net (+) to the OTA output (-)
+* and a current source into the net.
 
 * copy 1, opened at G1
 vs1 src1 0 dc 0.6
 rs1 src1 in1 10k
-xai1 in1 va1 vref vdd 0 atten_in
-xaf1 fo1 vb1 vref vdd 0 atten_fb
-xg11 vref va1 g1 vbg1 vbg1h vdd 0 ota_g1
+xcore1 in1 fo1 vref range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va1 vb1 g1 fo1 vb1 core
 vp1 va1 g1 dc 0 ac 0
 ip1 0 va1 dc 0 ac 0
-xg21 va1 vb1 fo1 vbg2 vbg2h range rangeb vdd 0 ota_g2
-xg31 fo1 vref vb1 vbg3 vdd 0 ota_g3
 xb1 fo1 out1 vbbuf vdd 0 buffer
-xwa1 va1 0 wire_load c=30f
-xwb1 vb1 0 wire_load c=30f
-xwf1 fo1 0 wire_load c=40f
 bibl1 vddl ibl1 i=20n*(temper+273.15)/300.15
 xload1 out1 next1 vref ibl1 range vddl 0 channel
 
 * copy 2, opened at G2
 vs2 src2 0 dc 0.6
 rs2 src2 in2 10k
-xai2 in2 va2 vref vdd 0 atten_in
-xaf2 fo2 vb2 vref vdd 0 atten_fb
-xg12 vref va2 va2 vbg1 vbg1h vdd 0 ota_g1
-xg22 va2 vb2 g2 vbg2 vbg2h range rangeb vdd 0 ota_g2
+xcore2 in2 fo2 vref range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va2 vb2 va2 g2 vb2 core
 vp2 fo2 g2 dc 0 ac 0
 ip2 0 fo2 dc 0 ac 0
-xg32 fo2 vref vb2 vbg3 vdd 0 ota_g3
 xb2 fo2 out2 vbbuf vdd 0 buffer
-xwa2 va2 0 wire_load c=30f
-xwb2 vb2 0 wire_load c=30f
-xwf2 fo2 0 wire_load c=40f
 bibl2 vddl ibl2 i=20n*(temper+273.15)/300.15
 xload2 out2 next2 vref ibl2 range vddl 0 channel
 
 * copy 3, opened at G3
 vs3 src3 0 dc 0.6
 rs3 src3 in3 10k
-xai3 in3 va3 vref vdd 0 atten_in
-xaf3 fo3 vb3 vref vdd 0 atten_fb
-xg13 vref va3 va3 vbg1 vbg1h vdd 0 ota_g1
-xg23 va3 vb3 fo3 vbg2 vbg2h range rangeb vdd 0 ota_g2
-xg33 fo3 vref g3 vbg3 vdd 0 ota_g3
+xcore3 in3 fo3 vref range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va3 vb3 va3 fo3 g3 core
 vp3 vb3 g3 dc 0 ac 0
 ip3 0 vb3 dc 0 ac 0
 xb3 fo3 out3 vbbuf vdd 0 buffer
-xwa3 va3 0 wire_load c=30f
-xwb3 vb3 0 wire_load c=30f
-xwf3 fo3 0 wire_load c=40f
 bibl3 vddl ibl3 i=20n*(temper+273.15)/300.15
 xload3 out3 next3 vref ibl3 range vddl 0 channel
 

@@ -1,5 +1,7 @@
 * op: headroom of G2 and the buffer with fout forced to 0.3 and 0.9 V, high range
 .include cells/channel.spice
+.include cells/ota_g1.spice
+.include cells/ota_g2.spice
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
@@ -12,9 +14,10 @@ bibl1 vddl ibl1 i=20n*(temper+273.15)/300.15
 bibl2 vddl ibl2 i=20n*(temper+273.15)/300.15
 xbias ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
 
-* G2 inputs at the plan's worst, va = vref + 25 mV
-vva va 0 0.625
-vvb vb 0 0.6
+* G2 inputs 25 mV apart about the level that G1 gives va
+xg1 vref vq vq vbg1 vbg1h vdd 0 ota_g1
+vvb vb vq 0
+vva va vq 25m
 
 * G2 and the buffer at each end of the swing, each buffer loaded by a channel
 xg2l va vb fl vbg2 vbg2h range rangeb vdd 0 ota_g2
@@ -40,9 +43,10 @@ end
 let pair_margin_mv = 1000*(abs(@m.xg2h.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xg2h.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let mirror_margin_mv = 1000*(abs(@m.xg2l.xn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg2l.xn2.msky130_fd_pr__nfet_01v8[vdsat]))
 let buffer_margin_mv = 1000*(abs(@m.xbh.xt1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbh.xt1b.msky130_fd_pr__pfet_01v8[vdsat]))
+let level = v(vq)
 let source_h = v(xg2h.sb)
 let buffer_h = v(bh)
-echo "op: G2 source $&source_h V at fout 0.9 V, buffer output $&buffer_h V"
+echo "op: va $&level V, G2 source $&source_h V at fout 0.9 V, buffer output $&buffer_h V"
 print tail_margin_mv pair_margin_mv mirror_margin_mv buffer_margin_mv
 .endc
 .end

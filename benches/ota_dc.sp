@@ -1,9 +1,8 @@
-* ota_dc: transconductance of G1 and G2 at balance, both ranges
-.include cells/wire_load.spice
+* ota_dc: transconductance of G1 and G2 at their operating points, both ranges
 .include cells/ota_g1.spice
 .include cells/ota_g2.spice
 
-* supplies and reference
+* supplies, reference and bias
 vdd vdd 0 {vdd}
 vref vref 0 0.6
 vlow rl 0 0
@@ -13,26 +12,57 @@ bibh vdd ibh i=20n*(temper+273.15)/300.15
 xbl ibl rl rlb l1 l1h l2 l2h l3 lb vdd 0 bias
 xbh ibh rh rhb h1 h1h h2 h2h h3 hb vdd 0 bias
 
-* OTAs with the output held at vref, input stepped about vref
-vd vp vref 0
-xg1l vp vref o1l l1 l1h vdd 0 ota_g1
-vo1l o1l 0 0.6
-xg1h vp vref o1h h1 h1h vdd 0 ota_g1
-vo1h o1h 0 0.6
-xg2l vp vref o2l l2 l2h rl rlb vdd 0 ota_g2
+* G1 as the follower it is in the core, its output forced through an ammeter
+vsweep sw 0 0.65
+xg1l vref o1l o1l l1 l1h vdd 0 ota_g1
+vo1l o1l sw 0
+xg1h vref o1h o1h h1 h1h vdd 0 ota_g1
+vo1h o1h sw 0
+
+* free followers give va in each range, and G2 works about it with fout held at vref
+xfl vref val val l1 l1h vdd 0 ota_g1
+xfh vref vah vah h1 h1h vdd 0 ota_g1
+vdl vpl val 0
+vdh vph vah 0
+xg2l vpl val o2l l2 l2h rl rlb vdd 0 ota_g2
 vo2l o2l 0 0.6
-xg2h vp vref o2h h2 h2h rh rhb vdd 0 ota_g2
+xg2h vph vah o2h h2 h2h rh rhb vdd 0 ota_g2
 vo2h o2h 0 0.6
 
 .control
 set num_threads=1
-dc vd -5m 5m 1m
-let g1_low_ns = (i(vo1l)[10] - i(vo1l)[0])/10m*1e9
-let g1_high_ns = (i(vo1h)[10] - i(vo1h)[0])/10m*1e9
-let g2_low_ns = (i(vo2l)[10] - i(vo2l)[0])/10m*1e9
+
+* G1 at the output level where its current crosses zero
+dc vsweep 0.5 0.85 1m
+let slope_low = -deriv(i(vo1l))
+let slope_high = -deriv(i(vo1h))
+meas dc va_low when i(vo1l)=0
+meas dc va_high when i(vo1h)=0
+meas dc g1_low find slope_low when i(vo1l)=0
+meas dc g1_high find slope_high when i(vo1h)=0
+let value = (va_low - 0.6)*1000
+set va_shift_low = "$&value"
+let value = (va_high - 0.6)*1000
+set va_shift_high = "$&value"
+let value = g1_low*1e9
+set g1_low = "$&value"
+let value = g1_high*1e9
+set g1_high = "$&value"
+
+* G2 about va, as the core sees it
+dc vdl -5m 5m 1m
+let value = (i(vo2l)[10] - i(vo2l)[0])/10m*1e9
+set g2_low = "$&value"
+dc vdh -5m 5m 1m
 let g2_high_ns = (i(vo2h)[10] - i(vo2h)[0])/10m*1e9
+
+let va_shift_low_mv = $va_shift_low
+let va_shift_high_mv = $va_shift_high
+let g1_low_ns = $g1_low
+let g1_high_ns = $g1_high
+let g2_low_ns = $g2_low
 let g1_ratio = g1_high_ns/g1_low_ns
 let g2_ratio = g2_high_ns/g2_low_ns
-print g1_low_ns g1_high_ns g2_low_ns g2_high_ns g1_ratio g2_ratio
+print va_shift_low_mv va_shift_high_mv g1_low_ns g1_high_ns g2_low_ns g2_high_ns g1_ratio g2_ratio
 .endc
 .end

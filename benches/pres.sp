@@ -1,6 +1,6 @@
 * pres: pseudo-resistor on vb against G3, low range
-.include cells/wire_load.spice
 .include cells/pseudo_res.spice
+.include cells/ota_g1.spice
 .include cells/ota_g3.spice
 
 * supplies, reference and bias
@@ -10,25 +10,30 @@ vrg range 0 0
 bib vdd ibias i=20n*(temper+273.15)/300.15
 xbias ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
 
-* pseudo-resistor with mid stepped about the reference
-vmid mid 0 0.6
+* vb sits where G1 puts va, and swings 25 mV either way about it
+xg1 vref vq vq vbg1 vbg1h vdd 0 ota_g1
+vmid mid vq 0
 xpr mid vref pseudo_res
 
-* G3 with its output held at vref and its input stepped about vref
+* G3 with its output held at vb's level and its input stepped about vref
 vin vp 0 0.6
 xg3 vp vref o3 vbg3 vdd 0 ota_g3
-vo3 o3 0 0.6
+vo3 o3 vq 0
 
 .control
 set num_threads=1
-dc vmid 0.575 0.625 0.025
+dc vmid -25m 25m 25m
 let pres_ps = (i(vmid)[0] - i(vmid)[2])/50m*1e12
+let leak = -i(vmid)[1]*1e12
 set pres = "$&pres_ps"
+set leak = "$&leak"
 dc vin 0.59 0.61 0.01
 let g3_ns = (i(vo3)[2] - i(vo3)[0])/20m*1e9
 let pres_ps = $pres
+let leak_pa = $leak
 let share_pct = 100*pres_ps*1e-3/g3_ns
-echo "pres: conductance over +-25 mV, gmin of the simulator included"
-print pres_ps g3_ns share_pct
+let fout_error_mv = leak_pa/g3_ns
+echo "pres: conductance over +-25 mV about va's level, gmin of the simulator included"
+print pres_ps leak_pa g3_ns share_pct fout_error_mv
 .endc
 .end

@@ -1,4 +1,4 @@
-* thd_high: distortion at the centre frequency and 0.6 Vpp, high range
+* thd_high: distortion at the centre frequency and 0.6 Vpp, high range, settled
 .include cells/channel.spice
 .param range_v={vdd} amp=0.1 fsig=3500
 .options reltol=1e-4
@@ -22,7 +22,7 @@ xload out out2 vref ibiasl range vddl 0 channel
 
 .control
 set num_threads=1
-save v(in) v(out)
+save v(in) v(out) v(xdut.fout)
 op
 
 * find the centre frequency
@@ -37,17 +37,27 @@ let drive = 0.3/10^(peak/20)
 set centre = "$&f0"
 set drive = "$&drive"
 
-* iterate the drive until the output is 0.600 to 0.606 Vpp
-* Shell variables carry the search, because each tran opens a new plot.
+* Find the drive on short runs, then settle G3's loop under the tone on long ones.
+* Shell variables carry the search, because each tran opens a new plot. A long
+* run whose swing lands outside 0.600 to 0.606 Vpp is rescaled and run again.
+let settle = 60e-3
 let period = 1/f0
-let tstop = 20*period
-let tstart = 12*period
 let tmax = period/256
-set tstop = "$&tstop"
-set tstart = "$&tstart"
+let short_stop = 20*period
+let short_start = 12*period
+let cycles = floor(settle/period) + 8
+let long_stop = cycles*period
+let long_start = long_stop - 8*period
 set tmax = "$&tmax"
+set short_stop = "$&short_stop"
+set short_start = "$&short_start"
+set long_stop = "$&long_stop"
+set long_start = "$&long_start"
 set count = 0
-while $count < 6
+set tstop = $short_stop
+set tstart = $short_start
+set long = 0
+while $count < 9
   let next = $count + 1
   set count = "$&next"
   alterparam fsig = $centre
@@ -58,16 +68,26 @@ while $count < 6
   meas tran bottom min v(out) from=$tstart to=$tstop
   let swing = top - bottom
   set swing = "$&swing"
-  echo "thd iteration $count: f0 $centre Hz, drive $drive V peak, out $swing Vpp"
+  echo "thd iteration $count: f0 $centre Hz, drive $drive V peak, stop $tstop s, out $swing Vpp"
+  let found = 0
   if $swing ge 0.6
     if $swing le 0.606
-      break
+      let found = 1
     end
   end
-  let next = $drive*0.603/$swing
-  set drive = "$&next"
+  if found eq 1
+    if $long eq 1
+      break
+    end
+    set long = 1
+    set tstop = $long_stop
+    set tstart = $long_start
+  else
+    let next = $drive*0.603/$swing
+    set drive = "$&next"
+  end
 end
-echo "thd run at f0 $centre Hz with drive $drive V peak"
-write thd_high.raw v(out)
+echo "thd run at f0 $centre Hz with drive $drive V peak for $tstop s"
+write thd_high.raw v(out) v(xdut.fout)
 .endc
 .end

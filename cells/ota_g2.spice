@@ -30,11 +30,4 @@ XS2 dd rangeb out vdd sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 
 XN1 da da vss vss sky130_fd_pr__nfet_01v8 W=48 L=20 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ L of 20 um keeps go2 far below G2/12, 4x the pair area
 XN2 out da vss vss sky130_fd_pr__nfet_01v8 W=48 L=20 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches XN1
 
-* estimated wire loads
-XWA sa vss wire_load c=6f
-XWB sb vss wire_load c=6f
-XWC sc vss wire_load c=10f
-XWD sd vss wire_load c=10f
-XWM da vss wire_load c=10f
-XWS dd vss wire_load c=5f
 .ends ota_g2

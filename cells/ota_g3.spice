@@ -1,16 +1,25 @@
 * G3 output-offset adaptation OTA
 .subckt ota_g3 vp vn out vbias vdd vss
+
+* tails
 XT1a ta vbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/32 of the vbg3 reference, 0.16 nA low range
 XT1b sa vbias ta vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower half of the stack
 XT2a tb vbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XT1a
 XT2b sb vbias tb vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XT1b
+
+* pair and degeneration
+* G3 saturates on the full fout swing, and the share of each tail that its pair device
+* takes from the bridge sets the saturated current in each direction. Any difference
+* between the two rectifies the tone and moves fout's settled mean, so the bridge is
+* made strong and the mirror cascoded and large.
 XP1 da vp sa vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 um2 for a 12 mV 3-sigma offset with little load on fout
 XP2 out vn sb vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XP1
-XD1 sa vp sm vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pair W/L, two in series halve G
-XD2 sm vn sb vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gates on the inputs keep the degeneration symmetric
-XN1 da da vss vss sky130_fd_pr__nfet_01v8 W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 um2 like the pair
-XN2 out da vss vss sky130_fd_pr__nfet_01v8 W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XN1
-XWA sa vss wire_load c=3f
-XWB sb vss wire_load c=3f
-XWM da vss wire_load c=3f
+XD1 sa vp sm vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ W/L 4x the pair, so the bridge carries most of a saturated tail
+XD2 sm vn sb vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XD1
+
+* cascoded mirror
+XN3 da da na vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode diode, lifts da towards vb
+XN4 out da nb vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds nb at na, so DIBL can't skew the mirror
+XN1 na na vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 400 um2, its mismatch moves fout about 6 times under a tone
+XN2 nb na vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XN1
 .ends ota_g3

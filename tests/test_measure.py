@@ -8,7 +8,7 @@ import pytest
 from scipy.constants import Boltzmann, zero_Celsius
 
 from bandpass.measure import (amplitude_vpp, centre_frequency, dynamic_range_db,
-                              fundamental_vpp, gain_db_at, integrate_noise,
+                              fundamental_vpp, gain_db_at, integrate_noise, mean_level,
                               phase_margin_deg, thd_pct, worst)
 from bandpass.rawfile import RawFileError, read
 
@@ -82,6 +82,16 @@ def test_thd_window_is_at_the_end():
     assert thd_pct(t, v, TONE_HZ) > 10
     with pytest.raises(ValueError):
         thd_pct(t, v, TONE_HZ, cycles=9)
+
+
+def test_mean_level_of_offset_tone():
+    t = uneven_time(0.37e-3, 8.1e-3)
+    v = np.where(t < 2e-3, tone(t, offset=0.0623), tone(t, offset=0.0123))
+    print("tone on 62.3 mV until 2 ms, then on 12.3 mV")
+    assert mean_level(t, v, TONE_HZ, cycles=5) == pytest.approx(0.0123, abs=1e-5)
+    assert mean_level(t, v, TONE_HZ) > 0.0123 + 1e-3
+    with pytest.raises(ValueError):
+        mean_level(t, v, TONE_HZ, cycles=9)
 
 
 @pytest.mark.parametrize("form", ["binary", "ascii"])

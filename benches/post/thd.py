@@ -1,4 +1,4 @@
-"""THD and swing over the last eight periods of a thd bench."""
+"""THD, swing and fout's mean over the last eight periods of a thd bench."""
 import os
 import re
 import sys
@@ -6,6 +6,7 @@ import sys
 from bandpass import measure, rawfile
 
 CYCLES = 8
+VREF = 0.6
 
 
 def main():
@@ -20,12 +21,19 @@ def main():
     plot = rawfile.read(os.path.join(folder, name))[-1]
     if plot.plotname.lower().find("transient") < 0:
         raise SystemExit(f"thd: last plot of {name} is '{plot.plotname}', not a transient")
-    time, out = plot.scale, plot["v(out)"]
-    print(f"thd: f0 {f0:.2f} Hz, {CYCLES} periods")
+    time, out, fout = plot.scale, plot["v(out)"], plot["v(xdut.fout)"]
+    print(f"thd: f0 {f0:.2f} Hz, {CYCLES} periods ending at {time[-1] * 1e3:.1f} ms")
     print(f"thd_pct = {measure.thd_pct(time, out, f0, cycles=CYCLES):.4f}")
+
     # Take the swing from the raw samples of the window, as the deck's search does
     window = out[time >= time[-1] - CYCLES / f0]
     print(f"out_vpp = {window.max() - window.min():.4f}")
+
+    # Compare fout's mean with the window before, to show that G3's loop has settled
+    mean = measure.mean_level(time, fout, f0, cycles=CYCLES) - VREF
+    earlier = measure.mean_level(time, fout, f0, cycles=2 * CYCLES) - VREF
+    print(f"fout_mean_mv = {1e3 * mean:.3f}")
+    print(f"fout_drift_mv = {1e3 * 2 * (mean - earlier):.3f}")
 
 
 if __name__ == "__main__":

@@ -72,6 +72,11 @@ def fundamental_vpp(t, v, f0, cycles=None):
     return 2 * _harmonic_amplitudes(t, v, f0, cycles, 1)[0]
 
 
+def mean_level(t, v, f0, cycles=None):
+    """Return the mean of v over the last whole periods."""
+    return float(_cycles(t, v, f0, cycles).mean())
+
+
 def amplitude_vpp(t, v, f0, cycles=None):
     """Return the peak-to-peak of the waveform averaged over the last whole periods."""
     period = _cycles(t, v, f0, cycles).mean(axis=0)
