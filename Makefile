@@ -4,10 +4,15 @@ PYTHON_SYSTEM ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/channel.toml
+CORE := signoff/core.toml
+CROSSINGS := runs/crossings.toml
+CROSSING_CORNERS := slow_cold_high_supply fast_hot_low_supply slow_cold_cap_low fast_hot_cap_high
+CROSSING_BENCHES := ota_dc pres op supply mc ac_low ac_high bands noise_low noise_high \
+                    loop_low loop_high func thd_low thd_high
 RANGE ?= low
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test typ noise mc check model layout datasheet clean tools range
+.PHONY: all venv test typ noise mc check gds extracted layout crossings model datasheet clean tools range
 
 all: check
 
@@ -33,22 +38,48 @@ range:
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-typ: range tools venv
+# draw the core
+gds: venv
+	$(PYTHON) layout/core.py
+
+# extract it and merge its parallel fingers for the channel benches
+extracted: gds
+	signoff extract $(CORE) core
+	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
+
+typ: range tools venv extracted
 	signoff sim $(CONFIG) ac_$(RANGE) thd_$(RANGE) --corner tt -j $(JOBS)
 	signoff sim $(CONFIG) supply --corner tt --at range_v=$(if $(filter high,$(RANGE)),1.8,0) -j $(JOBS)
 
-noise: range tools venv
+noise: range tools venv extracted
 	signoff sim $(CONFIG) noise_$(RANGE) --corner tt -j $(JOBS)
 
-mc: tools venv
+mc: tools venv extracted
 	signoff sim $(CONFIG) mc --corner tt -j $(JOBS)
 
-check: tools venv test
+# draw the core, sign it off, and print DRC, LVS and the wiring of the sensitive nets
+layout: tools venv gds
+	signoff run $(CORE); status=$$?; \
+	$(PYTHON) -c 'import json; checks = json.load(open("build/signoff/core/report.json"))["checks"]; \
+	  [print(f"{name}: {item[\"status\"]}, {item[\"text\"]}") for name in ("drc", "lvs") for item in checks[name]["items"]]' \
+	  && $(PYTHON) layout/wiring.py build/signoff/core/netlists/core.spice && exit $$status
+
+# every bench at the crossings that the sign-off corners leave out; recorded, not run in CI
+crossings: tools venv extracted
+	mkdir -p build/crossings
+	for corner in $(CROSSING_CORNERS); do \
+	  signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; status=$$?; \
+	  cat build/crossings/$$corner.log; [ $$status -eq 0 ] || exit $$status; \
+	done
+
+check: tools venv test extracted
 	@echo "Items still open (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-model layout datasheet:
+model datasheet:
 	@echo "error: 'make $@' is not built yet; it stands in signoff/pending"; exit 1
 
 clean:

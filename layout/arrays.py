@@ -16,7 +16,7 @@ LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 # must equal W and L in the array netlists. The plate surround of 0.2 um and
 # the 4.2 um channel clear capm.2b, capm.3 and the 1.34 um capm to foreign
 # met3 spacing of Magic's deck.
-CAP_HALF = 30900
+CAP_HALF = 30800
 PLATE_HALF = CAP_HALF + 200
 PITCH = 2 * PLATE_HALF + 4200
 TAB = (17000, -PLATE_HALF - 2600, 21000, -PLATE_HALF)

@@ -9,11 +9,14 @@ BAR_REACH = 1.0
 TAP_CLEARANCE = 0.2
 TAP_TO_DIFF = dev.TAP_HEIGHT / 2 + TAP_CLEARANCE + dev.BAR_OFFSET + dev.BAR_WIDTH
 BOTTOM_PIN = -1.0
+TRACK_FIRST = 0.5
+TRACK_PITCH = 0.7
 
-G3_PAIR = (8.0, 5.0)
-G3_DEGENERATION = (16.0, 2.5)
+G3_PAIR = (2.0, 20.0)
+G3_DEGENERATION = (4.0, 10.0)
 G3_CASCODE = (4.0, 10.0)
 G3_MIRROR = (20.0, 20.0)
+G3_MIRROR_INPUT_L = 19.5
 
 
 def _contact_x(block, side):
@@ -195,16 +198,24 @@ def _tails(canvas, wiring, rows):
 
 # pair, mirror, switch
 
+def _track_offsets(count):
+    return [TRACK_FIRST + TRACK_PITCH * k for k in range(count)]
+
+
 # Two bands of chains with a shared vp bar between them and vn bars outside.
 # The upper band runs each slot the other way round for a common centroid.
-def _pair_array(canvas, wiring, x, y, width, track_nets, lower, upper):
+# Each band has one met2 track a net. Bands too narrow for their tracks take
+# them `outside`: the tracks step from the band away from the other band, and
+# its columns run out over the vn bar to the last one.
+def _pair_array(canvas, wiring, x, y, width, track_nets, lower, upper, outside=False):
     band_gap = 2 * dev.BAR_OFFSET + dev.BAR_WIDTH
     bands = []
     for index, strips in enumerate((lower, upper)):
         top, bottom = ("vp", "vn") if index == 0 else ("vn", "vp")
         block = mos_block(canvas, x, y + index * (width + band_gap), "pmos", width, 1, strips, top=top,
                           bottom=bottom, lvt=True, bar_reach=(0.0, BAR_REACH))
-        wiring.block(block)
+        if not outside:
+            wiring.block(block)
         bands.append(block)
 
     # join degeneration midpoints straight across the vp bar where they line up
@@ -215,12 +226,25 @@ def _pair_array(canvas, wiring, x, y, width, track_nets, lower, upper):
 
     # lay one met2 track a net in each band
     x0, x1 = bands[0].diff[0], bands[0].diff[2]
+    offsets = _track_offsets(len(track_nets))
     tracks = {}
-    for block in bands:
-        for offset, net in zip([0.5 + 0.7 * k for k in range(len(track_nets))], track_nets):
+    for index, block in enumerate(bands):
+        for offset, net in zip(offsets, track_nets):
             span = track_nets[net] or (x0 - 0.3, x1 + 0.3)
-            wiring.track(net, block.diff[1] + offset, span[0], span[1])
-            tracks.setdefault(net, []).append(block.diff[1] + offset)
+            track_y = block.diff[3] - offset if outside and index == 0 else block.diff[1] + offset
+            wiring.track(net, track_y, span[0], span[1])
+            tracks.setdefault(net, []).append(track_y)
+
+    # run the columns out to the last track
+    top_y = bands[1].extent[3]
+    if outside:
+        low = bands[0].diff[3] - offsets[-1] - 0.25
+        high = bands[1].diff[1] + offsets[-1] + 0.25
+        for net, cx, _, c1 in bands[0].columns:
+            wiring.column(net, cx, low, c1)
+        for net, cx, c0, _ in bands[1].columns:
+            wiring.column(net, cx, c0, high)
+        top_y = max(top_y, high)
 
     # contact vn bars at the right end and the vp bar further out
     vn_x = _contact_x(bands[0], "right")
@@ -232,7 +256,7 @@ def _pair_array(canvas, wiring, x, y, width, track_nets, lower, upper):
     poly_contact(canvas, vp_x, vp_y)
     return {"bands": bands, "x0": x0, "x1": x1, "tracks": tracks, "vn_x": vn_x, "vp_x": vp_x, "vp_y": vp_y,
             "vn_low": sum(bands[0].bar_bottom) / 2, "vn_high": sum(bands[1].bar_top) / 2,
-            "top": bands[1].extent[3]}
+            "top": top_y}
 
 
 # Tap row closing the well over the pair, strapped to a vdd track
@@ -464,24 +488,30 @@ def ota_g3(layout):
     extra = _strip(["sa", "sm", "sb"], [("vp", deg_l), ("vn", deg_l)])
     lower = [chain] + [extra[::-1]] * (fingers - 1)
     upper = [extra] * (fingers - 1) + [chain[::-1]]
-    pair_y = tails.bar_top[1] + 0.3 + dev.BAR_OFFSET + dev.BAR_WIDTH
-    track_nets = {"da": None, "sa": None, "sm": None, "sb": (1.2, x1 - 2.0), "out": None}
-    pair = _pair_array(canvas, wiring, 1.5, pair_y, pair_w / 2, track_nets, lower, upper)
+
+    # A band half the pair's W wide is too narrow for its tracks, so they lie
+    # outside it; the lowest clears the tails' tracks by one pitch.
+    track_nets = {"da": None, "sa": None, "sm": None, "sb": None, "out": None}
+    band_w = pair_w / 2
+    pair_y = tail_track + TRACK_PITCH + _track_offsets(len(track_nets))[-1] - band_w
+    pair = _pair_array(canvas, wiring, 1.5, pair_y, band_w, track_nets, lower, upper, outside=True)
+    right = max(x1, pair["x1"])
 
     # Fill the implant between the tail bar and the pair to avoid a psdm gap under 0.38 um.
     canvas.rect("psdm", x0 - dev.IMPLANT_ENCLOSURE, tails.bar_top[0], pair["x1"] + dev.IMPLANT_ENCLOSURE, pair_y)
 
     # close the well with a tap row over the pair
     pair_tap = pair["top"] + TAP_CLEARANCE + dev.TAP_HEIGHT / 2
-    _pair_tap(canvas, wiring, x0, x1, pair_tap, (30.0, 50.0, 70.0))
-    canvas.rect("nwell", x0 - BAR_REACH - 0.2, -dev.TAP_HEIGHT / 2 - dev.NWELL_ENCLOSURE, x1 + BAR_REACH + 0.2,
+    _pair_tap(canvas, wiring, x0, right, pair_tap, (30.0, 50.0, 70.0))
+    canvas.rect("nwell", x0 - BAR_REACH - 0.2, -dev.TAP_HEIGHT / 2 - dev.NWELL_ENCLOSURE, right + BAR_REACH + 0.2,
                 pair_tap + dev.TAP_HEIGHT / 2 + dev.NWELL_ENCLOSURE)
     wiring.column("vn", pair["vn_x"], pair["vn_low"] - 0.16, pair["vn_high"] + 0.16, width=0.32)
 
     # draw the mirror na N1 vss N2 nb N2 vss N1 na and the cascodes
     # da N3 na, nb N4 out N4 nb, na N3 da above it
     mirror_tap = pair_tap + 0.75
-    mirror_strip = _strip(["na", "vss", "nb", "vss", "na"], [("na", mirror_l)] * 4)
+    mirror_strip = _strip(["na", "vss", "nb", "vss", "na"],
+                          [("na", G3_MIRROR_INPUT_L), ("na", mirror_l), ("na", mirror_l), ("na", G3_MIRROR_INPUT_L)])
     mirror, middle_tap, na_x, na_low, na_high = _nmos_block(canvas, wiring, 1.0, mirror_tap, mirror_w / 2, 1,
                                                             [mirror_strip], "na")
     wiring.column("na", na_x, na_low - 0.16, na_high + 0.16, width=0.32)

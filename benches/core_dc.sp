@@ -1,0 +1,24 @@
+* core_dc: the drawn core at rest, biased by the schematic bank, low range
+.include cells/bias.spice
+
+* supplies, reference and bias
+vdd vdd 0 {vdd}
+vref vref 0 0.6
+vrg range 0 0
+bib vdd ibias i=20n*(temper+273.15)/300.15
+xbias ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
+
+* quiet source with 10 kOhm impedance, OTA outputs joined to their nets
+vsrc src 0 dc 0.6
+rsrc src in 10k
+xcore in fout vref range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va vb va fout vb core
+
+.control
+set num_threads=1
+op
+let offset_mv = (v(fout) - v(vref))*1000
+let va_shift_mv = (v(va) - v(vref))*1000
+let vb_shift_mv = (v(vb) - v(vref))*1000
+print offset_mv va_shift_mv vb_shift_mv
+.endc
+.end
