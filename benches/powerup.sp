@@ -20,8 +20,8 @@ xload out out2 vref ibiasl range vdd 0 channel
 
 .control
 set num_threads=1
-save v(xdut.fout) v(out) v(xdut.xcore.va) v(xdut.xcore.vb) v(vref)
+save v(xdut.fout) v(out) v(xdut.va) v(xdut.vb) v(vref)
 tran 10u 1 0 1m uic
-write powerup.raw v(xdut.fout) v(out) v(xdut.xcore.va) v(xdut.xcore.vb) v(vref)
+write powerup.raw v(xdut.fout) v(out) v(xdut.va) v(xdut.vb) v(vref)
 .endc
 .end

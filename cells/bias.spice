@@ -57,9 +57,9 @@ XMNbuf_10 buf_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as
 
 * Mirror into the G3 tail reference
 * The kit's models do not scale with W at these currents, so a single W=32 device would bias a W=1
-* tail about four times too high. The reference is 32 copies of the W=1 tail instead.
-XMPg3a g3_mid vbg3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32 $ 32 G3 tail units, W=32 L=40 in all
-XMPg3b vbg3 vbg3 g3_mid vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32 $ lower half of the units
+* tail about four times too high. The reference is 37 copies of the W=1 tail instead.
+XMPg3a g3_mid vbg3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=37 m=37 $ 37 G3 tail units, so each G3 tail carries 1/37 of the reference
+XMPg3b vbg3 vbg3 g3_mid vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=37 m=37 $ lower half of the units
 XMCg3l vbg3 ibias g3_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same current density as XMC0
 XMNg3_1 g3_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 XMCg3h vbg3 high_gate g3_high vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4 $ same current density as XMC0

@@ -2,7 +2,7 @@
 .subckt ota_g3 vp vn out vbias vdd vss
 
 * tails
-XT1a ta vbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/32 of the vbg3 reference, 0.16 nA low range
+XT1a ta vbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/37 of the vbg3 reference, 0.14 nA low range, which keeps G3 near 3 nS with its strong bridge
 XT1b sa vbias ta vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower half of the stack
 XT2a tb vbias vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XT1a
 XT2b sb vbias tb vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XT1b
@@ -16,12 +16,12 @@ XT2b sb vbias tb vdd sky130_fd_pr__pfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps
 * device is made that much shorter to cancel it.
 XP1 da vp sa vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 um2 for the offset with little load on fout; W/L 0.1 raises VSG, so XP2 stays saturated with vb 0.1 V above vref at ff, 70 C and 1.62 V
 XP2 out vn sb vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XP1
-XD1 sa vp sm vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 4x the pair, so the bridge carries most of a saturated tail
-XD2 sm vn sb vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XD1
+XD1 sa vp sm vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ W/L 16x the pair, so a saturated tail goes mostly through the bridge and the pair mismatch hardly moves fout
+XD2 sm vn sb vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XD1
 
 * cascoded mirror
 XN3 da da na vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode diode, lifts da towards vb
 XN4 out da nb vss sky130_fd_pr__nfet_01v8 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds nb at na, so DIBL can't skew the mirror
-XN1 na na vss vss sky130_fd_pr__nfet_01v8 W=20 L=19.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5% short, so the mirror gain takes out the sink excess of the saturated stage
+XN1 na na vss vss sky130_fd_pr__nfet_01v8 W=20 L=19.6 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2% short, so the mirror gain takes out the sink excess of the saturated stage
 XN2 nb na vss vss sky130_fd_pr__nfet_01v8 W=20 L=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 400 um2, its mismatch moves fout about 6 times under a tone
 .ends ota_g3

@@ -13,10 +13,10 @@ TRACK_FIRST = 0.5
 TRACK_PITCH = 0.7
 
 G3_PAIR = (2.0, 20.0)
-G3_DEGENERATION = (4.0, 10.0)
+G3_DEGENERATION = (8.0, 5.0)
 G3_CASCODE = (4.0, 10.0)
 G3_MIRROR = (20.0, 20.0)
-G3_MIRROR_INPUT_L = 19.5
+G3_MIRROR_INPUT_L = 19.6
 
 
 def _contact_x(block, side):
@@ -206,7 +206,7 @@ def _track_offsets(count):
 # The upper band runs each slot the other way round for a common centroid.
 # Each band has one met2 track a net. Bands too narrow for their tracks take
 # them `outside`: the tracks step from the band away from the other band, and
-# its columns run out over the vn bar to the last one.
+# its columns run out over the vn bar to their own tracks.
 def _pair_array(canvas, wiring, x, y, width, track_nets, lower, upper, outside=False):
     band_gap = 2 * dev.BAR_OFFSET + dev.BAR_WIDTH
     bands = []
@@ -235,16 +235,15 @@ def _pair_array(canvas, wiring, x, y, width, track_nets, lower, upper, outside=F
             wiring.track(net, track_y, span[0], span[1])
             tracks.setdefault(net, []).append(track_y)
 
-    # run the columns out to the last track
+    # Each column stops at its own track. Run on to the last track, a column
+    # can land on a column of the block beyond the band and short to it.
     top_y = bands[1].extent[3]
     if outside:
-        low = bands[0].diff[3] - offsets[-1] - 0.25
-        high = bands[1].diff[1] + offsets[-1] + 0.25
         for net, cx, _, c1 in bands[0].columns:
-            wiring.column(net, cx, low, c1)
+            wiring.column(net, cx, tracks[net][0] - 0.25, c1)
         for net, cx, c0, _ in bands[1].columns:
-            wiring.column(net, cx, c0, high)
-        top_y = max(top_y, high)
+            wiring.column(net, cx, c0, tracks[net][1] + 0.25)
+        top_y = max(top_y, bands[1].diff[1] + offsets[-1] + 0.25)
 
     # contact vn bars at the right end and the vp bar further out
     vn_x = _contact_x(bands[0], "right")
