@@ -16,7 +16,7 @@ G3_PAIR = (2.0, 20.0)
 G3_DEGENERATION = (8.0, 5.0)
 G3_CASCODE = (4.0, 10.0)
 G3_MIRROR = (20.0, 20.0)
-G3_MIRROR_INPUT_L = 19.6
+G3_MIRROR_INPUT_L = 19.1
 
 
 def _contact_x(block, side):
