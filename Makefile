@@ -61,7 +61,7 @@ mc: tools venv extracted
 layout: tools venv gds
 	signoff run $(CORE); status=$$?; \
 	$(PYTHON) -c 'import json; checks = json.load(open("build/signoff/core/report.json"))["checks"]; \
-	  [print(f"{name}: {item[\"status\"]}, {item[\"text\"]}") for name in ("drc", "lvs") for item in checks[name]["items"]]' \
+	  [print("{}: {}, {}".format(name, item["status"], item["text"])) for name in ("drc", "lvs") for item in checks[name]["items"]]' \
 	  && $(PYTHON) layout/wiring.py build/signoff/core/netlists/core.spice && exit $$status
 
 # every bench at the crossings that the sign-off corners leave out; recorded, not run in CI

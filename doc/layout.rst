@@ -20,6 +20,8 @@ OTAs
 Checks and extraction
 ---------------------
 
-``make layout`` draws the core, runs ``signoff run signoff/core.toml`` (DRC in the kit's KLayout deck and in Magic's full rules, LVS with netgen, capacitance extraction) and prints the DRC and LVS results and the wiring capacitance of the sensitive nets.
+``make layout`` draws the core, runs ``signoff run signoff/core.toml`` (DRC in the kit's KLayout deck and in Magic's full rules, LVS with netgen, capacitance extraction, the core's area and its rest offset with the schematic bank) and prints the DRC and LVS results and the wiring capacitance of the sensitive nets. In the run of 2026-12-21 DRC found no violation, LVS matched 103 devices and 17 ports, and the wiring was 323 fF on fout, 63 fF on G2's output, 972 fF on va and 857 fF on vb. Most of va's and vb's share is the coupling of the top-plate crosses to the bottom plates, the same on every unit, so it does not move the divider ratio.
 
-The channel's benches simulate the extracted core. Magic's flat netlist holds every finger as its own device, about 680 of them for each channel, which made a settled THD run take over ten minutes. ``make extracted`` therefore merges fingers that share all four nets, W and L into one instance with ``m`` copies and ``mult`` for the mismatch of their whole area, and drops the dummy units (``layout/reduce.py``). Every capacitor of the extraction is kept. The merged netlist gives the same centre frequency as the full one to the printed digit (678.4 Hz and 3317.7 Hz at tt, both forms, Cu = 61.8 um) and runs about four times faster.
+The planted fault tests/faults/load_tie_without_via3.patch leaves out the via3 cuts that tie C3's top plate to fout, which DRC passes and LVS catches.
+
+The channel's benches simulate the extracted core. Magic's flat netlist holds every finger as its own device, 632 MOS fingers and 97 MIM units (dummies included) in each channel. On that netlist the operating point and the first short drive-search run of ``thd_low`` took about three minutes together, so a settled run would have taken well over ten. ``make extracted`` therefore merges fingers that share all four nets, W and L into one instance with ``m`` copies and ``mult`` for the mismatch of their whole area, and drops the dummy units (``layout/reduce.py``). Every capacitor of the extraction is kept. The merged netlist gave the same centre frequency as the full one to the printed digit (678.4 Hz and 3317.7 Hz at tt, both forms, with the earlier 61.8 um unit), and ``ac_low`` with ``ac_high`` ran in 11 s instead of 43 s. signoff checks that the merged netlist matches the schematic before it simulates it.
