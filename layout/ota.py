@@ -314,6 +314,17 @@ def _switch(canvas, wiring, x, y, kind, gate):
     return contact_x, contact_y
 
 
+# Pins shared by the sliced OTAs
+def _slice_pins(canvas, wiring, pins, tails, pair, top_pin):
+    _pin_stub(canvas, pins, "vbhigh", tails["vbhigh_x"], BOTTOM_PIN, "met1")
+    _pin_stub(canvas, pins, "vss", 5.0, BOTTOM_PIN, "met3")
+    _pin_bar(canvas, wiring, pins, "vdd", 120.0, 172.0, BOTTOM_PIN)
+    _pin_stub(canvas, pins, "vbias", tails["vbias_x"], BOTTOM_PIN, "met1")
+    _pin_stub(canvas, pins, "out", 100.0, top_pin, "met3")
+    _pin_stub(canvas, pins, "vn", pair["vn_x"], top_pin, "met1")
+    _pin_stub(canvas, pins, "vp", pair["vp_x"], top_pin, "met1")
+
+
 # G1
 
 # Pins: vbhigh, vss, vdd and vbias on the bottom edge, out, vn and vp on the top edge
@@ -371,13 +382,7 @@ def ota_g1(layout):
     wiring.column("vp", pair["vp_x"], pair["vp_y"] - 0.16, top_pin + 0.3, width=0.32)
 
     # place the pins
-    _pin_stub(canvas, pins, "vbhigh", tails["vbhigh_x"], BOTTOM_PIN, "met1")
-    _pin_stub(canvas, pins, "vss", 5.0, BOTTOM_PIN, "met3")
-    _pin_bar(canvas, wiring, pins, "vdd", 120.0, 172.0, BOTTOM_PIN)
-    _pin_stub(canvas, pins, "vbias", tails["vbias_x"], BOTTOM_PIN, "met1")
-    _pin_stub(canvas, pins, "out", 100.0, top_pin, "met3")
-    _pin_stub(canvas, pins, "vn", pair["vn_x"], top_pin, "met1")
-    _pin_stub(canvas, pins, "vp", pair["vp_x"], top_pin, "met1")
+    _slice_pins(canvas, wiring, pins, tails, pair, top_pin)
 
     wiring.drop_vias()
     return canvas.cell, pins
@@ -439,15 +444,9 @@ def ota_g2(layout):
     wiring.column("vp", pair["vp_x"], pair["vp_y"] - 0.16, top_pin + 0.3, width=0.32)
 
     # place the pins
-    _pin_stub(canvas, pins, "vbhigh", tails["vbhigh_x"], BOTTOM_PIN, "met1")
-    _pin_stub(canvas, pins, "vss", 5.0, BOTTOM_PIN, "met3")
     _pin_stub(canvas, pins, "range", range_x, BOTTOM_PIN, "met3")
     _pin_stub(canvas, pins, "rangeb", rangeb_x, BOTTOM_PIN, "met3")
-    _pin_bar(canvas, wiring, pins, "vdd", 120.0, 172.0, BOTTOM_PIN)
-    _pin_stub(canvas, pins, "vbias", tails["vbias_x"], BOTTOM_PIN, "met1")
-    _pin_stub(canvas, pins, "out", 100.0, top_pin, "met3")
-    _pin_stub(canvas, pins, "vn", pair["vn_x"], top_pin, "met1")
-    _pin_stub(canvas, pins, "vp", pair["vp_x"], top_pin, "met1")
+    _slice_pins(canvas, wiring, pins, tails, pair, top_pin)
 
     wiring.drop_vias()
     return canvas.cell, pins
