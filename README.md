@@ -63,7 +63,7 @@ After the supply comes up, fout enters and stays within 20 mV of vref after 0.58
 
 ## Getting started
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, Python 3 with venv, and `signoff`, the project's sign-off command, which brings KLayout, Magic and netgen for the layout checks. Only a run that ends in SIGNOFF PASS is signed off. The Makefile builds a Python environment in `.venv` on first use.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, Python 3 with venv, and `signoff`, the project's sign-off command, with the KLayout, Magic and netgen installations that it drives for the layout checks. Only a run that ends in SIGNOFF PASS is signed off. The Makefile builds a Python environment in `.venv` on first use.
 
 ```
 make typ RANGE=low      # gain, centre frequency, THD at 0.6 Vpp and supply power at tt
