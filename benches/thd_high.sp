@@ -87,7 +87,7 @@ while $count < 9
     set drive = "$&next"
   end
 end
-echo "thd run at f0 $centre Hz with drive $drive V peak for $tstop s"
+echo "thd run at f0 $centre Hz with drive $drive V peak for $tstop s, settled $long"
 write thd_high.raw v(out) v(xdut.fout)
 .endc
 .end

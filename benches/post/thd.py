@@ -13,10 +13,14 @@ def main():
     name = sys.argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     with open(os.path.join(folder, "run.log")) as log:
-        runs = re.findall(r"thd run at f0 ([0-9.eE+-]+) Hz", log.read())
+        runs = re.findall(r"thd run at f0 ([0-9.eE+-]+) Hz .* settled ([01])$", log.read(), re.M)
     if len(runs) != 1:
         raise SystemExit(f"thd: expected one 'thd run at f0' line in run.log, found {len(runs)}")
-    f0 = float(runs[0])
+    f0, settled = float(runs[0][0]), runs[0][1] == "1"
+
+    # A search that never reached the long run leaves a record read before G3's loop settled
+    if not settled:
+        raise SystemExit("thd: the drive search ended before the long, settled run")
 
     plot = rawfile.read(os.path.join(folder, name))[-1]
     if plot.plotname.lower().find("transient") < 0:
