@@ -12,7 +12,7 @@ CROSSING_BENCHES := ota_dc pres op supply mc ac_low ac_high bands noise_low nois
 RANGE ?= low
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test typ noise mc check gds extracted layout crossings model datasheet clean tools range
+.PHONY: all venv test typ noise mc check gds extracted layout crossings model model-records datasheet clean tools range
 
 all: check
 
@@ -79,8 +79,30 @@ check: tools venv test extracted
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-model datasheet:
-	@echo "error: 'make $@' is not built yet; it stands in signoff/pending"; exit 1
+# the state-space model from the newest block simulation, made first where there is none
+REDUCED := build/extracted/core_reduced.spice
+ARGS ?=
+
+$(REDUCED):
+	$(MAKE) extracted
+
+model: tools venv $(REDUCED)
+	$(PYTHON) -m bandpass.report --simulate-missing $(ARGS)
+
+# model records of both bands at the sign-off corners, for the datasheet
+model-records: tools venv $(REDUCED)
+	for corner in tt slow_cold fast_hot; do \
+	  $(PYTHON) -m bandpass.report --simulate-missing --corner $$corner --sweep up,down --records build/model || exit 1; \
+	done
+
+# plots, datasheet and README results from the last sign-off runs and the model records
+datasheet: venv model-records
+	$(PYTHON) doc/plot_response.py build/signoff/channel/spec
+	$(PYTHON) doc/plot_thd.py --model build/model
+	$(PYTHON) doc/plot_noise.py --model build/model
+	$(PYTHON) doc/plot_sweep.py --model build/model --run build/signoff/channel
+	$(PYTHON) -m bandpass.datasheet --run build/signoff/channel --core build/signoff/core \
+	  --model build/model --out doc/datasheet.md --readme README.md
 
 clean:
 	rm -rf build spec

@@ -16,7 +16,7 @@ XT3a tc vbhigh vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 
 XT3b sc vbhigh tc vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=68 mult=68 $ lower half of the stack
 XT4a td vbhigh vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=68 mult=68 $ matches XT3a
 XT4b sd vbhigh td vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=68 mult=68 $ matches XT3b
-XP3 da vp sc vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 4x XP1, so G scales by exactly five
+XP3 da vp sc vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 4x XP1, so G scales by five
 XP4 dd vn sd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ matches XP3
 XD3 sc vp sn vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 4x XD1
 XD4 sn vn sd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 4x XD2

@@ -1,0 +1,82 @@
+"""Model stepped sweeps"""
+import argparse
+import os
+import re
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+from matplotlib.ticker import LogLocator, NullFormatter, ScalarFormatter
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+from bandpass.datasheet import CORNERS, RANGES, DatasheetError, load_models  # noqa: E402
+
+STEP = re.compile(r"^sweep:\s+([0-9.eE+-]+) Hz up ([0-9.eE+-]+) Vpp down ([0-9.eE+-]+) Vpp")
+
+
+def transistor_steps(path):
+    """Return the sweep bench's steps as (frequency, up, down) from its post log."""
+    try:
+        with open(path) as log:
+            steps = [tuple(float(group) for group in match.groups())
+                     for match in map(STEP.match, log) if match]
+    except OSError as error:
+        raise SystemExit(f"plot: error: cannot read {path}: {error.strerror}")
+    if not steps:
+        raise SystemExit(f"plot: error: {path} holds no sweep steps")
+    return steps
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plot the model's up and down sweeps with the describing-function branches.")
+    parser.add_argument("--model", default="build/model", help="folder of the model records")
+    parser.add_argument("--run", default="build/signoff/channel", help="channel sign-off run folder")
+    parser.add_argument("--corner", default="tt", choices=CORNERS)
+    parser.add_argument("--out", default=os.path.join(os.path.dirname(__file__), "sweep.png"))
+    arguments = parser.parse_args()
+
+    print(f"plot: reading the model records in {arguments.model}")
+    try:
+        models = load_models(arguments.model, CORNERS)
+    except DatasheetError as error:
+        raise SystemExit(f"plot: error: {error}")
+
+    # The sweep bench runs the high band at tt alone
+    bench = os.path.join(arguments.run, "spec", "sweep", "tt", "post.log")
+    steps = transistor_steps(bench) if arguments.corner == "tt" else []
+    if steps:
+        print(f"plot: reading {bench}")
+
+    figure, panels = plt.subplots(1, 2, figsize=(6, 3.4), dpi=100)
+    for axes, band in zip(panels, RANGES):
+        sweep = models[arguments.corner, band]["sweep"]
+        # Draw every level that the describing function allows at each step, so a jump shows as a column
+        levels = [(frequency, level) for frequency, found in zip(sweep["df_freq_hz"], sweep["df_branches_vpp"])
+                  for level in found]
+        axes.semilogx([point[0] for point in levels], [point[1] for point in levels], "s", color="grey",
+                      markersize=7, alpha=0.35, label="describing function")
+        axes.semilogx(sweep["freq_hz"], sweep["up_vpp"], "-", color="tab:blue", label="up")
+        axes.semilogx(sweep["freq_hz"], sweep["down_vpp"], "--", color="tab:red", label="down")
+        if band == "high" and steps:
+            axes.semilogx([step[0] for step in steps], [step[1] for step in steps], "o", color="tab:blue",
+                          markerfacecolor="none", label="up, extracted")
+            axes.semilogx([step[0] for step in steps], [step[2] for step in steps], "x", color="tab:red",
+                          label="down, extracted")
+        jump = "jump predicted" if sweep["jump_predicted"] else "no jump predicted"
+        axes.set_title(f"{band} band, {arguments.corner}, model, {jump}", fontsize=8)
+        axes.set_xlabel("frequency (Hz)", fontsize=8)
+        axes.set_ylabel("output (Vpp)", fontsize=8)
+        axes.xaxis.set_major_locator(LogLocator(subs=(1, 2, 5)))
+        axes.xaxis.set_major_formatter(ScalarFormatter())
+        axes.xaxis.set_minor_formatter(NullFormatter())
+        axes.tick_params(labelsize=7)
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(arguments.out)
+    print(f"plot: wrote {arguments.out}")
+
+
+if __name__ == "__main__":
+    main()
