@@ -95,8 +95,17 @@ model-records: tools venv $(REDUCED)
 	  $(PYTHON) -m bandpass.report --simulate-missing --corner $$corner --sweep up,down --records build/model || exit 1; \
 	done
 
+# sign-off runs for the datasheet, made where there are none
+build/signoff/core/report.json:
+	$(MAKE) tools venv extracted
+	signoff run $(CORE)
+
+build/signoff/channel/report.json:
+	$(MAKE) tools venv extracted
+	signoff run $(CONFIG)
+
 # plots, datasheet and README results from the last sign-off runs and the model records
-datasheet: venv model-records
+datasheet: venv build/signoff/core/report.json build/signoff/channel/report.json model-records
 	$(PYTHON) doc/plot_response.py build/signoff/channel/spec
 	$(PYTHON) doc/plot_thd.py --model build/model
 	$(PYTHON) doc/plot_noise.py --model build/model

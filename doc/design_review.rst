@@ -38,8 +38,8 @@ First review of the plan
    * - 5
      - G2's output conductance and the device capacitance on fout, both multiplied by A + 1, move p2 by up to 19%, which a model from I(vp - vn) and the netlist capacitors misses.
      - serious
-     - G2's mirror is L = 20 um. The model will take I(vp - vn, vout) and the device capacitances.
-     - Waits for the model bench, which is not built yet (signoff/pending).
+     - G2's mirror is L = 20 um. The model takes I(vp - vn, vout) from DC sweeps of the extracted core and the capacitance matrix, device capacitance included, from its .ac admittance (doc/model.rst).
+     - Rows model_low and model_high at every corner. With G2's output conductance set to zero the same model is off by -5.2 to -6.8%, and with it +1.5 to +1.9% (doc/model.rst).
    * - 6
      - The THD bench drove the nominal frequency, and one rescale of the drive can land below 0.6 Vpp.
      - serious
@@ -54,7 +54,7 @@ First review of the plan
      - A 400 um2 G3 adds 0.5 to 0.9 pF on fout, counted twelvefold in p2.
      - minor
      - G3 pair devices of 40 um2 (W = 2 um, L = 20 um).
-     - ``mc`` rows offset and offset_corners, and the settled rows under a tone (item 11).
+     - ``mc`` rows offset and offset_corners, and the settled rows under a tone (item 11). The model bench's capacitance matrix puts 23.48 pF on fout at tt, 0.52 pF above C2 and C3 (three units of 7.65 pF, the unit taken from C1's 15.31 pF in the same matrix), so wiring and device capacitance together stay near the 0.5 pF that the layout allowed.
    * - 9
      - Power-up was never simulated, RANGE switched one way only, and the crossing runs were missing.
      - minor
@@ -162,4 +162,4 @@ A second reading of the plan and the specification, with no simulation, found fo
      - Rows that the specification sets on extracted transistors were judged on the schematic, and 1 pF of fout wiring would have moved f0 by 2%.
      - serious
      - Held. The core is drawn, signoff/core.toml (kind analog) holds its DRC, LVS and extraction, and in signoff/channel.toml the core has its layout and extracted netlist, so every channel bench joins the extracted core to the schematic buffer and bank. The run logs' cells.spice holds the extracted core.
-     - Every row of signoff/channel.toml except those of op, ota_dc and pres, which stay on schematic blocks (signoff/pending, schematic_block_benches).
+     - Every row of signoff/channel.toml except those of op, ota_dc and pres, which build blocks from their schematics because they read device operating points or force a node inside a block, and the extracted netlist renumbers its devices. The range ratios are also taken on the extracted core by the model bench (rows g1_range_ratio_extracted and g2_range_ratio_extracted).

@@ -23,6 +23,8 @@ EXTRACTED = "extracted core"
 SCHEMATIC = "schematic"
 MODEL = "model"
 MODEL_BENCH = "model"
+# figures of the model bench read straight from its DC sweeps of the extracted core
+EXTRACTED_MODEL_FIGURES = ("model.g1_ratio", "model.g2_ratio")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 RANGES = ("low", "high")
 THD_AMPLITUDE_VPP = 0.6
@@ -417,6 +419,8 @@ class Views:
         return self.cache[folder]
 
     def of_value(self, row, value):
+        if row.bench == MODEL_BENCH and row.figure in EXTRACTED_MODEL_FIGURES:
+            return EXTRACTED
         if row.bench == MODEL_BENCH:
             return MODEL
         views = {self.of_folder(folder) for folder in self.folders(row, value)}
@@ -863,7 +867,7 @@ The model steps a fixed drive upward and then downward from f0/2 to 2 f0, and th
 def pending_section(pending):
     return f"""## Open items
 
-The items of signoff/pending below are still open. A run ends in SIGNOFF OPEN while any of them fails, and the channel is signed off only when a run ends in SIGNOFF PASS.
+The items of signoff/pending below are still open. A key of the form NAME:CHECK:ITEM keeps a run at SIGNOFF OPEN while its item fails. A key without a colon is an item of the project's own, which the sign-off does not judge, so it stays open whatever the verdict.
 
 {table(["item", "reason"], [[f"`{key}`", reason] for key, reason in pending])}"""
 

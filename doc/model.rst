@@ -1,0 +1,188 @@
+State-space model
+=================
+
+The model describes the channel by the node equations of va, vb and fout, with every OTA as its
+large-signal DC curve at the corner. It is used for the records that are too long for CI (THD
+against amplitude, dynamic range, stepped sweeps and the jump-resonance check) and is held against
+the extracted transistors on the centre frequency by the rows model_low and model_high.
+
+Equations
+---------
+
+With x = (va, vb, fout) and vin the input, the model (python/bandpass/model.py) integrates
+
+.. code-block:: text
+
+   C dx/dt = i(x) - c_in dvin/dt
+
+   i_va   = I1(vref - va, va)   - load_va(va)
+   i_vb   = I3(fout - vref, vb) - load_vb(vb)
+   i_fout = I2(va - vb, fout)   - load_fout(fout)
+
+C is the 3 by 3 capacitance matrix of the extracted core with each OTA joined to its net. It holds
+C1, 11·C1, C2, 11·C2, C3, the wiring and the device capacitance, and c_in is the column that couples
+the input through C1. I1, I2 and I3 are the output currents of G1, G2 and G3 against their
+differential input and their output voltage, so G2's output conductance, which the upper pole
+counts twelvefold, is part of I2. The loads are the currents that va, vb and fout draw through the
+pseudo-resistors and gates with every OTA output held elsewhere. The buffer is taken as a linear
+gain, out/fout at f0 from the channel's own .ac, and its noise is left out (about 8 uV against 180 uV).
+
+Where the parameters come from
+------------------------------
+
+The ``model`` bench (benches/model.py) is one command bench. At each corner it writes its own decks,
+includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the extracted core, the schematic buffer and bank),
+runs them, and stores the results in blocks.json in its run folder. Nothing is shared with the other
+benches, and nothing is cached.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - what it runs
+     - what the model takes
+   * - channel_low, channel_high
+     - the channel loaded by a second channel, as in ac_low: .op, .ac, .noise at out
+     - operating point, the channel's response (f0 against the model), its output noise
+   * - blocks_low, blocks_high
+     - copy J: every net held by a source, each OTA joined to its net, .ac at 700 Hz or 3.5 kHz
+       with one source driven at a time. Copy O: OTA outputs held, .noise of each output current
+     - C = Im(Y)/ω, current-noise densities of G1, G2, G3 and both pseudo-resistors
+   * - curves_low, curves_high
+     - copy D: nets and OTA outputs held, DC sweeps of each OTA's input against its output level
+     - I1, I2, I3 on cubic splines, and the net loads
+
+For G2 the sweep moves va and takes vb to 2·vcm − va, so the common mode stays at the operating
+point. G2's output axis runs in 25 mV steps from 0 to 1.4 V, because its output device leaves
+saturation near the swing ends (below).
+
+Large signal and jump resonance
+-------------------------------
+
+The periodic state under a tone is found by shooting: the state at phase zero is corrected by
+Newton's method until one period of integration returns to it. G3's slow loop settles this way in a
+few steps, where a plain transient would need about 300 ms. THD is taken from harmonics 2 to 9 of
+that period. A stepped sweep starts each frequency from the state that the previous one ended in,
+upwards and then downwards.
+
+The describing function follows Salthouse, chapter 3 (Jump Resonance), section 3 (Graphical Method).
+G2 alone is nonlinear, with N(A) = (1/πA)∫I2(vd0 + A sin θ) sin θ dθ from its curve. The linear
+system with G2's transconductance set to N(A) gives G2's input amplitude, and every amplitude at
+which the two agree is an operating point. More than one operating point at a frequency predicts a
+jump. The state-space sweep is the check of chapter 3, section 6 (State Space Analysis).
+
+Running the model
+-----------------
+
+``make model ARGS="--range high --amp 0.6 --sweep up,down"`` reads the newest blocks.json that a
+model bench wrote (build/signoff/channel, then build/signoff/channel.sim.model, then build/model/sim)
+and runs the bench first where there is none. The README lists the arguments.
+``make model-records`` writes build/model/CORNER/RANGE.json for the datasheet.
+
+Agreement with the transistors
+------------------------------
+
+From ``signoff sim signoff/channel.toml model`` at each corner, with the extracted core, and the
+model run on the same block simulations. The channel's noise is the .noise of the channel deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, band
+     - model f0 (Hz)
+     - channel f0 (Hz)
+     - error
+     - error without go2
+     - model THD at 0.6 Vpp
+     - channel THD (thd bench)
+     - model noise (uVrms)
+     - channel noise (uVrms)
+   * - tt, low
+     - 697.9
+     - 685.3
+     - +1.83%
+     - −6.70%
+     - 0.383%
+     - 0.483%
+     - 179.7
+     - 183.5
+   * - tt, high
+     - 3419.7
+     - 3361.3
+     - +1.74%
+     - −5.22%
+     - 0.311%
+     - 0.420%
+     - 183.2
+     - 188.5
+   * - slow_cold, low
+     - 593.3
+     - 582.3
+     - +1.89%
+     - −6.83%
+     - 0.451%
+     - 0.551%
+     - 163.5
+     - 167.0
+   * - slow_cold, high
+     - 2907.2
+     - 2854.8
+     - +1.83%
+     - −5.33%
+     - 0.347%
+     - 0.413%
+     - 170.7
+     - 175.8
+   * - fast_hot, low
+     - 834.8
+     - 822.7
+     - +1.48%
+     - −6.82%
+     - 0.334%
+     - 0.399%
+     - 201.3
+     - 205.2
+   * - fast_hot, high
+     - 4094.5
+     - 4033.6
+     - +1.51%
+     - −5.21%
+     - 0.250%
+     - 0.312%
+     - 200.2
+     - 205.7
+
+The column without go2 sets G2's output conductance to zero in the same model. The model would then
+miss the locked 5% at every corner, which confirms the second review's finding on go2. The channel
+THD is the thd bench's settled figure from the sign-off run. The model reads about 0.1 points lower,
+because the buffer's own distortion, G2's common-mode dependence and the voltage dependence of the
+device capacitance are not in it.
+
+The remaining f0 error of +1.5 to +1.9% is not from the curves. A model built from the admittance
+matrix alone at 700 Hz, with no DC curve, gives +2.3% at tt. The matrix is taken at one frequency,
+while G3's mirror has a pole of a few hundred hertz (its transconductance at 700 Hz is half its DC
+slope), so the pole-zero pair that G3 adds near f0 is not exact in either form. Refining the G2
+output axis from 100 mV to 25 mV steps moved the model's f0 by 0.2%.
+
+At 0.6 Vpp the describing function gives one operating point from f0/2 to 2·f0 in both bands at
+every corner, and the model's upward and downward sweeps agree to 0.0001 dB. The transistor sweep
+bench at tt (high band) shows at most 0.002 dB. The model reaches 1% THD at 0.90 to 1.04 Vpp,
+depending on band and corner (make model-records).
+
+With the shorted degeneration device of the planted fault g2_degeneration_shorted, the model bench
+at tt gave a low-band model f0 of 796.7 Hz (channel 783.1 Hz, error +1.75%) and a model THD of
+0.92% at 0.6 Vpp, against 0.38% on the clean core. The transistor thd bench gave 0.82% against 0.48%.
+
+Problems met
+------------
+
+- The first THD curve zigzagged with amplitude (0.39% at 0.6 Vpp, 0.81% at 0.7 Vpp, 0.67% at
+  0.8 Vpp). G2's output axis had 100 mV steps, and the spline could not follow the output device as
+  it left saturation at the swing ends. With 25 mV steps the curve rises smoothly (0.38% at 0.6 Vpp,
+  0.72% at 1.0 Vpp at tt, low band).
+- Under the sign-off's ngspice compatibility mode (ngbehavior=hsa, from its .spiceinit) each DC
+  sweep point takes about 20 times longer than without it, and more Newton steps (itl2) do not help.
+  The grids are therefore fine only on G2's output axis, and the model bench takes 4 to 5 minutes
+  a corner.
+- The describing function first looked past the end of G2's sweep and clipped the curve there. It
+  now stops at the sweep's end less the operating-point offset.
