@@ -8,7 +8,7 @@ CORE := signoff/core.toml
 CROSSINGS := runs/crossings.toml
 CROSSING_CORNERS := slow_cold_high_supply fast_hot_low_supply slow_cold_cap_low fast_hot_cap_high
 CROSSING_BENCHES := ota_dc pres op supply mc ac_low ac_high bands noise_low noise_high \
-                    loop_low loop_high func thd_low thd_high
+                    loop_low loop_high func thd_low thd_high model
 RANGE ?= low
 JOBS ?= $(shell nproc)
 

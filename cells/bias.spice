@@ -23,23 +23,27 @@ XMS2 high_gate rangeb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 
 
 * Mirror into the G1 tail reference
 * G1 and G2 keep this current in both ranges, because their high-range slices are switched on instead.
-* The kit's models end at L=20.2, so every L=40 device is two L=20 devices in series.
-* The tails outside must be built the same way, as copies of this W=4 unit (m and mult), because
-* a single W=32 device carries about 30% less than eight units.
-XMPg1a g1_mid vbg1 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail unit, W=4 L=40 in two halves
-XMPg1b vbg1 vbg1 g1_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower half of the unit
-XMCg1l vbg1 ibias g1_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ same current density as XMC0
-XMNg1_1 g1_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
-XMNg1_2 g1_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+* The reference is a wide, short device instead of a copy of the W=4 L=40 tail unit. In the kit, the
+* threshold of such a device falls faster with temperature than that of a W=4 unit, so the tails take
+* about 4% more of the reference at 0 C and 5% less at 70 C than at 27 C. That cancels most of the rise
+* of the lvt pair's gm/Id with temperature, which moved G1 by -6% and +8% over 0 to 70 C on a plain copy.
+* The ratio rests on how the kit scales the threshold's temperature coefficient with W and L, so
+* measure it again after any change of W or L here.
+XMPg1 vbg1 vbg1 vdd vdd sky130_fd_pr__pfet_01v8 W=14.3 L=5 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ 10 nA in each W=4 L=40 tail unit at 27 C from 200 nA
+XMCg1l vbg1 ibias g1_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=40 m=40 $ same current density as XMC0
+XMNg1 g1_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40 $ 40 unit copies, 200 nA
 
 * Mirror into the G2 tail reference
-XMPg2a g2_mid vbg2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail unit, W=4 L=40 in two halves
-XMPg2b vbg2 vbg2 g2_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower half of the unit
-XMCg2l vbg2 ibias g2_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ same current density as XMC0
-XMNg2_1 g2_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
-XMNg2_2 g2_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
+* A wide reference as at G1. G2's pair needs a smaller correction, which the L=40 stack gives.
+* The kit's models end at L=20.2, so every L=40 device is two L=20 devices in series.
+XMPg2a g2_mid vbg2 vdd vdd sky130_fd_pr__pfet_01v8 W=16.3 L=20 ad=4.727 as=4.727 pd=33.18 ps=33.18 $ 10 nA in each W=4 L=40 tail unit at 27 C from 30 nA
+XMPg2b vbg2 vbg2 g2_mid vdd sky130_fd_pr__pfet_01v8 W=16.3 L=20 ad=4.727 as=4.727 pd=33.18 ps=33.18 $ lower half of the stack
+XMCg2l vbg2 ibias g2_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6 $ same current density as XMC0
+XMNg2 g2_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6 $ 6 unit copies, 30 nA
 
 * Mirror into the buffer tail reference
+* The buffer's tail is built as copies of this W=4 unit (m and mult), because a single W=32 device
+* carries about 30% less than eight units.
 XMPbufa buf_mid vbbuf vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail unit, W=4 L=40 in two halves
 XMPbufb vbbuf vbbuf buf_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower half of the unit
 XMCbufl vbbuf ibias buf_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ same current density as XMC0

@@ -19,7 +19,7 @@ First review of the plan
      - A degeneration gate driven from the bias bank moves G by a factor of 2 with supply, or drifts 60 mV over temperature.
      - serious
      - Degeneration devices of the pair's flavour, length and well. Their gates sit on the two inputs (item c), so they track the pair even more closely than a gate at vref.
-     - ``ota_dc`` at tt with ``--at vdd=1.62,1.98``: G1 within 0.13% and G2 within 1.1% of 1.8 V. With ``--at temp=0,70``: G1 -5.9% and +7.9%, G2 -3.0% and +4.5%, so the 3% target is missed over temperature (signoff/pending, temperature_flatness). f0 meets its rows at every corner and crossing.
+     - ``ota_dc`` at tt with ``--at vdd=1.62,1.98``: G1 within 0.13% and G2 within 1.1% of 1.8 V. With ``--at temp=0,70`` the first bank gave G1 -5.9% and +7.9% and G2 -3.0% and +4.5%, from the lvt pairs' gm/Id rising with temperature. The G1 and G2 reference diodes are now wide devices whose threshold falls faster with temperature, and G1 moves -2.2% and +2.4%, G2 -0.1% and +0.7% (doc/g_temperature.rst).
    * - 2
      - No pair flavour fits the headroom window: the G2 pair leaves saturation at fout = 0.9 V at fast_hot, or the tail collapses at slow_cold.
      - serious

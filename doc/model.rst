@@ -82,8 +82,11 @@ and runs the bench first where there is none. The README lists the arguments.
 Agreement with the transistors
 ------------------------------
 
-From ``signoff sim signoff/channel.toml model`` at each corner, with the extracted core, and the
-model run on the same block simulations. The channel's noise is the .noise of the channel deck.
+From the model bench of the channel sign-off run of 2026-12-21 (``signoff run signoff/channel.toml``),
+which simulated the extracted core, and ``make model-records`` on the same block simulations. The
+bench's own ``signoff sim`` runs at each corner gave the same figures. The channel's noise is the
+.noise of the bench's channel deck, and the column without go2 is the same model with G2's output
+conductance set to zero.
 
 .. list-table::
    :header-rows: 1
@@ -152,11 +155,11 @@ model run on the same block simulations. The channel's noise is the .noise of th
      - 200.2
      - 205.7
 
-The column without go2 sets G2's output conductance to zero in the same model. The model would then
-miss the locked 5% at every corner, which confirms the second review's finding on go2. The channel
-THD is the thd bench's settled figure from the sign-off run. The model reads about 0.1 points lower,
-because the buffer's own distortion, G2's common-mode dependence and the voltage dependence of the
-device capacitance are not in it.
+Without go2 the model would miss the 5% of model_low and model_high at every corner, which confirms
+review item 5 on G2's output conductance (doc/design_review.rst). The channel
+THD is the thd bench's settled figure from the sign-off run. The model reads 0.07 to 0.11 points
+lower. The buffer's own distortion, G2's dependence on its input common mode and the voltage
+dependence of the device capacitance are not in the model, and their shares were not measured.
 
 The remaining f0 error of +1.5 to +1.9% is not from the curves. A model built from the admittance
 matrix alone at 700 Hz, with no DC curve, gives +2.3% at tt. The matrix is taken at one frequency,
@@ -186,3 +189,7 @@ Problems met
   a corner.
 - The describing function first looked past the end of G2's sweep and clipped the curve there. It
   now stops at the sweep's end less the operating-point offset.
+- The sweep bench's post script refused a complete record once the bank changed f0 to 3369.8156 Hz.
+  The deck echoes fc to six digits, and the record's end fell 1.7e-6 short of 280 periods of the
+  echoed value, against a tolerance of 1e-6. The tolerance is now 1e-5. The stretch row
+  sweep_updown had printed "not measured" in that run.

@@ -1,5 +1,4 @@
 """Model noise and dynamic range"""
-import argparse
 import math
 import os
 import sys
@@ -9,23 +8,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
-from bandpass.datasheet import CORNERS, RANGES, DatasheetError, load_models  # noqa: E402
+from bandpass.datasheet import CORNERS, plot_options, RANGES, save_plot  # noqa: E402
 
 COLOURS = {"low": "tab:blue", "high": "tab:red"}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the model's noise spectrum and dynamic-range curve.")
-    parser.add_argument("--model", default="build/model", help="folder of the model records")
-    parser.add_argument("--corner", default="tt", choices=CORNERS)
-    parser.add_argument("--out", default=os.path.join(os.path.dirname(__file__), "noise.png"))
-    arguments = parser.parse_args()
-
-    print(f"plot: reading the model records in {arguments.model}")
-    try:
-        models = load_models(arguments.model, CORNERS)
-    except DatasheetError as error:
-        raise SystemExit(f"plot: error: {error}")
+    arguments, models = plot_options("Plot the model's noise spectrum and dynamic-range curve.",
+                                     os.path.join(os.path.dirname(__file__), "noise.png"), corner=True)
 
     figure, (spectrum, curve) = plt.subplots(1, 2, figsize=(6, 3.4), dpi=100)
     for band in RANGES:
@@ -53,13 +43,7 @@ def main():
     curve.set_xlabel("output amplitude (Vpp)", fontsize=8)
     curve.set_ylabel("dB", fontsize=8)
     curve.set_title(f"Dynamic range at {arguments.corner}, model", fontsize=8)
-    for axes in (spectrum, curve):
-        axes.tick_params(labelsize=7)
-        axes.grid(True, which="both", alpha=0.3)
-        axes.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(arguments.out)
-    print(f"plot: wrote {arguments.out}")
+    save_plot(figure, (spectrum, curve), arguments.out)
 
 
 if __name__ == "__main__":

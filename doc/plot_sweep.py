@@ -1,5 +1,4 @@
 """Model stepped sweeps"""
-import argparse
 import os
 import re
 import sys
@@ -10,7 +9,7 @@ import matplotlib.pyplot as plt
 from matplotlib.ticker import LogLocator, NullFormatter, ScalarFormatter
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
-from bandpass.datasheet import CORNERS, RANGES, DatasheetError, load_models  # noqa: E402
+from bandpass.datasheet import CORNERS, plot_options, RANGES, save_plot  # noqa: E402
 
 STEP = re.compile(r"^sweep:\s+([0-9.eE+-]+) Hz up ([0-9.eE+-]+) Vpp down ([0-9.eE+-]+) Vpp")
 
@@ -29,18 +28,8 @@ def transistor_steps(path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the model's up and down sweeps with the describing-function branches.")
-    parser.add_argument("--model", default="build/model", help="folder of the model records")
-    parser.add_argument("--run", default="build/signoff/channel", help="channel sign-off run folder")
-    parser.add_argument("--corner", default="tt", choices=CORNERS)
-    parser.add_argument("--out", default=os.path.join(os.path.dirname(__file__), "sweep.png"))
-    arguments = parser.parse_args()
-
-    print(f"plot: reading the model records in {arguments.model}")
-    try:
-        models = load_models(arguments.model, CORNERS)
-    except DatasheetError as error:
-        raise SystemExit(f"plot: error: {error}")
+    arguments, models = plot_options("Plot the model's up and down sweeps with the describing-function branches.",
+                                     os.path.join(os.path.dirname(__file__), "sweep.png"), corner=True, run=True)
 
     # The sweep bench runs the high band at tt alone
     bench = os.path.join(arguments.run, "spec", "sweep", "tt", "post.log")
@@ -70,12 +59,7 @@ def main():
         axes.xaxis.set_major_locator(LogLocator(subs=(1, 2, 5)))
         axes.xaxis.set_major_formatter(ScalarFormatter())
         axes.xaxis.set_minor_formatter(NullFormatter())
-        axes.tick_params(labelsize=7)
-        axes.grid(True, which="both", alpha=0.3)
-        axes.legend(fontsize=6)
-    figure.tight_layout()
-    figure.savefig(arguments.out)
-    print(f"plot: wrote {arguments.out}")
+    save_plot(figure, panels, arguments.out)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 """Model THD against amplitude"""
-import argparse
 import os
 import sys
 
@@ -8,7 +7,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
-from bandpass.datasheet import CORNERS, DatasheetError, load_models  # noqa: E402
+from bandpass.datasheet import CORNERS, plot_options  # noqa: E402
 
 COLOURS = {"low": "tab:blue", "high": "tab:red"}
 STYLES = {"slow_cold": ":", "tt": "-", "fast_hot": "--"}
@@ -16,17 +15,8 @@ MARKERS = {"slow_cold": "v", "tt": "o", "fast_hot": "^"}
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Plot the model's THD against output amplitude.")
-    parser.add_argument("--model", default="build/model", help="folder of the model records")
-    parser.add_argument("--out", default=os.path.join(os.path.dirname(__file__), "thd.png"))
-    arguments = parser.parse_args()
-
-    # Read every record before drawing, so a bad one stops the plot
-    print(f"plot: reading the model records in {arguments.model}")
-    try:
-        models = load_models(arguments.model, CORNERS)
-    except DatasheetError as error:
-        raise SystemExit(f"plot: error: {error}")
+    arguments, models = plot_options("Plot the model's THD against output amplitude.",
+                                     os.path.join(os.path.dirname(__file__), "thd.png"))
 
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
     for (corner, band), record in models.items():

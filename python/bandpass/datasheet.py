@@ -1053,3 +1053,33 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# Shared front of the plot generators in doc/
+
+def plot_options(description, image, corner=False, run=False):
+    """Parse a plot generator's arguments and read the model records; return (arguments, records)."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--model", default="build/model", help="folder of the model records")
+    if run:
+        parser.add_argument("--run", default="build/signoff/channel", help="channel sign-off run folder")
+    if corner:
+        parser.add_argument("--corner", default="tt", choices=CORNERS)
+    parser.add_argument("--out", default=image)
+    arguments = parser.parse_args()
+    print(f"plot: reading the model records in {arguments.model}")
+    try:
+        return arguments, load_models(arguments.model, CORNERS)
+    except DatasheetError as error:
+        raise SystemExit(f"plot: error: {error}")
+
+
+def save_plot(figure, panels, out):
+    """Give every panel the common grid, ticks and legend, then write the image."""
+    for axes in panels:
+        axes.tick_params(labelsize=7)
+        axes.grid(True, which="both", alpha=0.3)
+        axes.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"plot: wrote {out}")

@@ -1,6 +1,6 @@
 # weightcap-bandpass
 
-weightcap-bandpass is a second-order audio bandpass channel for the analog front end of a hearing aid or cochlear implant, on SKY130. A capacitive divider of ratio 12 sits at the input of each subthreshold transconductor, so OTAs with a linear range of about 150 mV carry a 0.6 Vpp output. The channel has two bands, 700 Hz and 3.5 kHz, selected by a static `range` pin, and draws 2.9 uA in the high band.
+weightcap-bandpass is a second-order audio bandpass channel for the analog front end of a hearing aid or cochlear implant, on SKY130. A capacitive divider of ratio 12 sits at the input of each subthreshold transconductor, so OTAs with a linear range of about 150 mV carry a 0.6 Vpp output. The channel has two bands, 700 Hz and 3.5 kHz, selected by a static `range` pin, and draws 3.1 uA in the high band.
 
 ```
 in ──C1──┬── va ──────────── G2(+)      G2 out ──┬── fout ── buffer ── out
@@ -62,7 +62,7 @@ The drawn core passes the kit's KLayout DRC deck and Magic's full rules, and LVS
 
 ## Using the channel
 
-RANGE is static. After RANGE goes from low to high, the gain at 3.5 kHz is within 0.5 dB of its final value after 5.7 ms (7.1 ms at slow_cold), because slice B's tail gate lines must charge. From high to low it settles within 1.4 ms. These figures come from the `func` bench on the extracted core in the sign-off run.
+RANGE is static. After RANGE goes from low to high, the gain at 3.5 kHz is within 0.5 dB of its final value after 2.9 ms at tt and slow_cold and 1.4 ms at fast_hot, because slice B's tail gate lines must charge. From high to low it settles within 1.4 ms. The bench reads the gain in windows of 1.43 ms, so each time is rounded up to a whole window. These figures come from the `func` bench on the extracted core in the sign-off run.
 
 After the supply comes up, fout enters and stays within 20 mV of vref after 0.58 s at slow_cold in the low band, while G3 recharges vb through its tail (doc/recorded_runs.rst). A system that switches the channel on must allow that long before the filter output is valid.
 
