@@ -82,7 +82,7 @@ and runs the bench first where there is none. The README lists the arguments.
 Agreement with the transistors
 ------------------------------
 
-From the model bench of the channel sign-off run of 2026-12-21 (``signoff run signoff/channel.toml``),
+From the model bench of the channel sign-off run of 2026-12-22 (``signoff run signoff/channel.toml``),
 which simulated the extracted core, and ``make model-records`` on the same block simulations. The
 bench's own ``signoff sim`` runs at each corner gave the same figures. The channel's noise is the
 .noise of the bench's channel deck, and the column without go2 is the same model with G2's output
@@ -101,67 +101,67 @@ conductance set to zero.
      - model noise (uVrms)
      - channel noise (uVrms)
    * - tt, low
-     - 697.9
-     - 685.3
+     - 699.5
+     - 687.0
      - +1.83%
      - −6.70%
-     - 0.383%
-     - 0.483%
-     - 179.7
-     - 183.5
+     - 0.382%
+     - 0.482%
+     - 178.9
+     - 182.9
    * - tt, high
-     - 3419.7
-     - 3361.3
+     - 3428.3
+     - 3369.6
      - +1.74%
      - −5.22%
      - 0.311%
-     - 0.420%
-     - 183.2
-     - 188.5
+     - 0.418%
+     - 182.8
+     - 189.1
    * - slow_cold, low
-     - 593.3
-     - 582.3
-     - +1.89%
-     - −6.83%
+     - 611.9
+     - 601.0
+     - +1.82%
+     - −6.88%
      - 0.451%
-     - 0.551%
-     - 163.5
+     - 0.553%
+     - 163.3
      - 167.0
    * - slow_cold, high
-     - 2907.2
-     - 2854.8
-     - +1.83%
-     - −5.33%
-     - 0.347%
-     - 0.413%
-     - 170.7
-     - 175.8
+     - 2998.4
+     - 2946.0
+     - +1.78%
+     - −5.36%
+     - 0.346%
+     - 0.416%
+     - 170.2
+     - 176.2
    * - fast_hot, low
-     - 834.8
-     - 822.7
-     - +1.48%
-     - −6.82%
-     - 0.334%
-     - 0.399%
-     - 201.3
-     - 205.2
+     - 804.4
+     - 791.8
+     - +1.59%
+     - −6.72%
+     - 0.336%
+     - 0.397%
+     - 199.8
+     - 204.0
    * - fast_hot, high
-     - 4094.5
-     - 4033.6
-     - +1.51%
-     - −5.21%
-     - 0.250%
-     - 0.312%
-     - 200.2
-     - 205.7
+     - 3946.0
+     - 3882.7
+     - +1.63%
+     - −5.13%
+     - 0.253%
+     - 0.306%
+     - 200.0
+     - 206.6
 
 Without go2 the model would miss the 5% of model_low and model_high at every corner, which confirms
 review item 5 on G2's output conductance (doc/design_review.rst). The channel
-THD is the thd bench's settled figure from the sign-off run. The model reads 0.07 to 0.11 points
+THD is the thd bench's settled figure from the sign-off run. The model reads 0.05 to 0.11 points
 lower. The buffer's own distortion, G2's dependence on its input common mode and the voltage
 dependence of the device capacitance are not in the model, and their shares were not measured.
 
-The remaining f0 error of +1.5 to +1.9% is not from the curves. A model built from the admittance
+The remaining f0 error of +1.6 to +1.9% is not from the curves. A model built from the admittance
 matrix alone at 700 Hz, with no DC curve, gives +2.3% at tt. The matrix is taken at one frequency,
 while G3's mirror has a pole of a few hundred hertz (its transconductance at 700 Hz is half its DC
 slope), so the pole-zero pair that G3 adds near f0 is not exact in either form. Refining the G2
@@ -169,12 +169,15 @@ output axis from 100 mV to 25 mV steps moved the model's f0 by 0.2%.
 
 At 0.6 Vpp the describing function gives one operating point from f0/2 to 2·f0 in both bands at
 every corner, and the model's upward and downward sweeps agree to 0.0001 dB. The transistor sweep
-bench at tt (high band) shows at most 0.002 dB. The model reaches 1% THD at 0.90 to 1.04 Vpp,
+bench at tt (high band) shows at most 0.001 dB. The model reaches 1% THD at 0.89 to 1.04 Vpp,
 depending on band and corner (make model-records).
 
-With the shorted degeneration device of the planted fault g2_degeneration_shorted, the model bench
-at tt gave a low-band model f0 of 796.7 Hz (channel 783.1 Hz, error +1.75%) and a model THD of
-0.92% at 0.6 Vpp, against 0.38% on the clean core. The transistor thd bench gave 0.82% against 0.48%.
+With the shorted degeneration device of the planted fault g2_degeneration_shorted, applied to a copy
+of the project and rebuilt with ``make extracted``, ``signoff sim`` of the model bench at tt gave a
+low-band model f0 of 799.9 Hz (channel 785.0 Hz, error +1.89%) and a model THD of 0.89% at 0.6 Vpp,
+against 0.38% on the clean core. The thd_low bench on the same copy gave 0.83% against 0.48%. The
+bench's G2 range ratio fell to 3.99, so the row g2_range_ratio_extracted fails as well as f0_low,
+which the fault entry names.
 
 Problems met
 ------------

@@ -865,6 +865,10 @@ The model steps a fixed drive upward and then downward from f0/2 to 2 f0, and th
 
 
 def pending_section(pending):
+    if not pending:
+        return """## Open items
+
+signoff/pending is empty, so no row, cell or fault of the specification is open."""
     return f"""## Open items
 
 The items of signoff/pending below are still open. A key of the form NAME:CHECK:ITEM keeps a run at SIGNOFF OPEN while its item fails. A key without a colon is an item of the project's own, which the sign-off does not judge, so it stays open whatever the verdict.
