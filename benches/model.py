@@ -1,9 +1,7 @@
 """Model bench: block simulations, the model's centre frequency and its error against the channel."""
 import json
-import math
 import os
 import subprocess
-import sys
 
 import numpy as np
 
@@ -21,7 +19,7 @@ rrg rg range 10k
 PTAT = "20n*(temper+273.15)/300.15"
 VREF = 0.6
 
-# sweep grids of the OTA curves, in volts about the operating point
+# sweep grids of the OTA curves in volts, about the operating point except G2's output axis
 G1_INPUT = (-0.2, 0.2, 0.005)
 G1_OUTPUT = (-0.15, 0.15, 0.075)
 G2_INPUT = (-0.1, 0.1, 0.005)
@@ -72,7 +70,7 @@ print v(xdut.va) v(xdut.vb) v(xdut.fout) v(out)
 ac dec 200 10 100k
 write {name}_ac.raw v(in) v(out) v(xdut.fout)
 noise v(out) vsrc dec 50 100 10k 1
-setplot noise1
+setplot previous
 write {name}_noise.raw onoise_spectrum
 .endc
 .end
