@@ -128,6 +128,6 @@ The drawn core adds va and vb as ports, and each OTA output (g1out, g2out, g3out
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | runs/ | the crossing configuration, outside the sign-off |
-| doc/ | design review table, layout, recorded runs and notes on design failures |
+| doc/ | the datasheet (generated), the model, design review table, layout, recorded runs, notes on design failures, and the plot generators |
 
 The reference documents are cited by title: C. D. Salthouse, "Analog Adaptive Nonlinear Filtering and Spectral Analysis for Low-Power Audio Applications" (PhD thesis, MIT, 2006), chapter 2 for the capacitive attenuation filter, chapter 1, section 2A, for the degeneration techniques and chapter 4, section 2A, for the degenerated transconductor. The model follows chapter 3 (Jump Resonance), section 3 for the describing-function graphical method and section 6 for the state-space analysis.
