@@ -154,9 +154,10 @@ def run(folder, name, text):
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     with open(log_path) as log:
         text = log.read()
-    if status != 0 or "error" in text.lower() and "no error" not in text.lower():
-        bad = [line for line in text.splitlines() if "error" in line.lower()][:5]
-        raise SystemExit(f"model: {name}.sp failed (exit {status}): {' | '.join(bad)}")
+    # ngspice can exit 0 after a failed command, and may print its message mid-line
+    bad = [line for line in text.splitlines() if "error" in line.lower()]
+    if status != 0 or bad:
+        raise SystemExit(f"model: {name}.sp failed (exit {status}): {' | '.join(bad[:5])}")
     return text
 
 

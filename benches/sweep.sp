@@ -50,7 +50,9 @@ set drive = "$&drive"
 alterparam fc = $centre
 alterparam amp = $drive
 reset
-let tstop = 280/f0
+
+* Run 1/fc past the last step, because fc and tstop pass through six-digit strings
+let tstop = 281/$centre
 let tmax = 1/(f0*200)
 set tstop = "$&tstop"
 set tmax = "$&tmax"

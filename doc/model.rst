@@ -193,6 +193,7 @@ Problems met
 - The describing function first looked past the end of G2's sweep and clipped the curve there. It
   now stops at the sweep's end less the operating-point offset.
 - The sweep bench's post script refused a complete record once the bank changed f0 to 3369.8156 Hz.
-  The deck echoes fc to six digits, and the record's end fell 1.7e-6 short of 280 periods of the
-  echoed value, against a tolerance of 1e-6. The tolerance is now 1e-5. The stretch row
+  The deck passes fc and tstop through six-digit strings, and the transient ended 1.7e-6 short of the
+  last step that the stimulus, built from the rounded fc, actually ran. The deck now runs to 281/fc of
+  the rounded fc, one 1/fc past the last step, and the post keeps its 1e-6 check. The stretch row
   sweep_updown had printed "not measured" in that run.

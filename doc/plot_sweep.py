@@ -1,6 +1,5 @@
 """Model stepped sweeps"""
 import os
-import re
 import sys
 
 import matplotlib
@@ -9,22 +8,15 @@ import matplotlib.pyplot as plt
 from matplotlib.ticker import LogLocator, NullFormatter, ScalarFormatter
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "python"))
+from bandpass.blocks import BlockFileError  # noqa: E402
 from bandpass.datasheet import CORNERS, plot_options, RANGES, save_plot  # noqa: E402
-
-STEP = re.compile(r"^sweep:\s+([0-9.eE+-]+) Hz up ([0-9.eE+-]+) Vpp down ([0-9.eE+-]+) Vpp")
-
+from bandpass.report import sweep_steps  # noqa: E402
 
 def transistor_steps(path):
-    """Return the sweep bench's steps as (frequency, up, down) from its post log."""
     try:
-        with open(path) as log:
-            steps = [tuple(float(group) for group in match.groups())
-                     for match in map(STEP.match, log) if match]
-    except OSError as error:
-        raise SystemExit(f"plot: error: cannot read {path}: {error.strerror}")
-    if not steps:
-        raise SystemExit(f"plot: error: {path} holds no sweep steps")
-    return steps
+        return sweep_steps(path)
+    except BlockFileError as error:
+        raise SystemExit(f"plot: error: {error}")
 
 
 def main():

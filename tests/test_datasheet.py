@@ -123,6 +123,7 @@ Text after the table.
 RECORD = {
     "corner": "tt", "range": "low", "blocks": "build/model/tt/blocks.json", "view": "model",
     "f0_model_hz": 693.5, "f0_transistor_hz": 685.3, "f0_err_pct": 1.2, "q_model": 0.47,
+    "thd_at_amp": {"out_vpp": 0.6, "thd_pct": 0.3, "drive_vpk": 0.5},
     "response": {"freq_hz": [100, 700, 5000], "model_db": [-20, -3.5, -20], "transistor_db": [-20, -3.6, -20]},
     "thd": {"out_vpp": [0.2, 0.4, 0.8], "thd_pct": [0.1, 0.2, 0.4],
             "transistor_out_vpp": 0.602, "transistor_thd_pct": 0.48},
@@ -216,7 +217,7 @@ def test_datasheet_from_run(project):
     assert "mean ± 3 sigma spans -9.01 to 5.49 mV | met | extracted core, mc |" in sheet
     assert "| met (stretch) | extracted core, noise_low |" in sheet
     assert "| low | tt | 693.5 Hz | 685.3 Hz | 1.2% | ±5% | 0.47 |" in sheet
-    assert "| low | tt | 0.3% | 0.48% at 0.602 Vpp (record) | 181.3 uVrms | 185 uVrms |" in sheet
+    assert "| low | tt | 0.3% at 0.6 Vpp | 0.48% at 0.602 Vpp (record) | 181.3 uVrms | 185 uVrms |" in sheet
     assert "| `datasheet` | a check of the generator's own |" in sheet
     assert "Row `model_low` was not measured in this run (there is no [[bench]] named model yet)" in sheet
     assert "| core area, bounding box | at most 680,000 um² | 669,158 um² | pass | layout |" in sheet

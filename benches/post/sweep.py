@@ -25,8 +25,7 @@ def main():
     plot = rawfile.read(os.path.join(folder, "sweep.raw"))[-1]
     time, out = plot.scale, plot["v(out)"]
     steps = 2 * len(RATIOS)
-    # The deck echoes fc to six digits, so allow the record to end 1e-5 short of the printed end
-    if time[-1] < steps * STEP / centre * (1 - 1e-5):
+    if time[-1] < steps * STEP / centre * (1 - 1e-6):
         raise SystemExit(f"sweep: record ends at {time[-1]} s, before the last step")
 
     # Steps run up the ratios, then down them again

@@ -12,7 +12,6 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
 
 COMMAND = "make datasheet"
 MODULE = "python -m bandpass.datasheet"
@@ -27,7 +26,6 @@ MODEL_BENCH = "model"
 EXTRACTED_MODEL_FIGURES = ("model.g1_ratio", "model.g2_ratio")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 RANGES = ("low", "high")
-THD_AMPLITUDE_VPP = 0.6
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 PLOTS = ("response.png", "thd.png", "noise.png", "sweep.png", "layout.png")
@@ -289,6 +287,7 @@ NUMBER, OPTIONAL, LIST, LISTS, TEXT, FLAG = "number", "number or null", "list", 
 MODEL_SCHEMA = {
     "corner": TEXT, "range": TEXT, "blocks": TEXT, "view": TEXT,
     "f0_model_hz": NUMBER, "f0_transistor_hz": NUMBER, "f0_err_pct": NUMBER, "q_model": NUMBER,
+    "thd_at_amp": {"out_vpp": NUMBER, "thd_pct": NUMBER, "drive_vpk": NUMBER},
     "response": {"freq_hz": LIST, "model_db": LIST, "transistor_db": LIST},
     "thd": {"out_vpp": LIST, "thd_pct": LIST, "transistor_out_vpp": OPTIONAL, "transistor_thd_pct": OPTIONAL},
     "noise": {"freq_hz": LIST, "model_v2_per_hz": LIST, "transistor_v2_per_hz": LIST,
@@ -369,16 +368,6 @@ def load_models(folder, corners):
             records[corner, band] = load_model(path, corner, band)
             records[corner, band]["written"] = modified(path)
     return records
-
-
-def model_thd_at(record, amplitude=THD_AMPLITUDE_VPP):
-    """Return the model THD at amplitude, or None where the record does not reach it."""
-    order = np.argsort(record["thd"]["out_vpp"])
-    amplitudes = np.asarray(record["thd"]["out_vpp"])[order]
-    thd = np.asarray(record["thd"]["thd_pct"])[order]
-    if not amplitudes[0] <= amplitude <= amplitudes[-1]:
-        return None
-    return float(np.interp(amplitude, amplitudes, thd))
 
 
 # Views
@@ -797,9 +786,8 @@ def model_section(channel, models, model_folder):
                               quantity(record["f0_err_pct"], "%", 3), limit, number(record["q_model"], 3)])
 
             # Fall back to the sign-off THD where the record stores no transistor point
-            modelled = model_thd_at(record)
-            modelled = quantity(modelled, "%", 3) if modelled is not None else \
-                f"not reached (record ends at {number(max(record['thd']['out_vpp']))} Vpp)"
+            modelled = (f"{quantity(record['thd_at_amp']['thd_pct'], '%', 3)} at "
+                        f"{number(record['thd_at_amp']['out_vpp'], 3)} Vpp")
             if record["thd"]["transistor_thd_pct"] is not None:
                 transistor = (f"{quantity(record['thd']['transistor_thd_pct'], '%', 3)} at "
                               f"{number(record['thd']['transistor_out_vpp'], 3)} Vpp (record)")
@@ -853,7 +841,7 @@ The model is a state-space biquad. Each OTA in it is its large-signal curve, tak
 
 ### Distortion, noise and dynamic range
 
-THD is read at {THD_AMPLITUDE_VPP} Vpp output from the model's curve against amplitude. The dynamic range is the amplitude at 1% THD against the model's integrated noise.
+The model's THD is its periodic solution at the drive that gives the stated output at its own f0. The dynamic range is the amplitude at 1% THD against the model's integrated noise.
 
 {table(["band", "corner", "model THD", "transistor THD", "model noise", "transistor noise", "1% THD amplitude", "model dynamic range"], distortion)}
 

@@ -21,39 +21,48 @@ SWEEP_STEPS = 13
 
 def find_blocks(corner, root="."):
     """Return the newest block-simulation file of the corner that a model bench wrote."""
-    found = [os.path.join(root, folder, "model", corner, "blocks.json") for folder in RUN_FOLDERS]
-    found = [path for path in found if os.path.isfile(path)]
-    if not found:
+    path = newest([os.path.join(root, folder, "model", corner, "blocks.json") for folder in RUN_FOLDERS])
+    if not path:
         raise blocks.BlockFileError(
             f"no block simulation of corner {corner} under {', '.join(RUN_FOLDERS)}; "
             f"run 'signoff sim signoff/channel.toml model --corner {corner}' first")
-    return max(found, key=os.path.getmtime)
+    return path
+
+
+STEP = re.compile(r"^sweep:\s+([0-9.eE+-]+) Hz up ([0-9.eE+-]+) Vpp down ([0-9.eE+-]+) Vpp", re.MULTILINE)
+
+
+def newest(paths):
+    """Return the most recently written of the paths that exist, or None."""
+    found = [path for path in paths if os.path.isfile(path)]
+    return max(found, key=os.path.getmtime) if found else None
+
+
+def sweep_steps(path):
+    """Return the sweep bench's steps as (frequency, up, down) from its post log."""
+    try:
+        with open(path) as log:
+            steps = [tuple(float(value) for value in match.groups()) for match in STEP.finditer(log.read())]
+    except OSError as error:
+        raise blocks.BlockFileError(f"{path}: cannot read the sweep record ({error.strerror})") from None
+    if not steps:
+        raise blocks.BlockFileError(f"{path}: no sweep steps in the record")
+    return steps
 
 
 def transistor_sweep(corner, root="."):
-    """Return (path, [(freq, up, down)]) from the newest sweep bench record, or (None, [])."""
-    found = [os.path.join(root, folder, "sweep", corner, "post.log") for folder in SWEEP_FOLDERS]
-    found = [path for path in found if os.path.isfile(path)]
-    if not found:
-        return None, []
-    path = max(found, key=os.path.getmtime)
-    pattern = re.compile(r"sweep:\s+([0-9.]+) Hz up ([0-9.]+) Vpp down ([0-9.]+) Vpp")
-    with open(path) as log:
-        steps = [tuple(float(value) for value in match.groups()) for match in pattern.finditer(log.read())]
-    if not steps:
-        raise blocks.BlockFileError(f"{path}: no sweep steps in the record")
-    return path, steps
+    """Return (path, steps) from the newest sweep bench record, or (None, [])."""
+    path = newest([os.path.join(root, folder, "sweep", corner, "post.log") for folder in SWEEP_FOLDERS])
+    return (path, sweep_steps(path)) if path else (None, [])
 
 
 def transistor_thd(range_name, corner, root="."):
     """Return (path, THD %, out Vpp) of the newest thd bench record of the band and corner, or Nones."""
     bench = f"thd_{range_name}"
-    found = [os.path.join(root, folder, bench, corner, "post.log")
-             for folder in ("build/signoff/channel/spec", f"build/signoff/channel.sim.{bench}/spec")]
-    found = [path for path in found if os.path.isfile(path)]
-    if not found:
+    path = newest([os.path.join(root, folder, bench, corner, "post.log")
+                   for folder in ("build/signoff/channel/spec", f"build/signoff/channel.sim.{bench}/spec")])
+    if not path:
         return None, None, None
-    path = max(found, key=os.path.getmtime)
     with open(path) as log:
         text = log.read()
     values = {}
