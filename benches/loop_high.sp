@@ -1,15 +1,27 @@
 * loop_high: loop gain of G1, G2 and G3 by double injection, high range
 .include cells/channel.spice
-.param range_v={vdd}
+.param range_v={vdd} trim=16
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
 vref vref 0 0.6
 vrg rg 0 {range_v}
 rrg rg range 10k
+
+* trim code, CMOS levels through 10 kOhm
+vtr4 tr4 0 {vdd*floor(trim/16)}
+rtr4 tr4 trim4 10k
+vtr3 tr3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+rtr3 tr3 trim3 10k
+vtr2 tr2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+rtr2 tr2 trim2 10k
+vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+rtr1 tr1 trim1 10k
+vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
+rtr0 tr0 trim0 10k
 bib vdd ibias i=20n*(temper+273.15)/300.15
 vddl vddl 0 {vdd}
-xbias ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
+xbias ibias range rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
 cw1 vbg1 0 30f
 cw2 vbg1h 0 30f
 cw3 vbg2 0 40f
@@ -29,7 +41,7 @@ vp1 va1 g1 dc 0 ac 0
 ip1 0 va1 dc 0 ac 0
 xb1 fo1 out1 vbbuf vdd 0 buffer
 bibl1 vddl ibl1 i=20n*(temper+273.15)/300.15
-xload1 out1 next1 vref ibl1 range vddl 0 channel
+xload1 out1 next1 vref ibl1 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 * copy 2, opened at G2
 vs2 src2 0 dc 0.6
@@ -39,7 +51,7 @@ vp2 fo2 g2 dc 0 ac 0
 ip2 0 fo2 dc 0 ac 0
 xb2 fo2 out2 vbbuf vdd 0 buffer
 bibl2 vddl ibl2 i=20n*(temper+273.15)/300.15
-xload2 out2 next2 vref ibl2 range vddl 0 channel
+xload2 out2 next2 vref ibl2 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 * copy 3, opened at G3
 vs3 src3 0 dc 0.6
@@ -49,7 +61,7 @@ vp3 vb3 g3 dc 0 ac 0
 ip3 0 vb3 dc 0 ac 0
 xb3 fo3 out3 vbbuf vdd 0 buffer
 bibl3 vddl ibl3 i=20n*(temper+273.15)/300.15
-xload3 out3 next3 vref ibl3 range vddl 0 channel
+xload3 out3 next3 vref ibl3 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1

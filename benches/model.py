@@ -15,8 +15,19 @@ vddl vddl 0 {vdd}
 vref vref 0 0.6
 vrg rg 0 {range_v}
 rrg rg range 10k
+vtr4 tr4 0 {vdd*floor(trim/16)}
+rtr4 tr4 trim4 10k
+vtr3 tr3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+rtr3 tr3 trim3 10k
+vtr2 tr2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+rtr2 tr2 trim2 10k
+vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+rtr1 tr1 trim1 10k
+vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
+rtr0 tr0 trim0 10k
 """
 PTAT = "20n*(temper+273.15)/300.15"
+PINS = "trim4 trim3 trim2 trim1 trim0"
 VREF = 0.6
 
 # sweep grids of the OTA curves in volts, about the operating point except G2's output axis
@@ -32,7 +43,7 @@ def bias(tag):
     """Bank and its estimated wire loads for one copy of the core."""
     return f"""
 bib{tag} vdd ibias{tag} i={PTAT}
-xbias{tag} ibias{tag} range rangeb{tag} vbg1{tag} vbg1h{tag} vbg2{tag} vbg2h{tag} vbg3{tag} vbbuf{tag} vdd 0 bias
+xbias{tag} ibias{tag} range rangeb{tag} {PINS} vbg1{tag} vbg1h{tag} vbg2{tag} vbg2h{tag} vbg3{tag} vbbuf{tag} vdd 0 bias
 cw1{tag} vbg1{tag} 0 30f
 cw2{tag} vbg1h{tag} 0 30f
 cw3{tag} vbg2{tag} 0 40f
@@ -49,7 +60,8 @@ def core(tag, outputs):
 
 def header(title, range_v):
     return (f"* {title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f".include {os.path.abspath('cells/channel.spice')}\n.param range_v={range_v}\n"
+            f".include {os.path.abspath('cells/channel.spice')}\n"
+            f".param range_v={range_v} trim={os.environ.get('SIGNOFF_TRIM', '16')}\n"
             + SUPPLY_LINES)
 
 
@@ -60,8 +72,8 @@ bib vdd ibias i={PTAT}
 bibl vddl ibiasl i={PTAT}
 vsrc src 0 dc 0.6 ac 1
 rsrc src in 10k
-xdut in out vref ibias range vdd 0 channel
-xload out out2 vref ibiasl range vddl 0 channel
+xdut in out vref ibias range {PINS} vdd 0 channel
+xload out out2 vref ibiasl range {PINS} vddl 0 channel
 
 .control
 set num_threads=1
@@ -87,7 +99,7 @@ def blocks_deck(name, range_v, op, frequency):
     lines += "bibl vddl ibiasl i=" + PTAT + "\n"
     lines += core("j", "vaj foutj vbj")
     lines += "xbufj foutj outj vbbufj vdd 0 buffer\n"
-    lines += "xloadj outj nextj vref ibiasl range vddl 0 channel\n"
+    lines += f"xloadj outj nextj vref ibiasl range {PINS} vddl 0 channel\n"
     lines += core("o", "g1o g2o g3o")
     for tag in ("j", "o"):
         lines += (f"vsin{tag} in{tag} 0 dc {VREF} ac {1 if tag == 'o' else 0}\nvsva{tag} va{tag} 0 dc {va} ac 0\n"

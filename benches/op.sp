@@ -2,17 +2,30 @@
 .include cells/channel.spice
 .include cells/ota_g1.spice
 .include cells/ota_g2.spice
+.param trim=16
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
 vref vref 0 0.6
 vrg rg 0 {vdd}
 rrg rg range 10k
+
+* trim code, CMOS levels through 10 kOhm
+vtr4 tr4 0 {vdd*floor(trim/16)}
+rtr4 tr4 trim4 10k
+vtr3 tr3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+rtr3 tr3 trim3 10k
+vtr2 tr2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+rtr2 tr2 trim2 10k
+vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+rtr1 tr1 trim1 10k
+vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
+rtr0 tr0 trim0 10k
 bib vdd ibias i=20n*(temper+273.15)/300.15
 vddl vddl 0 {vdd}
 bibl1 vddl ibl1 i=20n*(temper+273.15)/300.15
 bibl2 vddl ibl2 i=20n*(temper+273.15)/300.15
-xbias ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
+xbias ibias range rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
 
 * G2 inputs 25 mV apart about the level that G1 gives va
 xg1 vref vq vq vbg1 vbg1h vdd 0 ota_g1
@@ -23,11 +36,11 @@ vva va vq 25m
 xg2l va vb fl vbg2 vbg2h range rangeb vdd 0 ota_g2
 vfl fl 0 0.3
 xbl fl bl vbbuf vdd 0 buffer
-xloadl bl nextl vref ibl1 range vddl 0 channel
+xloadl bl nextl vref ibl1 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 xg2h va vb fh vbg2 vbg2h range rangeb vdd 0 ota_g2
 vfh fh 0 0.9
 xbh fh bh vbbuf vdd 0 buffer
-xloadh bh nexth vref ibl2 range vddl 0 channel
+xloadh bh nexth vref ibl2 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1

@@ -1,16 +1,29 @@
 * ota_dc: transconductance of G1 and G2 at their operating points, both ranges
 .include cells/ota_g1.spice
 .include cells/ota_g2.spice
+.param trim=16
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
 vref vref 0 0.6
 vlow rl 0 0
 vhigh rh 0 {vdd}
+
+* trim code, CMOS levels through 10 kOhm
+vtr4 tr4 0 {vdd*floor(trim/16)}
+rtr4 tr4 trim4 10k
+vtr3 tr3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+rtr3 tr3 trim3 10k
+vtr2 tr2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+rtr2 tr2 trim2 10k
+vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+rtr1 tr1 trim1 10k
+vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
+rtr0 tr0 trim0 10k
 bibl vdd ibl i=20n*(temper+273.15)/300.15
 bibh vdd ibh i=20n*(temper+273.15)/300.15
-xbl ibl rl rlb l1 l1h l2 l2h l3 lb vdd 0 bias
-xbh ibh rh rhb h1 h1h h2 h2h h3 hb vdd 0 bias
+xbl ibl rl rlb trim4 trim3 trim2 trim1 trim0 l1 l1h l2 l2h l3 lb vdd 0 bias
+xbh ibh rh rhb trim4 trim3 trim2 trim1 trim0 h1 h1h h2 h2h h3 hb vdd 0 bias
 
 * G1 as the follower it is in the core, its output forced through an ammeter
 vsweep sw 0 0.65

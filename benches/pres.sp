@@ -2,13 +2,26 @@
 .include cells/pseudo_res.spice
 .include cells/ota_g1.spice
 .include cells/ota_g3.spice
+.param trim=16
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
 vref vref 0 0.6
 vrg range 0 0
+
+* trim code, CMOS levels through 10 kOhm
+vtr4 tr4 0 {vdd*floor(trim/16)}
+rtr4 tr4 trim4 10k
+vtr3 tr3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+rtr3 tr3 trim3 10k
+vtr2 tr2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+rtr2 tr2 trim2 10k
+vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+rtr1 tr1 trim1 10k
+vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
+rtr0 tr0 trim0 10k
 bib vdd ibias i=20n*(temper+273.15)/300.15
-xbias ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
+xbias ibias range rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
 
 * vb sits where G1 puts va, and swings 25 mV either way about it
 xg1 vref vq vq vbg1 vbg1h vdd 0 ota_g1

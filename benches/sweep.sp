@@ -1,6 +1,6 @@
 * sweep: stepped-frequency sweep up then down at 0.6 Vpp, high range
 .include cells/channel.spice
-.param range_v={vdd} fc=3400 amp=0.5
+.param range_v={vdd} fc=3400 amp=0.5 trim=16
 .options reltol=1e-4
 
 * supplies and reference
@@ -9,6 +9,18 @@ vddl vddl 0 {vdd}
 vref vref 0 0.6
 vrg rg 0 {range_v}
 rrg rg range 10k
+
+* trim code, CMOS levels through 10 kOhm
+vtr4 tr4 0 {vdd*floor(trim/16)}
+rtr4 tr4 trim4 10k
+vtr3 tr3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+rtr3 tr3 trim3 10k
+vtr2 tr2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+rtr2 tr2 trim2 10k
+vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+rtr1 tr1 trim1 10k
+vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
+rtr0 tr0 trim0 10k
 bib vdd ibias i=20n*(temper+273.15)/300.15
 bibl vddl ibiasl i=20n*(temper+273.15)/300.15
 
@@ -28,8 +40,8 @@ vac src tone dc 0 ac 1
 rsrc src in 10k
 
 * channel, loaded by an identical channel
-xdut in out vref ibias range vdd 0 channel
-xload out out2 vref ibiasl range vddl 0 channel
+xdut in out vref ibias range trim4 trim3 trim2 trim1 trim0 vdd 0 channel
+xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * thd_high: distortion at the centre frequency and 0.6 Vpp, high range, settled
 .include cells/channel.spice
-.param range_v={vdd} amp=0.1 fsig=3500
+.param range_v={vdd} amp=0.1 fsig=3500 trim=16
 .options reltol=1e-4
 
 * supplies and reference
@@ -9,6 +9,18 @@ vddl vddl 0 {vdd}
 vref vref 0 0.6
 vrg rg 0 {range_v}
 rrg rg range 10k
+
+* trim code, CMOS levels through 10 kOhm
+vtr4 tr4 0 {vdd*floor(trim/16)}
+rtr4 tr4 trim4 10k
+vtr3 tr3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+rtr3 tr3 trim3 10k
+vtr2 tr2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+rtr2 tr2 trim2 10k
+vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+rtr1 tr1 trim1 10k
+vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
+rtr0 tr0 trim0 10k
 bib vdd ibias i=20n*(temper+273.15)/300.15
 bibl vddl ibiasl i=20n*(temper+273.15)/300.15
 
@@ -17,8 +29,8 @@ vsrc src 0 dc 0.6 ac 1 sin(0.6 {amp} {fsig})
 rsrc src in 10k
 
 * channel, loaded by an identical channel
-xdut in out vref ibias range vdd 0 channel
-xload out out2 vref ibiasl range vddl 0 channel
+xdut in out vref ibias range trim4 trim3 trim2 trim1 trim0 vdd 0 channel
+xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 * Bias mirror bank
 
-.subckt bias ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd vss
+.subckt bias ibias range rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd vss
 
 * Sink the master current
 * Every group of NMOS units sits under a wide cascode that shares its gate. The unit drains then stay
@@ -21,6 +21,74 @@ XMI2 rangeb range vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2
 XMS1 high_gate range ibias vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries no DC current
 XMS2 high_gate rangeb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, only holds the extra gates at vss
 
+* Decode the trim code
+XMB0p trim0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device, as the range inverter
+XMB0n trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+XMB1p trim1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+XMB1n trim1b trim1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+XMB2p trim2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+XMB2n trim2b trim2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+XMB3p trim3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+XMB3n trim3b trim3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+XMB4p trim4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+XMB4n trim4b trim4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+
+* Trim reference
+* A fixed copy of the master sinks 20 nA from a diode of 52 PMOS units, so a unit carries ibias/52.
+* The B units (W=2 L=40 as two halves) give four times the area of a W=1 L=20 unit at the same W/L,
+* for matching. The same B unit turns the trimmed current back into a gate voltage below, so their
+* ratio to the master's W=1 units cancels along the chain.
+XMCt1 tp ibias tsink vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4 $ as XMC0, holds the unit drains near 0.1 V
+XMNt1a tsink ibias tsink_mid vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ 4 B units, 20 nA at 27 C
+XMNt1b tsink_mid ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ lower half of the B units
+XMPtc tp tp tdiode vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=52 m=52 $ one cascode a unit, W/L 40 times the unit, so the unit drains sit as in the DAC
+XMPta tdiode_mid tp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=52 m=52 $ 52 PMOS units, 0.385 nA each at 27 C
+XMPtb tdiode tp tdiode_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=52 m=52 $ lower half of the units
+
+* Trim DAC
+* 36 fixed units plus 1, 2, 4, 8 and 16 units whose gates the code steers, as the high-range
+* units are steered, so no switch carries DC current. An off group's gates sit at vdd.
+XMPfc vtrim tp tfix vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=36 m=36 $ cascode of the fixed units
+XMPfa tfix_mid tp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=36 m=36 $ 36 fixed units
+XMPfb tfix tp tfix_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=36 m=36 $ lower half
+XMPd0c vtrim tg0 td0 vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode of bit 0
+XMPd0a td0_mid tg0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit of bit 0
+XMPd0b td0 tg0 td0_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower half
+XMS0p tg0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMS0n tp trim0 tg0 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMS0t tp trim0b tg0 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMPd1c vtrim tg1 td1 vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ cascode of bit 1
+XMPd1a td1_mid tg1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ 2 units of bit 1
+XMPd1b td1 tg1 td1_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ lower half
+XMS1p tg1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMS1n tp trim1 tg1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMS1t tp trim1b tg1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMPd2c vtrim tg2 td2 vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ cascode of bit 2
+XMPd2a td2_mid tg2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ 4 units of bit 2
+XMPd2b td2 tg2 td2_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ lower half
+XMS2p tg2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMS2n tp trim2 tg2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMS2t tp trim2b tg2 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMPd3c vtrim tg3 td3 vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ cascode of bit 3
+XMPd3a td3_mid tg3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ 8 units of bit 3
+XMPd3b td3 tg3 td3_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ lower half
+XMS3p tg3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMS3n tp trim3 tg3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMS3t tp trim3b tg3 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMPd4c vtrim tg4 td4 vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ cascode of bit 4
+XMPd4a td4_mid tg4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ 16 units of bit 4
+XMPd4b td4 tg4 td4_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ lower half
+XMS4p tg4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMS4n tp trim4 tg4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMS4t tp trim4b tg4 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+
+* Trimmed master
+* The DAC's 20*(36+k)/52 nA flows into four B units under a cascode, mirrored from the
+* master's own structure, so the G1 and G2 references copy it at the master's ratios.
+XMCt2 vtrim vtrim ttrim vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4 $ as XMC0, so the unit drains match those of the G1 and G2 copies
+XMNt2a ttrim vtrim ttrim_mid vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ 4 B units, as XMNt1a
+XMNt2b ttrim_mid vtrim vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ lower half
+
 * Mirror into the G1 tail reference
 * G1 and G2 keep this current in both ranges, because their high-range slices are switched on instead.
 * The reference is a wide, short device instead of a copy of the W=4 L=40 tail unit. In the kit, the
@@ -30,16 +98,16 @@ XMS2 high_gate rangeb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 
 * The ratio rests on how the kit scales the threshold's temperature coefficient with W and L, so
 * measure it again after any change of W or L here.
 XMPg1 vbg1 vbg1 vdd vdd sky130_fd_pr__pfet_01v8 W=14.3 L=5 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ 10 nA in each W=4 L=40 tail unit at 27 C from 200 nA
-XMCg1l vbg1 ibias g1_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=40 m=40 $ same current density as XMC0
-XMNg1 g1_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40 $ 40 unit copies, 200 nA
+XMCg1l vbg1 vtrim g1_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=40 m=40 $ same current density as XMCt2
+XMNg1 g1_low vtrim vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40 $ 40 unit copies of the trimmed master, 200 nA at code 16
 
 * Mirror into the G2 tail reference
 * A wide reference as at G1. G2's pair needs a smaller correction, which the L=40 stack gives.
 * The kit's models end at L=20.2, so every L=40 device is two L=20 devices in series.
 XMPg2a g2_mid vbg2 vdd vdd sky130_fd_pr__pfet_01v8 W=16.3 L=20 ad=4.727 as=4.727 pd=33.18 ps=33.18 $ 10 nA in each W=4 L=40 tail unit at 27 C from 30 nA
 XMPg2b vbg2 vbg2 g2_mid vdd sky130_fd_pr__pfet_01v8 W=16.3 L=20 ad=4.727 as=4.727 pd=33.18 ps=33.18 $ lower half of the stack
-XMCg2l vbg2 ibias g2_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6 $ same current density as XMC0
-XMNg2 g2_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6 $ 6 unit copies, 30 nA
+XMCg2l vbg2 vtrim g2_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=6 m=6 $ same current density as XMCt2
+XMNg2 g2_low vtrim vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6 $ 6 unit copies of the trimmed master, 30 nA at code 16
 
 * Mirror into the buffer tail reference
 * The buffer's tail is built as copies of this W=4 unit (m and mult), because a single W=32 device

@@ -1,8 +1,8 @@
 * Bandpass channel
-.subckt channel in out vref ibias range vdd vss
+.subckt channel in out vref ibias range trim4 trim3 trim2 trim1 trim0 vdd vss
 XCORE in fout vref range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd vss va vb va fout vb core
 XBUF fout out vbbuf vdd vss buffer
-XBIAS ibias range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd vss bias
+XBIAS ibias range rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd vss bias
 
 * estimated wire loads between the blocks
 CW1 vbg1 vss 30f
