@@ -8,11 +8,13 @@ CORE := signoff/core.toml
 CROSSINGS := runs/crossings.toml
 CROSSING_CORNERS := slow_cold_high_supply fast_hot_low_supply slow_cold_cap_low fast_hot_cap_high
 CROSSING_BENCHES := ota_dc pres op supply mc ac_low ac_high bands noise_low noise_high \
-                    loop_low loop_high func thd_low thd_high model
+                    loop_low loop_high func thd_low thd_high trim trim_steps model
+SIGNOFF_CORNERS := tt slow_cold fast_hot
+TRIM_RUNS := build/trim
 RANGE ?= low
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test typ noise mc check gds extracted layout crossings model model-records datasheet clean tools range
+.PHONY: all venv test typ noise mc check gds extracted layout crossings trim-records settled-mismatch model model-records datasheet clean tools range
 
 all: check
 
@@ -48,8 +50,8 @@ extracted: gds
 	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
 
 typ: range tools venv extracted
-	signoff sim $(CONFIG) ac_$(RANGE) thd_$(RANGE) --corner tt -j $(JOBS)
-	signoff sim $(CONFIG) supply --corner tt --at range_v=$(if $(filter high,$(RANGE)),1.8,0) -j $(JOBS)
+	signoff sim $(CONFIG) ac_$(RANGE) thd_$(RANGE) --corner tt --samples 0 -j $(JOBS)
+	signoff sim $(CONFIG) supply --corner tt --samples 0 --at range_v=$(if $(filter high,$(RANGE)),1.8,0) -j $(JOBS)
 
 noise: range tools venv extracted
 	signoff sim $(CONFIG) noise_$(RANGE) --corner tt -j $(JOBS)
@@ -72,6 +74,36 @@ crossings: tools venv extracted
 	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; status=$$?; \
 	  cat build/crossings/$$corner.log; [ $$status -eq 0 ] || exit $$status; \
 	done
+
+# trim records outside CI: f0 at every code, the trim deck over mismatch at the two
+# extremes, the supply against code, and RANGE switching with the codes of both bands
+trim-records: tools venv extracted
+	mkdir -p $(TRIM_RUNS)
+	for corner in $(SIGNOFF_CORNERS); do \
+	  signoff sim $(CONFIG) trim_steps --corner $$corner --at every=1 --samples 0 -j $(JOBS) \
+	    --out $(TRIM_RUNS)/codes_$$corner > $(TRIM_RUNS)/codes_$$corner.log 2>&1 || exit 1; \
+	  tail -n 3 $(TRIM_RUNS)/codes_$$corner.log; \
+	done
+	for corner in slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) trim --corner $$corner --samples 20 -j $(JOBS) \
+	    --out $(TRIM_RUNS)/mismatch_$$corner > $(TRIM_RUNS)/mismatch_$$corner.log 2>&1; \
+	  tail -n 12 $(TRIM_RUNS)/mismatch_$$corner.log; \
+	done
+	signoff sim $(CONFIG) supply --corner tt --at trim=0,8,16,24,31 --at range_v=0,1.8 --samples 0 -j $(JOBS) \
+	  --out $(TRIM_RUNS)/supply > $(TRIM_RUNS)/supply.log 2>&1 || exit 1
+	tail -n 12 $(TRIM_RUNS)/supply.log
+	for corner in $(SIGNOFF_CORNERS); do \
+	  signoff sim $(CONFIG) func --corner $$corner --at trim_low=0,16,31 --at trim_high=0,16,31 --samples 0 -j $(JOBS) \
+	    --out $(TRIM_RUNS)/func_$$corner > $(TRIM_RUNS)/func_$$corner.log 2>&1 || exit 1; \
+	  grep '^func' $(TRIM_RUNS)/func_$$corner.log; \
+	done
+
+# fout's settled mean over mismatch at ff, 70 C and 1.62 V, where G3's pair has least margin
+settled-mismatch: tools venv extracted
+	mkdir -p build/settled
+	signoff sim $(CONFIG) thd_low thd_high --corner fast_hot --at vdd=1.62 --samples 20 -j $(JOBS) \
+	  --out build/settled/fast_hot_low_supply > build/settled/fast_hot_low_supply.log 2>&1; \
+	  status=$$?; tail -n 20 build/settled/fast_hot_low_supply.log; exit $$status
 
 check: tools venv test extracted
 	@echo "Items still open (signoff/pending):"

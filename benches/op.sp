@@ -1,7 +1,8 @@
-* op: headroom of G2 and the buffer with fout forced to 0.3 and 0.9 V, high range
+* op: headroom of G2, G3 and the buffer with fout forced to 0.3 and 0.9 V, high range
 .include cells/channel.spice
 .include cells/ota_g1.spice
 .include cells/ota_g2.spice
+.include cells/ota_g3.spice
 .param trim=16
 
 * supplies, reference and bias
@@ -42,6 +43,11 @@ vfh fh 0 0.9
 xbh fh bh vbbuf vdd 0 buffer
 xloadh bh nexth vref ibl2 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
+* G3 at the fout trough, its output held at vb's level
+* A controlled source holds it, so G3's saturated output current does not load G1.
+xg3 fl vref o3 vbg3 vdd 0 ota_g3
+eo3 o3 0 vq 0 1
+
 .control
 set num_threads=1
 op
@@ -53,13 +59,22 @@ let tail_margin_mv = 1000*tail_l
 if tail_h < tail_l
   let tail_margin_mv = 1000*tail_h
 end
-let pair_margin_mv = 1000*(abs(@m.xg2h.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xg2h.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let pair_a = abs(@m.xg2h.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xg2h.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_b = abs(@m.xg2h.xp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xg2h.xp4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let pair_margin_mv = 1000*pair_a
+if pair_b < pair_a
+  let pair_margin_mv = 1000*pair_b
+end
 let mirror_margin_mv = 1000*(abs(@m.xg2l.xn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg2l.xn2.msky130_fd_pr__nfet_01v8[vdsat]))
 let buffer_margin_mv = 1000*(abs(@m.xbh.xt1b.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbh.xt1b.msky130_fd_pr__pfet_01v8[vdsat]))
+let g3_pair_margin_mv = 1000*(abs(@m.xg3.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xg3.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let level = v(vq)
 let source_h = v(xg2h.sb)
 let buffer_h = v(bh)
+let slice_a_mv = 1000*pair_a
+let slice_b_mv = 1000*pair_b
 echo "op: va $&level V, G2 source $&source_h V at fout 0.9 V, buffer output $&buffer_h V"
-print tail_margin_mv pair_margin_mv mirror_margin_mv buffer_margin_mv
+echo "op: G2 pair margin $&slice_a_mv mV in slice A, $&slice_b_mv mV in slice B"
+print tail_margin_mv pair_margin_mv mirror_margin_mv buffer_margin_mv g3_pair_margin_mv
 .endc
 .end

@@ -111,7 +111,7 @@ Second review, of the first cut as built
    * - 11
      - tt, low band, 0.6 Vpp at f0: G3 saturates on the full swing and sank 173 pA one way and sourced 148 pA the other, so fout's mean settled 32.6 mV above vref (36.4 mV at fast_hot).
      - serious
-     - G3 has a cascoded 400 um2 mirror, a bridge sixteen times the pair's W/L, a W/L 0.1 pair that stays saturated with vb above vref, and a mirror input device 2% short that cancels the remaining sink excess (doc/g3_symmetry.rst).
+     - G3 has a cascoded 400 um2 mirror, a bridge sixteen times the pair's W/L, a W/L 0.1 pair that stays saturated with vb above vref, and a mirror input device 4.5% shorter than its output device, which cancels the larger share of its tail that the pair device on da takes (doc/g3_symmetry.rst).
      - Rows settled_low and settled_high (fout's settled mean within 20 mV of vref at both supplies at every corner) and settled_low_mismatch and settled_high_mismatch (20 samples at tt, mean and 3 sigma).
    * - 12
      - Every corner: G3's loop settles fout's DC under a tone with a time constant of tens of ms, and the thd benches read periods 12 to 20 (0.68% in the window against 0.90% after 200 periods at fast_hot).
