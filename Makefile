@@ -142,8 +142,9 @@ datasheet: venv build/signoff/core/report.json build/signoff/channel/report.json
 	$(PYTHON) doc/plot_thd.py --model build/model
 	$(PYTHON) doc/plot_noise.py --model build/model
 	$(PYTHON) doc/plot_sweep.py --model build/model --run build/signoff/channel
+	$(PYTHON) doc/plot_trim.py --records $(TRIM_RUNS)
 	$(PYTHON) -m bandpass.datasheet --run build/signoff/channel --core build/signoff/core \
-	  --model build/model --out doc/datasheet.md --readme README.md
+	  --model build/model --trim $(TRIM_RUNS) --out doc/datasheet.md --readme README.md
 
 clean:
 	rm -rf build spec

@@ -74,6 +74,29 @@ figure = "ota_dc.g1_ratio"
 min = 4.85
 max = 5.15
 about = "G1 transconductance, high range over low range"
+
+[[spec]]
+name = "supply"
+figure = "supply.idd_ua"
+max = 4
+unit = "uA"
+about = "mean supply current in the high range"
+
+[[spec]]
+name = "trim_low"
+figure = "trim.error_low_pct"
+min = -2
+max = 2
+unit = "%"
+about = "trimmed low-range f0 against 700 Hz"
+
+[[spec]]
+name = "thd_low_code31"
+figure = "thd_low.thd_pct"
+max = 1
+unit = "%"
+at = {{trim = 31, vdd = 1.62}}
+about = "THD at code 31"
 """
 
 VALUES = """row,where,value,unit,netlist
@@ -84,6 +107,9 @@ offset,"tt, 3sigma of 2 samples",5.49,mV,schematic
 settled_low,tt vdd=1.62,1.814,mV,schematic
 settled_low,tt vdd=1.98,-2.5,mV,schematic
 g1_range_ratio,tt,4.9728,,schematic
+supply,tt,3.13,uA,schematic
+trim_low,tt,0.5,%,schematic
+thd_low_code31,tt trim=31 vdd=1.62,0.61,%,schematic
 """
 
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -94,10 +120,54 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | model centre frequency against the transistors, low range | at least -5, at most 5 |  | % |  |  |  | not measured |
 | fout's settled mean, low range | at least -20, at most 20 | -2.5 | mV | tt vdd=1.98 | -2.5 | 1.814 | met on the schematic |
 | G1 transconductance, high range over low range | at least 4.85, at most 5.15 | 4.9728 |  | tt | 4.9728 | 4.9728 | met on the schematic |
+| mean supply current in the high range | at most 4 | 3.13 | uA | tt | 3.13 | 3.13 | met on the schematic |
+| trimmed low-range f0 against 700 Hz | at least -2, at most 2 | 0.5 | % | tt | 0.5 | 0.5 | met on the schematic |
+| THD at code 31 | at most 1 | 0.61 | % | tt trim=31 vdd=1.62 | 0.61 | 0.61 | met on the schematic |
 """
 
 FIGURES = {"spec.f0_low": 685.29, "spec.dr_low_stretch": 61.26, "spec.offset": -9.01,
-           "spec.settled_low": -2.5, "spec.g1_range_ratio": 4.9728}
+           "spec.settled_low": -2.5, "spec.g1_range_ratio": 4.9728, "spec.supply": 3.13, "spec.trim_low": 0.5,
+           "spec.thd_low_code31": 0.61}
+
+TRIM_LOG = """trim: band 0, step 12, code 17, 70 C, 1.98 V, f0 711.2 Hz
+code_low = 17
+f0_low_hz = 703.5
+error_low_pct = 0.5
+held_low_pct = 2.1
+drift_low_pct = 1.6
+code_high = 27
+f0_high_hz = 3490
+error_high_pct = -0.28
+held_high_pct = 1.9
+drift_high_pct = 2.2
+"""
+
+SUPPLY_VALUES = """row,where,value,unit,netlist
+supply,tt range_v=0.0 trim=16.0,0.8802352,uA,schematic
+supply,tt range_v=0.0 trim=31.0,1.079896,uA,schematic
+supply,tt range_v=1.8 trim=16.0,3.189187,uA,schematic
+supply,tt range_v=1.8 trim=31.0,3.883654,uA,schematic
+"""
+
+FUNC_LOG = """func: segment ending 30 ms, range at 0.00 V, 700 Hz
+gain_low_db = -4.711
+func: segment ending 45 ms, range at 1.80 V, 3500 Hz
+gain_high_db = -4.890
+func: segment ending 75 ms, range at -0.00 V, 700 Hz
+gain_low_db = -4.723
+switch_high_ms = 2.86
+switch_low_ms = 1.43
+"""
+
+
+def code_log():
+    """Return a trim_steps run.log with f0 = 600 + 6 k Hz in the low band and 3000 + 30 k Hz in the high band."""
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]
+    for band, base, step in (("low", 600, 6), ("high", 3000, 30)):
+        for code in range(32):
+            lines += ["flow                =  1.341806e+03", f"f0_{band}_code_{code} = {base + step * code}"]
+        lines += [f"ratio_{band}_k0 = 0.72", f"step_{band}_max_pct = 2.4"]
+    return "\n".join(lines) + "\n"
 
 PENDING = """channel:spec:model_low    the model bench is not built yet
 datasheet                 a check of the generator's own
@@ -174,6 +244,10 @@ def project(tmp_path):
     run_folder(run, "thd_low", "tt_vdd_1.62", "channel")
     run_folder(run, "thd_low", "tt_vdd_1.98", "channel")
     run_folder(run, "ota_dc", "tt", "ota_g1")
+    run_folder(run, "supply", "tt", "channel")
+    run_folder(run, "trim", "tt", "channel")
+    write(run / "spec" / "trim" / "tt" / "run.log", TRIM_LOG)
+    run_folder(run, "thd_low", "tt_trim_31_vdd_1.62", "channel")
 
     core = tmp_path / "core"
     write(tmp_path / "core.toml", LIMITS.split("[[spec]]")[0] +
@@ -197,8 +271,27 @@ def project(tmp_path):
     write(tmp_path / "README.md", README)
     arguments = ["--run", str(run), "--config", str(tmp_path / "channel.toml"), "--core", str(core),
                  "--core-config", str(tmp_path / "core.toml"), "--model", str(model),
-                 "--pending", str(tmp_path / "pending"), "--out", str(out), "--readme", str(tmp_path / "README.md")]
+                 "--pending", str(tmp_path / "pending"), "--out", str(out), "--readme", str(tmp_path / "README.md"),
+                 "--trim", str(tmp_path / "trim")]
     return tmp_path, arguments
+
+
+def write_trim_records(root):
+    """Write a code sweep, a supply record and a func record at tt under root/trim."""
+    print(f"writing the trim records in {root / 'trim'}")
+    codes = root / "trim" / "codes_tt"
+    run_folder(codes, "trim_steps", "tt_every_1.0", "channel")
+    write(codes / "spec" / "trim_steps" / "tt_every_1.0" / "run.log", code_log())
+
+    supply = root / "trim" / "supply"
+    write(supply / "spec" / "values.csv", SUPPLY_VALUES)
+    for name in ("tt_range_v_0.0_trim_16.0", "tt_range_v_0.0_trim_31.0", "tt_range_v_1.8_trim_16.0",
+                 "tt_range_v_1.8_trim_31.0"):
+        run_folder(supply, "supply", name, "channel")
+
+    func = root / "trim" / "func_tt"
+    run_folder(func, "func", "tt_trim_high_0.0_trim_low_31.0", "channel")
+    write(func / "spec" / "func" / "tt_trim_high_0.0_trim_low_31.0" / "post.log", FUNC_LOG)
 
 
 def test_datasheet_from_run(project):
@@ -222,6 +315,17 @@ def test_datasheet_from_run(project):
     assert "Row `model_low` was not measured in this run (there is no [[bench]] named model yet)" in sheet
     assert "| core area, bounding box | at most 680,000 um² | 669,158 um² | pass | layout |" in sheet
     assert "![Layout of the core](layout.png)" in sheet
+    assert "| `thd_low_code31` THD at code 31 | at most 1% | code 31, 1.62 V | 0.61% | met | extracted core, thd_low |" \
+        in sheet
+
+    print("checking the trim section without records")
+    assert "| low | tt | 17 | 703.5 Hz | 0.5% | 2.1% | 1.6% | extracted core, trim |" in sheet
+    assert "| high | tt | not in the configuration |" in sheet
+    assert "The centre frequency at every code is not recorded at any corner. Run `make trim-records`" in sheet
+    assert "The supply current against code is not recorded. Run `make trim-records`" in sheet
+    assert "The func record at tt is not recorded." in sheet
+    assert "| tt |  |  | not recorded | not recorded |" in sheet
+    assert "The code sweeps are not recorded, so the plot is empty" in sheet
 
     print("checking the README")
     assert "old table" not in readme and "Text after the table." in readme
@@ -231,6 +335,87 @@ def test_datasheet_from_run(project):
         in readme
     assert "| centre frequency, high band |  | not in the configuration |  |  |" in readme
     assert "| model centre frequency against transistors | ±5% | 1.2% | tt, low band | model records" in readme
+    assert "| trimmed centre frequency, low band, against 700 Hz at 27 C and 1.8 V | ±2% | 0.5% | tt | extracted core |" \
+        in readme
+
+
+def test_trim_records(project):
+    root, arguments = project
+    write_trim_records(root)
+    assert datasheet.main(arguments) == 0
+    sheet = (root / "doc" / "datasheet.md").read_text()
+
+    print("checking f0 against code")
+    assert "| code | low, tt | high, tt |" in sheet
+    assert "| 0 | 600 | 3000 |" in sheet
+    assert "| 17 | 702 | 3510 |" in sheet
+    assert "| 31 | 786 | 3930 |" in sheet
+    assert "tt_every_1.0/run.log (" in sheet and "extracted core)" in sheet
+
+    print("checking the supply against code and the range switching")
+    assert "| 16 | 0.88 uA | 3.19 uA |" in sheet
+    assert "| 31 | 1.08 uA | 3.88 uA |" in sheet
+    assert "| tt | 31 | 0 | 2.86 ms | 1.43 ms | -4.89 dB | -4.711, -4.723 dB | extracted core, func |" in sheet
+    assert "Centre frequency against the trim code in both bands at tt, extracted core" in sheet
+    assert "not recorded" not in sheet.split("## Trimming the channel")[1].split("## Model")[0]
+
+
+@pytest.mark.parametrize("damage", ["garbled code", "missing code", "twice", "supply where", "func figure",
+                                    "trim log"])
+def test_bad_trim_record_fails(project, damage, capsys):
+    root, arguments = project
+    write_trim_records(root)
+    log = root / "trim" / "codes_tt" / "spec" / "trim_steps" / "tt_every_1.0" / "run.log"
+    if damage == "garbled code":
+        log.write_text(code_log().replace("f0_low_code_17 = 702", "f0_low_code_17 = 7.0x2e+02"))
+        expected = f"{log} line"
+    elif damage == "missing code":
+        log.write_text(code_log().replace("f0_high_code_5 = 3150\n", ""))
+        expected = "has no high-band f0 at code 5"
+    elif damage == "twice":
+        log.write_text(code_log() + "f0_low_code_3 = 618\n")
+        expected = "prints f0_low_code_3 2 times"
+    elif damage == "supply where":
+        (root / "trim" / "supply" / "spec" / "values.csv").write_text(SUPPLY_VALUES.replace("range_v=1.8 trim=31.0",
+                                                                                             "range_v=1.8"))
+        expected = "names no trim code and range level"
+    elif damage == "func figure":
+        post = root / "trim" / "func_tt" / "spec" / "func" / "tt_trim_high_0.0_trim_low_31.0" / "post.log"
+        post.write_text(FUNC_LOG.replace("switch_low_ms = 1.43\n", ""))
+        expected = f"{post} prints no switch_low_ms"
+    else:
+        trim_log = root / "run" / "spec" / "trim" / "tt" / "run.log"
+        trim_log.write_text(TRIM_LOG.replace("error_low_pct = 0.5", "error_low_pct = 0.7"))
+        expected = "error_low_pct is 0.7, but row trim_low has 0.5"
+
+    print(f"running the generator with {damage}")
+    assert datasheet.main(arguments) == 1
+    assert expected in capsys.readouterr().err
+    assert not (root / "doc" / "datasheet.md").exists()
+
+
+@pytest.mark.parametrize("at, words", [
+    ("vdd=1.62", "1.62 V"),
+    ("trim=0 vdd=1.62", "code 0, 1.62 V"),
+    ("range_v=0.0 trim=31.0", "low band, code 31"),
+    ("range_v=1.8", "high band"),
+    ("trim_high=0.0 trim_low=31.0", "low-band code 31, high-band code 0"),
+    ("cload=4p", "cload=4p"),
+])
+def test_condition_words(at, words):
+    assert datasheet.supply_text(at) == words
+
+
+def test_condition_left_out_at_a_corner():
+    row = datasheet.Row(name="thd_low_code31", figure="thd_low.thd_pct", bench="thd_low", minimum=None, maximum=1,
+                        unit="%", about="", corners=["slow_cold"], reason="", at={"trim": 31, "vdd": 1.62},
+                        samples=0, statistic="", stretch=False)
+    value = datasheet.Value(row=row.name, where="slow_cold trim=31 vdd=1.62", corner="slow_cold",
+                            at="trim=31 vdd=1.62", sample=None, statistic="", count=0, value=0.61, unit="%", line=2)
+    result = datasheet.Result(row=row, values=[value], worst=0.61, status="met", text="", pending="")
+    assert datasheet.configured_points(row) == ["trim=31 vdd=1.62"]
+    assert datasheet.condition_cells(result, "trim=31 vdd=1.62", ["tt", "slow_cold", "fast_hot"]) == \
+        ["not run", "0.61%", "not run"]
 
 
 @pytest.mark.parametrize("damage", ["missing model", "garbled value", "short line", "header", "no transistor THD"])
@@ -271,3 +456,52 @@ def test_worst_of_group_in_both_orders(order):
     near = datasheet.Result(row=row, values=[], worst=5.12, status="met", text="", pending="")
     far = datasheet.Result(row=row, values=[], worst=4.95, status="met", text="", pending="")
     assert datasheet.worst_of([near, far][::order]) is near
+
+
+MISMATCH_ROWS = "".join(f"""
+[[spec]]
+name = "{name}"
+figure = "trim.{figure}"
+min = -{limit}
+max = {limit}
+unit = "%"
+samples = 2
+corners = ["tt"]
+reason = "sampled at typical in CI"
+""" for name, figure, limit in (("trim_low_mismatch", "error_low_pct", 2), ("trim_high_mismatch", "error_high_pct", 2),
+                                 ("trim_held_low_mismatch", "held_low_pct", 4),
+                                 ("trim_held_high_mismatch", "held_high_pct", 4)))
+
+
+def test_mismatch_record(tmp_path):
+    config = tmp_path / "channel.toml"
+    write(config, LIMITS.split("[[spec]]")[0] + '[[corner]]\nname = "slow_cold"\nprocess = "ss"\nvdd = 1.62\n'
+          'temp = 0\n' + MISMATCH_ROWS)
+    loaded = datasheet.load_config(config)
+    rows = datasheet.config_rows(loaded, config)
+    channel = {"rows": rows, "corners": loaded["corner"], "blocks": {"core"}}
+
+    print("writing a mismatch record of two samples at slow_cold")
+    record = tmp_path / "trim" / "mismatch_slow_cold"
+    lines = ["row,where,value,unit,netlist"]
+    for sample, figures in ((1, (0.4, -0.9, 2.5, 1.8)), (2, (-1.1, 0.3, 3.1, -2.2))):
+        run_folder(record, "trim", f"slow_cold_sample_{sample}", "channel")
+        lines += [f"{row.name},slow_cold sample {sample},{value},%,schematic" for row, value in zip(rows, figures)]
+    write(record / "spec" / "values.csv", "\n".join(lines) + "\n")
+
+    found = datasheet.mismatch_record(record, "slow_cold", channel)
+    assert found["views"] == {datasheet.EXTRACTED}
+    results = {row.name: datasheet.Result(row=row, values=[], worst=None, status="not measured", text="", pending="")
+               for row in rows}
+    text, missing = datasheet.mismatch_table({"mismatch": {"slow_cold": found}}, results, ["slow_cold", "fast_hot"])
+    print(text)
+    assert "| slow_cold | low | 2 | -1.1 to 0.4% | 2.5 to 3.1% |" in text
+    assert "| slow_cold | high | 2 | -0.9 to 0.3% | -2.2 to 1.8% |" in text
+    assert "| fast_hot | low |  | not recorded | not recorded |" in text
+    assert missing == ["fast_hot"]
+
+    print("dropping one row's second sample")
+    write(record / "spec" / "values.csv", "\n".join(lines[:-1]) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match="do not hold the same samples"):
+        datasheet.mismatch_record(record, "slow_cold", channel)
+    assert datasheet.mismatch_record(tmp_path / "trim" / "mismatch_fast_hot", "fast_hot", channel) is None

@@ -28,7 +28,11 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 RANGES = ("low", "high")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-PLOTS = ("response.png", "thd.png", "noise.png", "sweep.png", "layout.png")
+PLOTS = ("response.png", "thd.png", "noise.png", "sweep.png", "trim.png", "layout.png")
+
+# Range pin level above which a where reads as the high band, and the order of condition words
+RANGE_HIGH_V = 0.9
+CONDITION_ORDER = ("range_v", "trim", "trim_low", "trim_high", "vdd", "temp")
 
 WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)"
                    r"(?:, (?P<statistic>\S+) of (?P<count>\d+) samples"
@@ -75,6 +79,39 @@ README_ROWS = [
     ("model THD at f0 and 0.6 Vpp", ["model_thd_low", "model_thd_high"], "group", ["low band", "high band"]),
     ("jump predicted by G2's describing function at 0.6 Vpp (1 = jump)", ["model_jump_low", "model_jump_high"],
      "group", ["low band", "high band"]),
+    ("trimmed centre frequency, low band, against 700 Hz at 27 C and 1.8 V", ["trim_low"], "worst", None),
+    ("trimmed centre frequency, high band, against 3.5 kHz at 27 C and 1.8 V", ["trim_high"], "worst", None),
+    ("centre frequency with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V, low band",
+     ["trim_held_low"], "worst", None),
+    ("centre frequency with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V, high band",
+     ["trim_held_high"], "worst", None),
+    ("trimmed centre frequency against the target, every one of {samples} mismatch samples",
+     ["trim_low_mismatch", "trim_high_mismatch"], "each", ["low band", "high band"]),
+    ("centre frequency with the trimmed code held, every one of {samples} mismatch samples",
+     ["trim_held_low_mismatch", "trim_held_high_mismatch"], "each", ["low band", "high band"]),
+    ("f0 at code 0 over f0 at code 16", ["trim_bottom_low", "trim_bottom_high"], "group",
+     ["low band", "high band"]),
+    ("f0 at code 31 over f0 at code 16", ["trim_top_low", "trim_top_high"], "group", ["low band", "high band"]),
+    ("smallest rise of f0 from one code to the next, across the carries", ["trim_rising_low", "trim_rising_high"],
+     "group", ["low band", "high band"]),
+    ("largest rise of f0 from one code to the next, across the carries", ["trim_step_low", "trim_step_high"],
+     "group", ["low band", "high band"]),
+    ("output noise at code 0, both supplies", ["noise_low_code0", "noise_high_code0"], "group",
+     ["low band", "high band"]),
+    ("dynamic range at code 0, both supplies", ["dr_low_code0", "dr_high_code0"], "group",
+     ["low band", "high band"]),
+    ("THD at 0.6 Vpp at code 0, high band, both supplies", ["thd_high_code0"], "worst", None),
+    ("pseudo-resistor conductance over G3's at code 0, both supplies", ["pseudo_res_share_code0"], "worst", None),
+    ("THD at 0.6 Vpp at code 31 and 1.62 V", ["thd_low_code31", "thd_high_code31"], "group",
+     ["low band", "high band"]),
+    ("G2 and buffer headroom at code 31 and 1.62 V",
+     ["g2_tail_headroom_code31", "g2_pair_headroom_code31", "g2_mirror_headroom_code31", "buffer_headroom_code31"],
+     "group", ["G2 tail", "G2 pair", "G2 mirror", "buffer tail"]),
+    ("supply current at code 31, high band", ["supply_code31"], "worst", None),
+    ("supply current, low band", ["supply_low"], "worst", None),
+    ("G3 pair headroom, fout at 0.3 V, both supplies", ["g3_pair_headroom"], "worst", None),
+    ("transient gain with range and code switched together, each band at the other end code",
+     ["function_low_codes", "function_high_codes"], "group", ["700 Hz", "3.5 kHz"]),
 ]
 README_MODEL = ("model centre frequency against transistors", ["model_low", "model_high"])
 README_AREA = "core area"
@@ -468,7 +505,7 @@ def collect(run, config_path):
             result.views[value.line] = views.of_value(row, value)
         results.append(result)
     return {"rows": rows, "results": results, "corners": config["corner"], "report": report,
-            "config": config_path, "run": run}
+            "config": config_path, "run": run, "blocks": views.blocks}
 
 
 def collect_core(run, config_path):
@@ -487,6 +524,208 @@ def collect_core(run, config_path):
         checks[name] = items
     return {"area": report["figures"]["spec.area"], "row": rows["area"], "item": report["items"].get("area"),
             "checks": checks, "report": report, "run": run, "config": config_path}
+
+
+# Trim records
+
+TRIM_CODES = range(32)
+TRIM_TARGETS = {"low": 700.0, "high": 3500.0}
+TRIM_PRINTED = ("code", "f0", "error", "held", "drift")
+SWITCH_FIGURES = ("gain_low_db", "gain_high_db", "switch_high_ms", "switch_low_ms")
+SUPPLY_ROW = "supply"
+RECORDS_COMMAND = "make trim-records"
+NOT_RECORDED = "not recorded"
+PRINTED = re.compile(r"^\s*(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
+CODE_FIGURE = re.compile(r"f0_(?P<band>low|high)_code_(?P<code>\d+)")
+
+
+def printed_figures(path, prefixes, what):
+    """Return {name: [values]} for the "name = number" lines of a log whose name begins with one of prefixes."""
+    found = {}
+    for place, line in enumerate(read_text(path, what).splitlines(), start=1):
+        if not line.lstrip().startswith(tuple(prefixes)):
+            continue
+        match = PRINTED.match(line)
+        try:
+            value = float(match["value"]) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path} line {place}: cannot read {line.strip()!r}")
+        found.setdefault(match["name"], []).append(value)
+    return found
+
+
+def printed_once(path, printed, names):
+    figures = {}
+    for name in names:
+        values = printed.get(name, [])
+        if len(values) != 1:
+            raise DatasheetError(f"{path} prints {name} {len(values)} times, not once")
+        figures[name] = values[0]
+    return figures
+
+
+def code_sweep(folder, corner, blocks):
+    """Return f0 at every code of both bands from a trim_steps record, or None where there is no record."""
+    folder = Path(folder)
+    if not folder.exists():
+        return None
+    bench = folder / "spec" / "trim_steps"
+    runs = sorted(path for path in bench.glob(f"{corner}_every_*") if path.is_dir())
+    if len(runs) != 1:
+        raise DatasheetError(f"{bench} holds {len(runs)} run folders named {corner}_every_*, not one")
+    log = runs[0] / "run.log"
+    printed = printed_figures(log, ("f0_low_code_", "f0_high_code_"), "code sweep log")
+
+    # Every code must be there once, because the table and the plot give them all
+    sweep = {band: {} for band in RANGES}
+    for name, values in printed.items():
+        match = CODE_FIGURE.fullmatch(name)
+        if not match or int(match["code"]) not in TRIM_CODES:
+            raise DatasheetError(f"{log}: {name} is not the f0 of a band at a code from 0 to 31")
+        if len(values) != 1:
+            raise DatasheetError(f"{log} prints {name} {len(values)} times, not once")
+        sweep[match["band"]][int(match["code"])] = values[0]
+    for band in RANGES:
+        missing = [str(code) for code in TRIM_CODES if code not in sweep[band]]
+        if missing:
+            raise DatasheetError(f"{log} has no {band}-band f0 at code {', '.join(missing)}")
+    view = Views(folder / "spec", blocks).of_folder(runs[0])
+    return {"corner": corner, "folder": folder, "log": log, "date": modified(log), "view": view, **sweep}
+
+
+def code_sweeps(folder, corners, blocks):
+    return {corner: code_sweep(Path(folder) / f"codes_{corner}", corner, blocks) for corner in corners}
+
+
+def mismatch_record(folder, corner, channel):
+    """Return the trim rows' samples of a mismatch record at one corner, or None where there is none."""
+    folder = Path(folder)
+    if not folder.exists():
+        return None
+    path = folder / "spec" / "values.csv"
+    corners = [item["name"] for item in channel["corners"]]
+    values = load_values(path, channel["rows"], corners)
+    rows = {row.name: row for row in channel["rows"]}
+    views = Views(folder / "spec", channel["blocks"])
+    record = {"folder": folder, "date": modified(path), "values": {}, "views": set()}
+    for band in RANGES:
+        for name in (f"trim_{band}_mismatch", f"trim_held_{band}_mismatch"):
+            found = [value for value in values.get(name, []) if value.corner == corner and value.sample is not None]
+            if not found:
+                raise DatasheetError(f"{path} has no sample of row {name} at {corner}")
+            record["values"][name] = found
+            record["views"] |= {views.of_value(rows[name], value) for value in found}
+    samples = {tuple(sorted(value.sample for value in found)) for found in record["values"].values()}
+    if len(samples) != 1:
+        raise DatasheetError(f"{path}: the trim rows at {corner} do not hold the same samples")
+    return record
+
+
+def supply_record(folder, channel):
+    """Return the supply current by code and band from a supply record, or None where there is none."""
+    folder = Path(folder)
+    if not folder.exists():
+        return None
+    path = folder / "spec" / "values.csv"
+    rows = {row.name: row for row in channel["rows"]}
+    if SUPPLY_ROW not in rows:
+        raise DatasheetError(f"the configuration has no row {SUPPLY_ROW}, which {path} records")
+    values = load_values(path, channel["rows"], [item["name"] for item in channel["corners"]])
+    views = Views(folder / "spec", channel["blocks"])
+    points, found_views = {}, set()
+    for value in values[SUPPLY_ROW]:
+        fields = dict(part.partition("=")[::2] for part in value.at.split())
+        try:
+            code, level = float(fields["trim"]), float(fields["range_v"])
+        except (KeyError, ValueError):
+            raise DatasheetError(f"{path} line {value.line}: where {value.where!r} names no trim code "
+                                 f"and range level") from None
+        if code != int(code) or int(code) not in TRIM_CODES:
+            raise DatasheetError(f"{path} line {value.line}: trim code {fields['trim']} is not 0 to 31")
+        key = (int(code), "high" if level > RANGE_HIGH_V else "low")
+        if key in points:
+            raise DatasheetError(f"{path} line {value.line}: a second value at {value.where!r}")
+        points[key] = value
+        found_views.add(views.of_value(rows[SUPPLY_ROW], value))
+    if not points:
+        raise DatasheetError(f"{path} has no value of row {SUPPLY_ROW}")
+    return {"folder": folder, "date": modified(path), "points": points, "views": found_views,
+            "corners": sorted({value.corner for value in points.values()}), "unit": rows[SUPPLY_ROW].unit}
+
+
+def switch_record(folder, corner, blocks):
+    """Return the func bench's gains and settling times by code pair at one corner, or None where there is none."""
+    folder = Path(folder)
+    if not folder.exists():
+        return None
+    bench = folder / "spec" / "func"
+    runs = sorted(path for path in bench.glob(f"{corner}_*") if path.is_dir())
+    if not runs:
+        raise DatasheetError(f"{bench} holds no func run at {corner}")
+    pattern = re.compile(rf"{re.escape(corner)}_trim_high_(?P<high>\d+(?:\.\d*)?)_trim_low_(?P<low>\d+(?:\.\d*)?)")
+    views = Views(folder / "spec", blocks)
+    points = []
+    for run in runs:
+        match = pattern.fullmatch(run.name)
+        if not match:
+            raise DatasheetError(f"{run}: the folder name gives no trim_low and trim_high")
+        log = run / "post.log"
+        printed = printed_figures(log, SWITCH_FIGURES, "func post log")
+        for name in SWITCH_FIGURES:
+            if not printed.get(name):
+                raise DatasheetError(f"{log} prints no {name}")
+        figures = printed_once(log, printed, ("switch_high_ms", "switch_low_ms"))
+        points.append({"low": int(float(match["low"])), "high": int(float(match["high"])), "date": modified(log),
+                       "gain_low_db": printed["gain_low_db"], "gain_high_db": printed["gain_high_db"],
+                       **figures, "view": views.of_folder(run)})
+    points.sort(key=lambda point: (point["low"], point["high"]))
+    return {"folder": folder, "date": max(point["date"] for point in points), "points": points}
+
+
+def trimmed_figures(channel):
+    """Return the trim bench's printed code and figures at each corner of the sign-off run, by band and corner."""
+    results = {result.row.name: result for result in channel["results"]}
+    views = Views(channel["run"] / "spec", channel["blocks"])
+    trimmed = {}
+    for band in RANGES:
+        result = results.get(f"trim_{band}")
+        if result is None:
+            continue
+        for value in result.values:
+            if value.at or value.sample is not None or value.statistic:
+                continue
+            log = views.folders(result.row, value)[0] / "run.log"
+            names = [f"{figure}_{band}" + {"code": "", "f0": "_hz"}.get(figure, "_pct") for figure in TRIM_PRINTED]
+            printed = printed_once(log, printed_figures(log, names, "trim log"), names)
+            figures = dict(zip(TRIM_PRINTED, printed.values()))
+
+            # Refuse a log that is not the run behind the rows
+            for figure, name in (("error", f"trim_{band}"), ("held", f"trim_held_{band}")):
+                row_values = [item.value for item in results[name].values
+                              if item.corner == value.corner and not item.at and item.sample is None
+                              and not item.statistic] if name in results else []
+                if row_values and abs(row_values[0] - figures[figure]) > 1e-5 * max(1.0, abs(figures[figure])):
+                    raise DatasheetError(f"{log}: {figure}_{band}_pct is {figures[figure]}, but row {name} "
+                                         f"has {row_values[0]} at {value.corner} in values.csv")
+            trimmed[band, value.corner] = {"figures": figures, "view": result.views[value.line], "log": log}
+    return trimmed
+
+
+def load_trim(folder, channel):
+    corners = [corner["name"] for corner in channel["corners"]]
+    folder = Path(folder)
+
+    # Mismatch records stand in at the corners that the sign-off rows leave out
+    sampled = [result.row.corners for result in channel["results"] if result.row.name == "trim_low_mismatch"]
+    mismatch = {corner: mismatch_record(folder / f"mismatch_{corner}", corner, channel)
+                for corner in corners if sampled and corner not in sampled[0]}
+    return {"folder": folder, "trimmed": trimmed_figures(channel),
+            "codes": code_sweeps(folder, corners, channel["blocks"]), "mismatch": mismatch,
+            "supply": supply_record(folder / "supply", channel),
+            "switching": {corner: switch_record(folder / f"func_{corner}", corner, channel["blocks"])
+                          for corner in corners}}
 
 
 # Formatting
@@ -533,12 +772,42 @@ def limit_text(row):
     return "none"
 
 
+def condition_word(key, level):
+    if key == "vdd":
+        return f"{level} V"
+    if key == "temp":
+        return f"{level} C"
+    try:
+        value = float(level)
+    except ValueError:
+        return f"{key}={level}"
+    if key == "range_v":
+        return "high band" if value > RANGE_HIGH_V else "low band"
+    if key == "trim":
+        return f"code {number(value)}"
+    if key == "trim_low":
+        return f"low-band code {number(value)}"
+    if key == "trim_high":
+        return f"high-band code {number(value)}"
+    return f"{key}={level}"
+
+
 def supply_text(at):
-    parts = []
-    for part in at.split():
-        key, _, level = part.partition("=")
-        parts.append({"vdd": f"{level} V", "temp": f"{level} C"}.get(key, part))
-    return ", ".join(parts)
+    """Return the conditions of a where in words, band and codes ahead of supply and temperature."""
+    fields = [part.partition("=")[::2] for part in at.split()]
+    order = {key: place for place, key in enumerate(CONDITION_ORDER)}
+    fields.sort(key=lambda field: order.get(field[0], len(order)))
+    return ", ".join(condition_word(key, level) for key, level in fields)
+
+
+def configured_points(row):
+    """Return the at parts of a row's own conditions, in the form that values.csv writes them."""
+    keys = sorted(row.at)
+    points = [""]
+    for key in keys:
+        levels = row.at[key] if isinstance(row.at[key], list) else [row.at[key]]
+        points = [f"{point} {key}={level}".strip() for point in points for level in levels]
+    return points
 
 
 def where_text(value):
@@ -627,6 +896,8 @@ def description(channel):
 
 G1 sets the lower pole and G2 the upper one. G3 holds the filter output fout at the 0.6 V reference through the feedback node vb, and a PMOS source follower lifts the output by 0.2 to 0.5 V to drive the next channel. The static `range` pin selects the band centred at 700 Hz (low) or 3.5 kHz (high). In the high band the bias bank switches in a second slice of G1 and G2, four times the first at the same current density, so their transconductance and the centre frequency scale by five.{current}
 
+The bias bank also scales the G1 and G2 references by the 5-bit code on trim[4:0], so the centre frequency of each band can be trimmed (see Trimming the channel).
+
 The core (the three OTAs and both capacitor arrays) is drawn, and the buffer and bias bank stay schematic."""
 
 
@@ -664,6 +935,29 @@ def corner_cells(result, corners):
     return cells
 
 
+def condition_cells(result, point, corners):
+    cells = []
+    for corner in corners:
+        if corner not in result.row.corners:
+            cells.append("not run")
+            continue
+        found = [value.value for value in result.values if value.corner == corner and value.at == point]
+        cells.append(quantities(found, result.row.unit) if found else "not measured")
+    return cells
+
+
+def held_text(results, corners):
+    """Return the rows held at fewer corners, grouped by their reason."""
+    reasons = {}
+    for result in results:
+        if set(corners) - set(result.row.corners):
+            reasons.setdefault(result.row.reason, []).append(f"`{result.row.name}`")
+    if not reasons:
+        return ""
+    items = [f"- {join_words(names)} ({reason or 'no reason given'})" for reason, names in reasons.items()]
+    return "\n\nRows held at fewer corners:\n\n" + "\n".join(items)
+
+
 def results_section(channel, core):
     report = channel["report"]
     corners = [corner["name"] for corner in channel["corners"]]
@@ -687,33 +981,29 @@ Every figure in this section is from the channel sign-off run (`signoff run {cha
              view_text(result)] for result in plain])]
 
     # Explain cells that are not run or not measured
-    held = [result for result in plain if set(corners) - set(result.row.corners)]
-    if held:
-        text.append("\n\nRows held at fewer corners: " + ", ".join(
-            f"`{result.row.name}` ({result.row.reason})" for result in held) + ".")
+    text.append(held_text(plain, corners))
     unmeasured = [result for result in channel["results"] if not result.values]
     for result in unmeasured:
         reason = f" It stands in signoff/pending: {result.pending}." if result.pending else ""
         text.append(f"\n\nRow `{result.row.name}` was not measured in this run ({result.text}).{reason}")
 
-    # Crossings with the supply ends
+    # Rows at their own supply, code or band
     lines = []
     for result in supply:
-        points = sorted({value.at for value in result.values})
+        points = sorted({value.at for value in result.values}) or configured_points(result.row)
         for point in points:
-            cells = []
-            for corner in corners:
-                found = [value.value for value in result.values if value.corner == corner and value.at == point]
-                cells.append(quantities(found, result.row.unit) if found else "not measured")
             chosen = [value for value in result.values if value.at == point]
             lines.append([f"`{result.row.name}` {result.row.about}", limit_text(result.row),
-                          supply_text(point), *cells, result.status, view_text(result, chosen)])
-    text.append("\n\n### At both ends of the supply\n\n")
+                          supply_text(point), *condition_cells(result, point, corners), result.status,
+                          view_text(result, chosen)])
+    text.append("\n\n### At set supply, code or band\n\n")
     if lines:
-        text.append("These rows cross each corner with both ends of the supply.\n\n")
-        text.append(table(["row", "limit", "supply", *corners, "status", "view, bench"], lines))
+        text.append("These rows set the supply end, the trim code or the band that the condition column "
+                    "gives, at each of their corners.\n\n")
+        text.append(table(["row", "limit", "condition", *corners, "status", "view, bench"], lines))
+        text.append(held_text(supply, corners))
     else:
-        text.append("No row of the configuration names supply points.")
+        text.append("No row of the configuration names a supply, code or band.")
 
     # Mismatch
     lines = []
@@ -768,6 +1058,191 @@ The core sign-off run (`signoff run {core['config']}`, folder {core['run']}, rep
         ["core area, bounding box", limit_text(area_row), quantity(core['area'], area_row.unit), area_status, "layout"],
         *[[f"{name.upper()} {item['name']}", "", item['text'], item['status'], "layout"]
           for name, items in core['checks'].items() for item in items]])}""")
+    return "".join(text)
+
+
+def span_text(values, unit):
+    return quantities([min(values), max(values)], unit, " to ")
+
+
+def missing_text(what, corners):
+    if not corners:
+        return ""
+    if len(corners) == 1:
+        return f" The {what} at {corners[0]} is {NOT_RECORDED}. Run `{RECORDS_COMMAND}` to record it, then `{COMMAND}`."
+    return (f" The {what}s at {join_words(corners)} are {NOT_RECORDED}. Run `{RECORDS_COMMAND}` to record them, "
+            f"then `{COMMAND}`.")
+
+
+def trimmed_table(channel, trim, results, corners):
+    lines = []
+    for band in RANGES:
+        for corner in corners:
+            found = trim["trimmed"].get((band, corner))
+            if found is None:
+                result = results.get(f"trim_{band}")
+                reason = ("not in the configuration" if result is None else
+                          "not run" if corner not in result.row.corners else "not measured")
+                lines.append([band, corner, reason, "", "", "", "", ""])
+                continue
+            figures = found["figures"]
+            lines.append([band, corner, number(figures["code"]), quantity(figures["f0"], "Hz"),
+                          quantity(figures["error"], "%", 3), quantity(figures["held"], "%", 3),
+                          quantity(figures["drift"], "%", 3), f"{found['view']}, trim"])
+    return table(["band", "corner", "code", "f0 at the code", "against the target", "held, against the target",
+                  "held, against the trimmed f0", "view, bench"], lines)
+
+
+def mismatch_table(trim, results, corners):
+    lines, missing = [], []
+    for corner in corners:
+        for band in RANGES:
+            names = (f"trim_{band}_mismatch", f"trim_held_{band}_mismatch")
+            if any(name not in results for name in names):
+                lines.append([corner, band, "", "not in the configuration", "", "", ""])
+                continue
+            if corner in results[names[0]].row.corners:
+                found = [[value for value in results[name].values if value.corner == corner] for name in names]
+                if not all(found):
+                    lines.append([corner, band, "", "not measured", "", "sign-off run", ""])
+                    continue
+                views = sorted({results[name].views[value.line] for name, values in zip(names, found)
+                                for value in values})
+                source = "sign-off run"
+            else:
+                record = trim["mismatch"].get(corner)
+                if record is None:
+                    lines.append([corner, band, "", NOT_RECORDED, NOT_RECORDED, "", ""])
+                    if corner not in missing:
+                        missing.append(corner)
+                    continue
+                found = [record["values"][name] for name in names]
+                views = sorted(record["views"])
+                source = f"{record['folder']}, {date_text(record['date'])}"
+            unit = results[names[0]].row.unit
+            lines.append([corner, band, str(len({value.sample for value in found[0] + found[1]})),
+                          span_text([value.value for value in found[0]], unit),
+                          span_text([value.value for value in found[1]], unit), source, " and ".join(views)])
+    return table(["corner", "band", "samples", "trimmed, against the target", "held, against the target",
+                  "run", "view"], lines), missing
+
+
+def codes_table(trim, corners):
+    sweeps = trim["codes"]
+    recorded = [corner for corner in corners if sweeps.get(corner)]
+    lines = []
+    for code in TRIM_CODES:
+        cells = [str(code)]
+        for band in RANGES:
+            for corner in corners:
+                cells.append(number(sweeps[corner][band][code]) if corner in recorded else NOT_RECORDED)
+        lines.append(cells)
+    header = ["code", *[f"{band}, {corner}" for band in RANGES for corner in corners]]
+    sources = [f"{corner} from {sweeps[corner]['log']} ({date_text(sweeps[corner]['date'])}, "
+               f"{sweeps[corner]['view']})" for corner in recorded]
+    return table(header, lines), sources, [corner for corner in corners if corner not in recorded]
+
+
+def supply_table(record):
+    codes = sorted({code for code, _ in record["points"]})
+    lines = []
+    for code in codes:
+        cells = [str(code)]
+        for band in RANGES:
+            value = record["points"].get((code, band))
+            cells.append(quantity(value.value, record["unit"], 3) if value else "not measured")
+        lines.append(cells)
+    return table(["code", "low band", "high band"], lines)
+
+
+def switching_table(trim, corners):
+    lines, sources, missing = [], [], []
+    for corner in corners:
+        record = trim["switching"].get(corner)
+        if record is None:
+            lines.append([corner, "", "", NOT_RECORDED, NOT_RECORDED, "", "", ""])
+            missing.append(corner)
+            continue
+        views = sorted({point["view"] for point in record["points"]})
+        sources.append(f"{corner} from {record['folder']} ({date_text(record['date'])}, {' and '.join(views)})")
+        for point in record["points"]:
+            lines.append([corner, str(point["low"]), str(point["high"]), f"{number(point['switch_high_ms'], 3)} ms",
+                          f"{number(point['switch_low_ms'], 3)} ms", quantities(point["gain_high_db"], "dB"),
+                          quantities(point["gain_low_db"], "dB"), f"{point['view']}, func"])
+    return table(["corner", "low-band code", "high-band code", "low to high", "high to low", "gain at 3.5 kHz",
+                  "gain at 700 Hz", "view, bench"], lines), sources, missing
+
+
+def trim_section(channel, trim):
+    results = {result.row.name: result for result in channel["results"]}
+    corners = [corner["name"] for corner in channel["corners"]]
+    run = f"the channel sign-off run ({channel['run']}, {date_text(channel['report']['date'])})"
+    folder = trim["folder"]
+    limits = [f"`{name}` ({limit_text(results[name].row)})" for name in
+              ("trim_low", "trim_high", "trim_held_low", "trim_held_high") if name in results]
+    limits = f" The rows and their limits are {join_words(limits)}." if limits else ""
+    text = [f"""## Trimming the channel
+
+The bias bank scales the G1 and G2 references by (36 + k)/52, where k is the code on trim[4:0] (CMOS levels, 0 to 31). Code 16 gives the nominal currents, code 0 gives 0.69 times them and code 31 gives 1.29 times. The centre frequency goes roughly as the 0.85th power of the reference current, so one code moves it by about 2.4% at code 0 and 1.3% at code 31. You keep one code for each band and apply it together with `range`.
+
+To trim a band, measure f0 at code 16 at 27 C and 1.8 V and take the code k = 52 (f_target / f16)^(1/0.85) − 36, rounded and limited to 0 to 31. Then measure that code and its two neighbours, and keep the one nearest the target (700 Hz or 3.5 kHz). The trim bench does this at every corner, keeping the corner's process and passives, and then holds the kept code over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V.
+
+The figures below come from {run} where it holds them. The rest come from the runs that `{RECORDS_COMMAND}` records in {folder}, which run outside CI and are not judged by the sign-off, so their tables give no status.
+
+### Trimmed centre frequency
+
+The trim bench prints the kept code, its f0 and the drift from the trimmed f0 in each corner's run.log (spec/trim/CORNER/run.log of the sign-off run), and its two deviations from the target are rows of the specification.{limits}
+
+""", trimmed_table(channel, trim, results, corners)]
+
+    # Mismatch
+    lines, missing = mismatch_table(trim, results, corners)
+    text.append(f"""
+
+### Over mismatch
+
+Every mismatch sample is trimmed on its own, and the table gives the spread over the samples. The corners that the rows name come from the sign-off run, and the others from the mismatch records in {folder}.{missing_text("mismatch record", missing)}
+
+""")
+    text.append(lines)
+
+    # f0 at every code
+    lines, sources, missing = codes_table(trim, corners)
+    text.append("\n\n### Centre frequency against code\n\n")
+    if sources:
+        text.append(f"The sign-off rows judge the codes on each side of a carry. The table gives f0 in Hz at every "
+                    f"code, from `signoff sim {channel['config']} trim_steps --at every=1` at each corner, read from "
+                    f"the bench's run.log because the figures of single codes are not rows. The runs are "
+                    f"{join_words(sources)}.{missing_text('code sweep', missing)}\n\n")
+        text.append(lines)
+    else:
+        text.append(f"The centre frequency at every code is {NOT_RECORDED} at any corner. Run "
+                    f"`{RECORDS_COMMAND}` to record it, then `{COMMAND}`.")
+
+    # Supply current
+    record = trim["supply"]
+    text.append("\n\n### Supply current against code\n\n")
+    if record is None:
+        text.append(f"The supply current against code is {NOT_RECORDED}. Run `{RECORDS_COMMAND}` to record it, "
+                    f"then `{COMMAND}`.")
+    else:
+        text.append(f"The mean supply current at {join_words(record['corners'])} is from the supply bench at "
+                    f"each code and band, recorded in {record['folder']} ({date_text(record['date'])}, "
+                    f"{' and '.join(sorted(record['views']))}).\n\n")
+        text.append(supply_table(record))
+
+    # Range switching
+    lines, sources, missing = switching_table(trim, corners)
+    text.append("\n\n### Switching range with the codes\n\n")
+    text.append("The func bench runs the low band until 30 ms, switches range and the code to the high band "
+                "until 45 ms, and switches back until 75 ms. A settling time runs from a range edge until the gain "
+                "stays within 0.5 dB of its final value. The gain is read in windows of one 700 Hz period "
+                "(1.43 ms), so every time is a whole number of windows. The gain at 700 Hz is given before and "
+                "after the high-band segment.")
+    if sources:
+        text.append(f" The runs are {join_words(sources)}.")
+    text.append(missing_text("func record", missing) + "\n\n")
+    text.append(lines)
     return "".join(text)
 
 
@@ -864,8 +1339,21 @@ The items of signoff/pending below are still open. A key of the form NAME:CHECK:
 {table(["item", "reason"], [[f"`{key}`", reason] for key, reason in pending])}"""
 
 
-def plots_section(channel, model_folder, links):
+def plots_section(channel, model_folder, trim, links):
     run = f"the channel sign-off run of {date_text(channel['report']['date'])}"
+    sweeps = trim["codes"]
+    recorded = [corner for corner, sweep in sweeps.items() if sweep]
+    missing = [corner for corner, sweep in sweeps.items() if not sweep]
+    if recorded:
+        views = " and ".join(sorted({sweeps[corner]["view"] for corner in recorded}))
+        trim_caption = (f"Centre frequency against the trim code in both bands at {join_words(recorded)}, {views}, "
+                        f"from the trim_steps code sweeps that `{RECORDS_COMMAND}` writes in {trim['folder']} "
+                        f"(doc/plot_trim.py). The shaded bands are the "
+                        f"windows of the trimmed and the held f0 around 700 Hz and 3.5 kHz."
+                        f"{missing_text('code sweep', missing)}")
+    else:
+        trim_caption = (f"The code sweeps are {NOT_RECORDED}, so the plot is empty (doc/plot_trim.py). Run "
+                        f"`{RECORDS_COMMAND}` to record them, then `{COMMAND}`.")
     return f"""## Plots
 
 ![Response in both bands]({links['response.png']})
@@ -884,20 +1372,25 @@ Output noise density of the model against that of the transistors, and the model
 
 Upward and downward stepped sweeps of the model with the describing-function branches, from the model records, and the extracted-core points of the sweep bench of {run} (doc/plot_sweep.py).
 
+![Centre frequency against trim code]({links['trim.png']})
+
+{trim_caption}
+
 ![Layout of the core]({links['layout.png']})
 
 The drawn core, rendered from build/gds/core.gds by layout/render.py."""
 
 
-def datasheet(channel, core, models, model_folder, pending, readme_text, links):
+def datasheet(channel, core, models, model_folder, trim, pending, readme_text, links):
     header = (f"# weightcap-bandpass channel datasheet\n\n"
               f"This file is generated by `{COMMAND}` (`{MODULE}`) from the sign-off runs in {channel['run']} "
-              f"and {core['run']}, the model records in {model_folder} and signoff/pending. Edit "
+              f"and {core['run']}, the model records in {model_folder}, the trim records in {trim['folder']} "
+              f"and signoff/pending. Edit "
               f"python/bandpass/datasheet.py rather than this file, because every run of `{COMMAND}` rewrites it.")
     sections = [header, description(channel), "## Ports\n\n" + ports(readme_text),
                 "## Operating conditions\n\n" + conditions(channel), results_section(channel, core),
-                model_section(channel, models, model_folder), pending_section(pending),
-                plots_section(channel, model_folder, links)]
+                trim_section(channel, trim), model_section(channel, models, model_folder),
+                pending_section(pending), plots_section(channel, model_folder, trim, links)]
     return "\n\n".join(sections) + "\n"
 
 
@@ -980,7 +1473,7 @@ def readme_block(channel, core, models, model_folder, out):
                    f"are still open, and the channel is not signed off until a run ends in SIGNOFF PASS.")
     lines = readme_lines(channel, core, models)
     return f"""{README_BEGIN}
-This table is generated by `{COMMAND}` (`{MODULE}`) from the same values as {out}, which gives every figure at each corner. Its figures are from `signoff run {channel['config']}` of {date_text(report['date'])} and `signoff run {core['config']}` of {date_text(core['report']['date'])}, at the corners {corners}, and from the model records in {model_folder}. "Extracted core" means the drawn core's capacitance extraction with the schematic buffer and bank. "Schematic" means a bench that builds blocks from their subcircuits. The table gives the worst value over the corners, and over the supply ends where the row says so.
+This table is generated by `{COMMAND}` (`{MODULE}`) from the same values as {out}, which gives every figure at each corner. Its figures are from `signoff run {channel['config']}` of {date_text(report['date'])} and `signoff run {core['config']}` of {date_text(core['report']['date'])}, at the corners {corners}, and from the model records in {model_folder}. "Extracted core" means the drawn core's capacitance extraction with the schematic buffer and bank. "Schematic" means a bench that builds blocks from their subcircuits. The table gives the worst value over the corners, and over the supply ends, trim codes and bands where the row says so.
 
 {table(["row", "limit", "worst", "where", "source"], lines)}
 
@@ -1004,6 +1497,11 @@ def build(arguments):
     print(f"datasheet: read the core area from {arguments.core}")
     models = load_models(arguments.model, [corner["name"] for corner in channel["corners"]])
     print(f"datasheet: read {len(models)} model records from {arguments.model}")
+    trim = load_trim(arguments.trim, channel)
+    records = [record for name in ("codes", "mismatch", "switching") for record in trim[name].values()]
+    records.append(trim["supply"])
+    found = sum(record is not None for record in records)
+    print(f"datasheet: read {found} trim records from {arguments.trim}, {len(records) - found} not recorded")
     pending = load_pending(arguments.pending)
     readme_text = read_text(arguments.readme, "README")
 
@@ -1016,7 +1514,7 @@ def build(arguments):
             raise DatasheetError(f"plot {plot} is missing; run its generator in doc/ first")
         links[name] = name
 
-    text = datasheet(channel, core, models, arguments.model, pending, readme_text, links)
+    text = datasheet(channel, core, models, arguments.model, trim, pending, readme_text, links)
     readme = rewrite_readme(readme_text, readme_block(channel, core, models, arguments.model, out), arguments.readme)
     out.write_text(text)
     print(f"datasheet: wrote {out}")
@@ -1031,6 +1529,7 @@ def main(argv=None):
     parser.add_argument("--core", default="build/signoff/core", help="core sign-off run folder")
     parser.add_argument("--core-config", default="signoff/core.toml", help="core sign-off configuration")
     parser.add_argument("--model", default="build/model", help="folder of the model records")
+    parser.add_argument("--trim", default="build/trim", help="folder of the trim records (make trim-records)")
     parser.add_argument("--pending", default="signoff/pending", help="list of open items")
     parser.add_argument("--out", default="doc/datasheet.md", help="datasheet to write")
     parser.add_argument("--readme", default="README.md", help="README whose results table is rewritten")
@@ -1049,16 +1548,22 @@ if __name__ == "__main__":
 
 # Shared front of the plot generators in doc/
 
-def plot_options(description, image, corner=False, run=False):
-    """Parse a plot generator's arguments and read the model records; return (arguments, records)."""
+def plot_options(description, image, corner=False, run=False, trim=False, model=True):
+    """Parse a plot generator's arguments and read the model records where asked; return (arguments, records)."""
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--model", default="build/model", help="folder of the model records")
+    if model:
+        parser.add_argument("--model", default="build/model", help="folder of the model records")
     if run:
         parser.add_argument("--run", default="build/signoff/channel", help="channel sign-off run folder")
+    if trim:
+        parser.add_argument("--records", default="build/trim", help="folder of the trim records")
+        parser.add_argument("--config", default="signoff/channel.toml", help="channel sign-off configuration")
     if corner:
         parser.add_argument("--corner", default="tt", choices=CORNERS)
     parser.add_argument("--out", default=image)
     arguments = parser.parse_args()
+    if not model:
+        return arguments, {}
     print(f"plot: reading the model records in {arguments.model}")
     try:
         return arguments, load_models(arguments.model, CORNERS)

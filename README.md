@@ -91,13 +91,15 @@ It prints the model's f0 against the channel's, THD at the level, the stepped sw
 
 | target | what it does |
 |---|---|
-| `make typ RANGE=low\|high` | ac, thd and supply benches at tt |
+| `make typ RANGE=low\|high` | ac, thd and supply benches at tt, without the mismatch rows |
 | `make noise RANGE=low\|high` | integrated output noise from .noise, with the largest device contributions |
 | `make mc` | filter-node offset over the fixed-seed mismatch set |
 | `make gds` | draws the core into build/gds/core.gds |
 | `make extracted` | extracts the core and merges its parallel fingers into build/extracted/core_reduced.spice, which the channel benches simulate |
 | `make layout` | signs off the drawn core and prints DRC, LVS and wiring capacitance |
 | `make crossings` | every channel bench at the crossings that the sign-off corners leave out (runs/crossings.toml), recorded in doc/recorded_runs.rst |
+| `make trim-records` | f0 at every code at the three corners, the trim deck over 20 mismatch samples at slow_cold and fast_hot, the supply against code, and RANGE switching with both codes, in build/trim/ |
+| `make settled-mismatch` | fout's settled mean and THD over 20 mismatch samples at ff, 70 C and 1.62 V |
 | `make test` | the unit tests of the measurement package and the layout scripts |
 | `make check` | what CI runs (`.ci/run` calls it) |
 | `make model ARGS="..."` | the state-space model from the newest block simulation of the `model` bench (run first where there is none) |
@@ -113,6 +115,7 @@ It prints the model's f0 against the channel's, THD at the level, the stepped sw
 | vref | input | 0.6 V | gates and pseudo-resistors only |
 | ibias | input | PTAT, 20 nA at 27 C | sunk by an NMOS diode in the bank |
 | range | input | CMOS level | 0 selects 700 Hz, 1 selects 3.5 kHz; static |
+| trim[4:0] | input | CMOS levels | centre-frequency code 0 to 31, 16 nominal; set with `range` |
 | vdd, vss | supply | 1.62 to 1.98 V | |
 
 The drawn core adds va and vb as ports, and each OTA output (g1out, g2out, g3out) has its own port that the channel joins to va, fout and vb. A loop bench opens a loop between the two.
