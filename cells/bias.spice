@@ -91,15 +91,20 @@ XMNt2b ttrim_mid vtrim vss vss sky130_fd_pr__nfet_01v8 W=2 L=20 ad=0.58 as=0.58 
 
 * Mirror into the G1 tail reference
 * G1 and G2 keep this current in both ranges, because their high-range slices are switched on instead.
-* The reference is a wide, short device instead of a copy of the W=4 L=40 tail unit. In the kit, the
-* threshold of such a device falls faster with temperature than that of a W=4 unit, so the tails take
-* about 4% more of the reference at 0 C and 5% less at 70 C than at 27 C. That cancels most of the rise
-* of the lvt pair's gm/Id with temperature, which moved G1 by -6% and +8% over 0 to 70 C on a plain copy.
+* The reference is four wide, short devices in series instead of a copy of the W=4 L=40 tail unit. In
+* the kit, the threshold of a W=8.75 L=4 device falls faster with temperature than that of a W=4 unit,
+* so the tails take about 5% more of the reference at 0 C and 6% less at 70 C than at 27 C. That cancels
+* most of the rise of the lvt pair's gm/Id with temperature, which moved G1 by -6% and +8% over 0 to 70 C
+* on a plain copy. A single device of the same W/L would be longer than 8 um, where the kit's
+* coefficient is weaker, so the length is split into four.
 * The ratio rests on how the kit scales the threshold's temperature coefficient with W and L, so
 * measure it again after any change of W or L here.
-XMPg1 vbg1 vbg1 vdd vdd sky130_fd_pr__pfet_01v8 W=14.3 L=5 ad=4.147 as=4.147 pd=29.18 ps=29.18 $ 10 nA in each W=4 L=40 tail unit at 27 C from 200 nA
-XMCg1l vbg1 vtrim g1_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=40 m=40 $ same current density as XMCt2
-XMNg1 g1_low vtrim vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=40 m=40 $ 40 unit copies of the trimmed master, 200 nA at code 16
+XMPg1a g1_mid1 vbg1 vdd vdd sky130_fd_pr__pfet_01v8 W=8.75 L=4 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 $ 10 nA in each W=4 L=40 tail unit at 27 C from 50 nA
+XMPg1b g1_mid2 vbg1 g1_mid1 vdd sky130_fd_pr__pfet_01v8 W=8.75 L=4 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 $ second of four in series
+XMPg1c g1_mid3 vbg1 g1_mid2 vdd sky130_fd_pr__pfet_01v8 W=8.75 L=4 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 $ third of four
+XMPg1d vbg1 vbg1 g1_mid3 vdd sky130_fd_pr__pfet_01v8 W=8.75 L=4 ad=2.5375 as=2.5375 pd=18.08 ps=18.08 $ lowest of four, diode
+XMCg1l vbg1 vtrim g1_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=10 m=10 $ same current density as XMCt2
+XMNg1 g1_low vtrim vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=10 m=10 $ 10 unit copies of the trimmed master, 50 nA at code 16
 
 * Mirror into the G2 tail reference
 * A wide reference as at G1. G2's pair needs a smaller correction, which the L=40 stack gives.
