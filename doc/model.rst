@@ -44,17 +44,54 @@ benches, and nothing is cached.
    * - channel_low, channel_high
      - the channel loaded by a second channel, as in ac_low: .op, .ac, .noise at out
      - operating point, the channel's response (f0 against the model), its output noise
-   * - blocks_low, blocks_high
-     - copy J: every net held by a source, each OTA joined to its net, .ac at 700 Hz or 3.5 kHz
-       with one source driven at a time. Copy O: OTA outputs held, .noise of each output current
-     - C = Im(Y)/ω, current-noise densities of G1, G2, G3 and both pseudo-resistors
-   * - curves_low, curves_high
-     - copy D: nets and OTA outputs held, DC sweeps of each OTA's input against its output level
+   * - admittance_low, admittance_high
+     - every net held by a source, each OTA joined to its net, .ac at 700 Hz or 3.5 kHz with one
+       source driven at a time
+     - C = Im(Y)/ω
+   * - noise_low, noise_high
+     - every net and OTA output held by a source, .noise of each source's current
+     - current-noise densities of G1, G2, G3 and both pseudo-resistors
+   * - rest_low, rest_high
+     - nets and OTA outputs held at the operating point, .op
+     - nothing (the nodesets of the curve decks)
+   * - curves_RANGE_g1, _g2, _g3
+     - nets and OTA outputs held, DC sweeps of one OTA's input against its output level
      - I1, I2, I3 on cubic splines, and the net loads
 
+The two channel decks run first, because every other deck holds its nets at their operating point,
+and the two rest decks next. The other ten decks follow, with the slowest sweeps started first. At
+most three ngspice processes run at once, each on one thread, and the bench takes about 50 s a
+corner.
+
+The sweep grids are in volts about the operating point, except G2's output axis, which is absolute.
+
+.. list-table::
+   :header-rows: 1
+
+   * - curve
+     - input axis
+     - output axis
+     - points
+   * - G1
+     - va ± 0.2 V in 10 mV steps, 5 mV within ± 0.1 V
+     - va ± 0.15 V in 75 mV steps
+     - 61 × 5
+   * - G2
+     - va ± 0.1 V in 10 mV steps, 5 mV within ± 0.05 V
+     - 0 to 1.4 V in 50 mV steps, 25 mV within 0.2 V of either end
+     - 31 × 37
+   * - G3
+     - fout at vref ± 0.65 V in 20 mV steps
+     - vb − 0.1, − 0.02, + 0.02 and + 0.1 V
+     - 66 × 4
+
 For G2 the sweep moves va and takes vb to 2·vcm − va, so the common mode stays at the operating
-point. G2's output axis runs in 25 mV steps from 0 to 1.4 V, because its output device leaves
-saturation near the swing ends (below).
+point, and its input axis in vd is twice the one above. The input axes are finest where the model
+takes the slopes at the operating point. G2's output axis is finest near the swing ends, because its
+output device leaves saturation there (below). Each stretch of equal steps on both axes is one dc
+sweep, and the bench joins the sweeps of a curve into one grid. Every node of the curve decks that no
+source holds has a nodeset at the operating point from the rest deck, and the curve decks converge
+to a reltol of 1e-5 (below).
 
 Large signal and jump resonance
 -------------------------------
@@ -174,10 +211,12 @@ depending on band and corner (make model-records).
 
 With the shorted degeneration device of the planted fault g2_degeneration_shorted, applied to a copy
 of the project and rebuilt with ``make extracted``, ``signoff sim`` of the model bench at tt gave a
-low-band model f0 of 799.9 Hz (channel 785.0 Hz, error +1.89%) and a model THD of 0.89% at 0.6 Vpp,
-against 0.38% on the clean core. The thd_low bench on the same copy gave 0.83% against 0.48%. The
-bench's G2 range ratio fell to 3.99, so the row g2_range_ratio_extracted fails as well as f0_low,
-which the fault entry names.
+low-band model f0 of 801.5 Hz (channel 786.6 Hz, error +1.89%) and a model THD of 0.89% at 0.6 Vpp,
+against 0.38% on the clean core. The thd_low bench gave 0.83% against 0.48% on an earlier copy.
+The short adds about 510 nS to G2 in both bands (1557 to 2076 nS low, 7768 to 8276 nS high at tt),
+so the bench's G2 range ratio falls to 3.99 at tt, 4.00 at slow_cold and 3.96 at fast_hot. The row
+g2_range_ratio_extracted therefore fails at every corner, as well as f0_low at fast_hot, and each
+row has its own fault entry.
 
 Problems met
 ------------
@@ -186,10 +225,22 @@ Problems met
   0.8 Vpp). G2's output axis had 100 mV steps, and the spline could not follow the output device as
   it left saturation at the swing ends. With 25 mV steps the curve rises smoothly (0.38% at 0.6 Vpp,
   0.72% at 1.0 Vpp at tt, low band).
-- Under the sign-off's ngspice compatibility mode (ngbehavior=hsa, from its .spiceinit) each DC
-  sweep point takes about 20 times longer than without it, and more Newton steps (itl2) do not help.
-  The grids are therefore fine only on G2's output axis, and the model bench takes 4 to 5 minutes
-  a corner.
+- Under the sign-off's ngspice compatibility mode (ngbehavior=hsa, from its .spiceinit) a DC sweep
+  solves every point as a fresh operating point from the junction guesses, not from the point
+  before. A point of the held core took 150 to 300 Newton steps and often ended in gmin stepping,
+  and more steps for a continued sweep point (itl2) do not help, because the mode never takes that
+  path. The bench took 4 to 6 minutes a corner. With a nodeset at the operating point on every node
+  that no source holds, a point takes about ten steps, and ngspice releases the nodesets before it
+  converges.
+- From a nodeset a point converges from close by, and the default reltol of 1e-3 then left errors of
+  a few 1e-4 in the OTA currents. They moved the f0 error at slow_cold by 0.07 points and the G1
+  range ratio by 0.002. With a reltol of 1e-5 in the curve decks every printed figure is within
+  0.001 of the fresh solutions' at the three corners, except the high-band THD at slow_cold (below).
+- The grids were chosen by subsampling the block simulations of the former grids (5 mV input steps,
+  G2's output axis at 25 mV throughout) at the three corners. Only the high-band THD at slow_cold
+  moved by more than 0.0001 points, by −0.003, and that figure moves by up to 0.008 between grids
+  that differ only near the operating point. G2's output axis at 50 mV throughout moved the
+  low-band THD at 1.0 Vpp at tt from 0.717% to 0.751%, so its ends keep 25 mV steps.
 - The describing function first looked past the end of G2's sweep and clipped the curve there. It
   now stops at the sweep's end less the operating-point offset.
 - The sweep bench's post script refused a complete record once the bank changed f0 to 3369.8156 Hz.

@@ -1,7 +1,9 @@
 """Tests of the channel model"""
 
+import importlib.util
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -124,6 +126,41 @@ def test_garbled_block_file_fails(tmp_path):
         path.write_text(json.dumps(case, allow_nan=True))
         with pytest.raises(blocks.BlockFileError, match=message):
             blocks.load(path)
+
+
+def test_sweep_grid_joins_sweeps():
+    # two sweeps of one input axis over two stretches of the output axis, points shuffled
+    inputs, outputs = np.array([0.5, 0.55, 0.6]), np.array([0.0, 0.025, 0.05, 0.1, 0.15])
+    points = [(vin, vout) for vout in outputs for vin in inputs]
+    order = np.random.default_rng(1).permutation(len(points))
+    first = np.array([points[index][0] for index in order])
+    second = np.array([points[index][1] for index in order])
+    found_in, found_out, grids = blocks.sweep_grid(first, second, {"i": 10 * first + second})
+    print(f"grid of {len(found_in)} by {len(found_out)} from {len(points)} points")
+    assert np.allclose(found_in, inputs) and np.allclose(found_out, outputs)
+    assert np.allclose(grids["i"], 10 * inputs[:, None] + outputs[None, :])
+
+
+def test_sweep_grid_refuses_a_gap_or_a_repeat():
+    first = np.array([0.5, 0.6, 0.5, 0.6])
+    second = np.array([0.0, 0.0, 0.1, 0.1])
+    for keep in ([0, 1, 2], [0, 1, 2, 3, 3]):
+        with pytest.raises(blocks.BlockFileError, match="do not fill a grid"):
+            blocks.sweep_grid(first[keep], second[keep], {"i": first[keep]})
+
+
+def test_bench_sweeps_cover_each_axis():
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).parents[1] / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    for name in ("G1_INPUT", "G1_OUTPUT", "G2_INPUT", "G2_OUTPUT", "G3_INPUT", "G3_OUTPUT"):
+        values = getattr(bench, name)
+        swept = []
+        for low, high, step in bench.runs(values):
+            count = int(round((high - low) / step))
+            swept += [low + index * step for index in range(count + 1)]
+        print(f"{name}: {len(values)} values in {len(bench.runs(values))} sweeps")
+        assert np.allclose(swept, values, atol=1e-9)
 
 
 @pytest.mark.parametrize("arguments", [["--range", "middle"], ["--amp", "5"], ["--amp", "loud"],

@@ -169,6 +169,27 @@ def _range(record, where, vref):
                        result, loads)
 
 
+def sweep_grid(first, second, columns):
+    """Arrange the points of one or more DC sweeps over two sources as a full grid.
+
+    first and second hold each point's two swept values, and columns maps a name to the
+    values at each point. Return (first axis, second axis, {name: grid}) with each grid
+    indexed [first, second]."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    inputs = np.unique(np.round(first, 9))
+    outputs = np.unique(np.round(second, 9))
+    rows = np.searchsorted(inputs, np.round(first, 9))
+    cells = rows * len(outputs) + np.searchsorted(outputs, np.round(second, 9))
+    if len(cells) != len(inputs) * len(outputs) or len(np.unique(cells)) != len(cells):
+        raise BlockFileError(f"{len(cells)} points do not fill a grid of {len(inputs)} by {len(outputs)} once")
+    grids = {}
+    for name, values in columns.items():
+        grid = np.empty(len(cells))
+        grid[cells] = np.asarray(values, dtype=float)
+        grids[name] = grid.reshape(len(inputs), len(outputs))
+    return inputs, outputs, grids
+
+
 def from_record(record, source="record"):
     """Check a block-simulation record and return it as Blocks."""
     if _need(record, "version", source) != VERSION:
