@@ -163,3 +163,70 @@ A second reading of the plan and the specification, with no simulation, found fo
      - serious
      - Held. The core is drawn, signoff/core.toml (kind analog) holds its DRC, LVS and extraction, and in signoff/channel.toml the core has its layout and extracted netlist, so every channel bench joins the extracted core to the schematic buffer and bank. The run logs' cells.spice holds the extracted core.
      - Every row of signoff/channel.toml except those of op, ota_dc and pres, which build blocks from their schematics because they read device operating points or force a node inside a block, and the extracted netlist renumbers its devices. The range ratios are also taken on the extracted core by the model bench (rows g1_range_ratio_extracted and g2_range_ratio_extracted).
+
+Third review, of the drawn channel and of the trim plan
+-------------------------------------------------------
+
+A reviewer who had no part in the design read the landed netlists, benches and documents and ran single benches at one corner each. No serious fault was found in the circuit as built. A second reviewer then read the plan for the centre-frequency trim and the whole channel drawn (items 20 to 24), and the plan was changed before the trim was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 15
+     - f0 over 30 mismatch samples used up the ±20% window (low band 563.4 Hz at mean less 3 sigma at slow_cold, 834 Hz at mean plus 3 sigma at fast_hot), and the f0 mismatch rows sampled tt only.
+     - serious for the product
+     - A five-bit trim of the G1 and G2 references (doc/trim.rst). The untrimmed f0 mismatch rows now run at slow_cold and fast_hot too.
+     - Rows f0_low_mismatch and f0_high_mismatch at tt, slow_cold and fast_hot (30 samples each, code 16); the trim rows trim_low, trim_high, trim_held_low, trim_held_high at every corner and their mismatch rows over 20 samples at tt; ``make trim-records`` at slow_cold and fast_hot (doc/recorded_runs.rst).
+   * - 16
+     - g2_pair_headroom read slice A's output device only, while slice B's carries four times the current behind its transmission gate.
+     - minor
+     - The op bench takes the smaller margin of the two slices in the high band and prints both.
+     - Rows g2_pair_headroom at both supplies at every corner and g2_pair_headroom_code31 at slow_cold, 1.62 V. Slice B now sets the row at fast_hot and 1.62 V.
+   * - 17
+     - G3's pair device with its drain on da is about 23 mV from triode at the fout trough at ff, 70 C, 1.62 V, and no row held that margin. The settled-mean mismatch rows sampled tt only.
+     - minor
+     - The op bench adds G3 at the fout trough with its output held at vb's level.
+     - Row g3_pair_headroom at both supplies at every corner; ``make settled-mismatch`` records fout's settled mean over 20 samples at ff, 70 C and 1.62 V (doc/recorded_runs.rst).
+   * - 18
+     - The op, pres and ota_dc benches built G1 and G2 from single wide devices, while the core draws them as fingers, which the kit does not simulate as the same device.
+     - minor
+     - cells/ota_g1.spice and cells/ota_g2.spice list every pair, degeneration, mirror and switch device as its drawn fingers (m and mult on the finger width), as G3 already did. LVS of the drawn core still matches 103 devices.
+     - op, pres and ota_dc rows at every corner. G1 written as fingers lowers va's level by 3 to 7 mV.
+   * - 19
+     - The low-band supply was stated nowhere, the G1 reference took 200 nA of it, the G3 mirror trim was given as 2%, 3% and 4.5% in three places, and G2's slice-B switch comment gave a few kOhm.
+     - minor
+     - The G1 reference is cut to 50 nA as a stack of four W = 8.75 um, L = 4 um devices, which also flattens G1 over temperature (doc/g_temperature.rst). The G3 trim is stated once as a mirror input device 4.5% shorter than its output device. The switch comment gives the measured 59 kOhm at slow_cold, 1.62 V and fout at 0.9 V.
+     - Row supply_low (low band, tt, at most 1 uA).
+   * - 20
+     - A die trimmed to +1.5% at 27 C and 1.8 V drifts to about +3.1% at 70 C and +3.4% at 1.98 V, so a trim picked at each corner's own temperature and supply would hide the held error.
+     - serious
+     - Five bits, so the nearest code leaves at most half a step. The trim deck picks the code at 27 C and 1.8 V for the corner's process and MIM and then holds it over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V.
+     - Rows trim_low and trim_high (within 2%) and trim_held_low and trim_held_high (within 4%) at every corner and over 20 samples at tt.
+   * - 21
+     - Once each block had its own configuration, the macro's wiring (bias lines, fout to the buffer, ``out``) would be in none, and a missing via on a bias line would pass every check.
+     - moderate
+     - Planned with the whole channel drawn: the macro gets its own analog configuration.
+     - Not built yet. The buffer and bank are schematic with the estimated wire loads CW1 to CW7, and signoff/pending lists the drawn channel.
+   * - 22
+     - Scaling every reference by 1.269 at the top code would put the high-band supply at 4.02 uA at tt.
+     - moderate
+     - Only the G1 and G2 references scale with the code, and the G1 reference was cut to 50 nA.
+     - Row supply_code31 (high band, code 31, tt, at most 4 uA).
+   * - 23
+     - Trim rows at every corner and supply with THD at both end codes, and the trim deck over mismatch at three corners, would take CI past 30 minutes.
+     - moderate
+     - End-code rows at their worst corner only (code 0 at fast_hot, code 31 at slow_cold and 1.62 V). The trim deck's mismatch samples run at tt in CI and at slow_cold and fast_hot in ``make trim-records``, which also sweeps every code.
+     - CI time printed by .ci/run.
+   * - 24
+     - One code for both bands leaves a die trimmed to 700 Hz 1.8% low in the high band on the mean and 4.6% low at −3 sigma of the band ratio, so the code must change with RANGE.
+     - moderate
+     - One code a band, applied by the system together with ``range``. The func bench switches RANGE and the code together.
+     - Rows function_low_codes and function_high_codes at every corner (each band at the other end code); settling by code in ``make trim-records``.
+
+The reviewer found power-up worst at slow_cold, 1.62 V and the low band (584 ms), overload and input-step recovery sound, the rest offset in the high band within its window, and leakage into vb at 70 C far below G3's tail. The plan review's minor points are in the trim as built: the search clamps its neighbours to valid codes, the return path into the references copies the trim reference's own structure, the G1 and G2 reference diodes are single devices of their schematic width, and the noise at code 0 and fast_hot is held by rows noise_low_code0 and noise_high_code0.

@@ -1,6 +1,6 @@
 # weightcap-bandpass
 
-weightcap-bandpass is a second-order audio bandpass channel for the analog front end of a hearing aid or cochlear implant, on SKY130. A capacitive divider of ratio 12 sits at the input of each subthreshold transconductor, so OTAs with a linear range of about 150 mV carry a 0.6 Vpp output. The channel has two bands, 700 Hz and 3.5 kHz, selected by a static `range` pin, and draws 3.1 uA in the high band.
+weightcap-bandpass is a second-order audio bandpass channel for the analog front end of a hearing aid or cochlear implant, on SKY130. A capacitive divider of ratio 12 sits at the input of each subthreshold transconductor, so OTAs with a linear range of about 150 mV carry a 0.6 Vpp output. The channel has two bands, 700 Hz and 3.5 kHz, selected by a static `range` pin, and a five-bit `trim` code that sets the centre frequency of each band to within 2%. It draws 3.0 uA in the high band at the nominal code.
 
 ```
 in ──C1──┬── va ──────────── G2(+)      G2 out ──┬── fout ── buffer ── out
@@ -9,10 +9,10 @@ in ──C1──┬── va ──────────── G2(+)      G2
                                         ├── 11·C2 ── vss
 G1: (+) vref, (−) va, out va            └── pseudo-R ── vref
 G3: (+) fout, (−) vref, out vb
-bias: ibias, range → tail gates of G1, G2 (two slices each), G3 and the buffer
+bias: ibias, range, trim[4:0] → tail gates of G1, G2 (two slices each), G3 and the buffer
 ```
 
-G1 sets the lower pole and G2 the upper one. G1's vp side is eight times weaker than its vn side, so G1 holds va about 0.11 V above vref, and vb follows through G3's loop. That keeps G2's output-side pair device saturated at the 0.9 V peak of fout down to 1.62 V. G3 holds fout at the 0.6 V reference through vb, and a PMOS source follower lifts the output by 0.2 to 0.5 V, depending on the corner, to drive the next channel. In the high band G1 and G2 switch in a second slice four times the first, at the same current density, so their transconductance scales by five.
+G1 sets the lower pole and G2 the upper one. G1's vp side is eight times weaker than its vn side, so G1 holds va about 0.1 V above vref, and vb follows through G3's loop. That keeps G2's output-side pair device saturated at the 0.9 V peak of fout down to 1.62 V. G3 holds fout at the 0.6 V reference through vb, and a PMOS source follower lifts the output by 0.2 to 0.5 V, depending on the corner, to drive the next channel. In the high band G1 and G2 switch in a second slice four times the first, at the same current density, so their transconductance scales by five.
 
 The core (the three OTAs and both capacitor arrays) is drawn, and every channel bench simulates its extraction joined to the schematic buffer and bias bank. doc/layout.rst describes the layout, and doc/layout.png shows it.
 
@@ -62,9 +62,59 @@ The drawn core passes the kit's KLayout DRC deck and Magic's full rules, and LVS
 
 ## Using the channel
 
-RANGE is static. After RANGE goes from low to high, the gain at 3.5 kHz is within 0.5 dB of its final value after 2.9 ms at tt and slow_cold and 1.4 ms at fast_hot, because slice B's tail gate lines must charge. From high to low it settles within 1.4 ms. The bench reads the gain in windows of 1.43 ms, so each time is rounded up to a whole window. These figures come from the `func` bench on the extracted core in the sign-off run.
+RANGE is static. After RANGE goes from low to high, the gain at 3.5 kHz is within 0.5 dB of its final value after 2.9 ms at tt and slow_cold and 1.4 ms at fast_hot, because slice B's tail gate lines must charge. From high to low it settles within 1.4 ms. The bench reads the gain in windows of 1.43 ms, so each time is rounded up to a whole window. These figures come from the `func` bench on the extracted core in the sign-off run, with both bands at code 16. When the code changes with RANGE, settling takes up to 4.3 ms (see Trimming the channel).
 
 After the supply comes up, fout enters and stays within 20 mV of vref after 0.58 s at slow_cold in the low band, while G3 recharges vb through its tail (doc/recorded_runs.rst). A system that switches the channel on must allow that long before the filter output is valid.
+
+## Trimming the channel
+
+The centre frequency spreads by about ±15% over process, MIM capacitance and temperature, and by about 2% sigma over mismatch. The five-bit code on `trim[4:0]` scales the G1 and G2 references by (36 + k)/52, so code 16 is the nominal channel and each code step moves both poles together. Because G2's pair is in moderate inversion, f0 goes as about the 0.85th power of the reference current. Code 0 gives 0.71 and code 31 gives 1.26 of the f0 at code 16, in both bands and at every corner, and f0 rises with every code in steps of 1.4% to 2.6%.
+
+| code | low band, tt | slow_cold | fast_hot | high band, tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| 0 | 488.9 Hz | 431.0 Hz | 560.2 Hz | 2401 Hz | 2116 Hz | 2750 Hz |
+| 8 | 589.3 Hz | 519.4 Hz | 675.5 Hz | 2893 Hz | 2548 Hz | 3315 Hz |
+| 16 | 688.4 Hz | 606.6 Hz | 789.3 Hz | 3376 Hz | 2973 Hz | 3870 Hz |
+| 24 | 786.0 Hz | 692.4 Hz | 901.5 Hz | 3852 Hz | 3391 Hz | 4417 Hz |
+| 31 | 870.2 Hz | 766.3 Hz | 998.3 Hz | 4261 Hz | 3750 Hz | 4887 Hz |
+
+These figures come from `make trim-records` (the `trim_steps` bench with every code, extracted core, schematic buffer and bank), and doc/datasheet.md lists every code. doc/trim.png plots them.
+
+Trim each band once, at 27 C and 1.8 V, with `range` set to that band:
+
+1. Measure f0 at code 16 as the geometric mean of the −3 dB frequencies.
+2. Compute k = round(52·(f/f0)^(1/0.85) − 36) for the target f (700 Hz or 3.5 kHz), clamped to 0 to 31.
+3. Measure f0 at k − 1, k and k + 1 and keep the code nearest the target.
+
+Store one code for each band, and drive `trim[4:0]` with the band's code whenever `range` changes. The code must not change while the channel is in use. With the code held, f0 stays within the limits of the trim rows over 0 to 70 C and 1.62 to 1.98 V (trimmed within 2%, held within 4%, results table above). The `trim` bench carries out exactly this procedure, and doc/trim.rst describes the circuit.
+
+A change of code settles with the bias lines. The `func` bench switches RANGE and the code together, and after a change to the high band the gain settles within 0.5 dB after the times below.
+
+| low-band code | high-band code | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| 0 | 0 | 2.86 / 1.43 ms | 2.86 / 1.43 ms | 2.86 / 1.43 ms |
+| 0 | 16 | 2.86 / 1.43 ms | 2.86 / 1.43 ms | 2.86 / 2.86 ms |
+| 0 | 31 | 2.86 / 2.86 ms | 2.86 / 1.43 ms | 4.29 / 2.86 ms |
+| 16 | 0 | 2.86 / 1.43 ms | 4.29 / 1.43 ms | 2.86 / 1.43 ms |
+| 16 | 16 | 2.86 / 1.43 ms | 2.86 / 1.43 ms | 1.43 / 1.43 ms |
+| 16 | 31 | 1.43 / 1.43 ms | 2.86 / 1.43 ms | 2.86 / 2.86 ms |
+| 31 | 0 | 2.86 / 1.43 ms | 4.29 / 1.43 ms | 2.86 / 1.43 ms |
+| 31 | 16 | 2.86 / 1.43 ms | 2.86 / 1.43 ms | 2.86 / 1.43 ms |
+| 31 | 31 | 1.43 / 1.43 ms | 2.86 / 1.43 ms | 1.43 / 1.43 ms |
+
+Each cell gives the time to settle after RANGE and the code go to the high band, then after they go back to the low band. The `func` bench reads the gain in windows of 1.43 ms, so each time is rounded up to a whole window. These come from `make trim-records` (extracted core, schematic buffer and bank).
+
+The supply current depends on the code, because the G1 and G2 tails follow it.
+
+| code | low band | high band |
+|---|---|---|
+| 0 | 0.56 uA | 2.33 uA |
+| 8 | 0.65 uA | 2.68 uA |
+| 16 | 0.73 uA | 3.04 uA |
+| 24 | 0.81 uA | 3.39 uA |
+| 31 | 0.89 uA | 3.70 uA |
+
+These are mean supply currents at tt from the `supply` bench in `make trim-records` (extracted core, schematic buffer and bank), the 20 nA master current included.
 
 ## Getting started
 
