@@ -1,5 +1,6 @@
 * func: tones through low, high and low range again
 .include cells/channel.spice
+.options klu
 .param trim_low=16 trim_high=16
 
 * supplies and reference

@@ -46,7 +46,7 @@ vo2h o2h 0 0.6
 set num_threads=1
 
 * G1 at the output level where its current crosses zero
-dc vsweep 0.5 0.85 1m
+dc vsweep 0.6 0.8 1m
 let slope_low = -deriv(i(vo1l))
 let slope_high = -deriv(i(vo1h))
 meas dc va_low when i(vo1l)=0

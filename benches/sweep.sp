@@ -1,7 +1,7 @@
 * sweep: stepped-frequency sweep up then down at 0.6 Vpp, high range
 .include cells/channel.spice
 .param range_v={vdd} fc=3400 amp=0.5 trim=16
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 * thd_low: distortion at the centre frequency and 0.6 Vpp, low range, settled
 .include cells/channel.spice
 .param range_v=0 amp=0.1 fsig=700 trim=16
-.options reltol=1e-4
+.options reltol=1e-4 klu
 
 * supplies and reference
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 * trim: code of each band at 27 C and 1.8 V, then f0 with that code held over temperature and supply
 .include cells/channel.spice
+.options klu
 .param trim=16
 
 * supplies and reference
@@ -37,10 +38,15 @@ save v(in) v(out)
 
 * Steps of each band: 0 measures code 16 at the trim condition, 1 to 3 the code that the
 * law picks and its neighbours, 4 to 12 the kept code at 0, 27 and 70 C times 1.62, 1.8
-* and 1.98 V. Shell variables carry the state, because each analysis opens a new plot.
+* and 1.98 V, less step 8, which is the trim condition again. Shell variables carry the
+* state, because each analysis opens a new plot.
 foreach band 0 1
   let value = 700 + 2800*$band
   set target = "$&value"
+  let value = 100 + 400*$band
+  set fstart = "$&value"
+  let value = 50*$fstart
+  set fstop = "$&value"
   set code = 16
   set pick = 16
   set best = 16
@@ -48,7 +54,7 @@ foreach band 0 1
   set best_error = 1e9
   set worst = 0
   set drift = 0
-  foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12
+  foreach step 0 1 2 3 4 5 6 7 9 10 11 12
 
     * condition and code of this step
     set celsius = 27
@@ -73,31 +79,45 @@ foreach band 0 1
       set supply = "$&value"
     end
 
-    * apply it
-    option temp=$celsius
-    alter vdd dc = $supply
-    alter vddl dc = $supply
-    alter vrg dc = $supply*$band
-    alter vtr4 dc = $supply*floor($code/16)
-    alter vtr3 dc = $supply*(floor($code/8) - 2*floor($code/16))
-    alter vtr2 dc = $supply*(floor($code/4) - 2*floor($code/8))
-    alter vtr1 dc = $supply*(floor($code/2) - 2*floor($code/4))
-    alter vtr0 dc = $supply*($code - 2*floor($code/2))
+    * a neighbour at code 16 was measured in step 0
+    set measured = 0
+    if $step ge 1
+      if $step le 3
+        if $code eq 16
+          set f0 = $f16
+          set measured = 1
+        end
+      end
+    end
 
-    * centre frequency, geometric mean of the -3 dB edges
-    op
-    ac dec 200 50 50k
-    let gain = db(v(out)/v(in))
-    meas ac peak max gain
-    let edge = gain - peak + 3.0103
-    meas ac flow when edge=0 rise=1
-    meas ac fhigh when edge=0 fall=1
-    let f0 = sqrt(flow*fhigh)
-    set f0 = "$&f0"
-    echo "trim: band $band, step $step, code $code, $celsius C, $supply V, f0 $f0 Hz"
+    if $measured eq 0
+      * apply it
+      option temp=$celsius
+      alter vdd dc = $supply
+      alter vddl dc = $supply
+      alter vrg dc = $supply*$band
+      alter vtr4 dc = $supply*floor($code/16)
+      alter vtr3 dc = $supply*(floor($code/8) - 2*floor($code/16))
+      alter vtr2 dc = $supply*(floor($code/4) - 2*floor($code/8))
+      alter vtr1 dc = $supply*(floor($code/2) - 2*floor($code/4))
+      alter vtr0 dc = $supply*($code - 2*floor($code/2))
+
+      * centre frequency, geometric mean of the -3 dB edges
+      op
+      ac dec 200 $fstart $fstop
+      let gain = db(v(out)/v(in))
+      meas ac peak max gain
+      let edge = gain - peak + 3.0103
+      meas ac flow when edge=0 rise=1
+      meas ac fhigh when edge=0 fall=1
+      let f0 = sqrt(flow*fhigh)
+      set f0 = "$&f0"
+      echo "trim: band $band, step $step, code $code, $celsius C, $supply V, f0 $f0 Hz"
+    end
 
     * code 16 gives the law's pick, f0 going as the 0.85th power of the reference current
     if $step eq 0
+      set f16 = $f0
       let value = floor(52*($target/$f0)^(1/0.85) - 36 + 0.5)
       if value < 0
         let value = 0

@@ -1,5 +1,6 @@
 * trim_steps: f0 against the trim code in both bands, across the carries or at every code
 .include cells/channel.spice
+.options klu
 .param trim=16 every=0
 
 * supplies and reference
@@ -56,6 +57,10 @@ foreach band 0 1
   set f0_mid = 0
   set f0_last = 0
   alter vrg dc = $supply*$band
+  let value = 100 + 400*$band
+  set fstart = "$&value"
+  let value = 50*$fstart
+  set fstop = "$&value"
   foreach code $codes
 
     * apply the code
@@ -67,7 +72,7 @@ foreach band 0 1
 
     * centre frequency, geometric mean of the -3 dB edges
     op
-    ac dec 200 50 50k
+    ac dec 200 $fstart $fstop
     let gain = db(v(out)/v(in))
     meas ac peak max gain
     let edge = gain - peak + 3.0103

@@ -1,7 +1,7 @@
 Recorded runs outside CI
 ========================
 
-Some runs are too long for CI, or need conditions that the three sign-off corners do not give. They are made with ``signoff sim`` or ``make crossings`` and recorded here with their results, failures too. Every run below simulates the extracted core (``build/extracted/core_reduced.spice``) with the schematic buffer and bank, from the design as committed on 2026-12-22, with the wide G1 and G2 references in the bank (doc/g_temperature.rst).
+Some runs are too long for CI, or need conditions that the three sign-off corners do not give. They are made with ``signoff sim`` or ``make crossings`` and recorded here with their results, failures too. Every run below simulates the extracted core (``build/extracted/core_reduced.spice``) with the schematic buffer and bank, from the design as committed on 2026-12-22, with the trim code in the bank and the 50 nA G1 reference stack (doc/trim.rst, doc/g_temperature.rst). Runs whose design predates those changes say so.
 
 Crossings
 ---------
@@ -150,10 +150,51 @@ Rows with supply points (the THD, settled-mean and op rows) run at 1.62 and 1.98
 
 The op margins at the crossings equal those of the sign-off corners with the same process and temperature, because the op rows already run at both supply ends: the least were 122.9 mV (buffer tail, ss, 0 C, 1.62 V) and 149.7 mV (G2 output pair, ff, 70 C, 1.62 V).
 
+Trim records
+------------
+
+``make trim-records`` runs the trim benches where CI does not: f0 at every code at the three sign-off corners, the trim deck over 20 mismatch samples at slow_cold and fast_hot, the supply against code at tt, and ``func`` with each band's code at 0, 16 and 31 at the three corners. The README gives f0 at five codes, the supply against code and the settling by code from these runs, and doc/datasheet.md lists every code.
+
+f0 rises with every code at every corner. Code 0 gives 0.710 to 0.712 and code 31 gives 1.261 to 1.265 of the f0 at code 16, in both bands at all three corners, and one code step moves f0 by 1.37% to 2.58% (rows trim_bottom_*, trim_top_*, trim_rising_* and trim_step_* hold them across the carries in CI).
+
+The trim deck over 20 mismatch samples, code 16 untrimmed and then trimmed at 27 C and 1.8 V, and held over 0 to 70 C and 1.62 to 1.98 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow_cold
+     - fast_hot
+   * - code picked, low and high band
+     - 22 to 26, 24 to 27
+     - 9 to 12, 10 to 12
+   * - trimmed f0 against 700 Hz (%)
+     - -0.73 to +0.71
+     - -0.95 to +0.86
+   * - trimmed f0 against 3.5 kHz (%)
+     - -0.72 to +0.77
+     - -0.97 to +0.77
+   * - held f0 against 700 Hz, worst of each sample (%)
+     - -1.87 to +2.43
+     - -1.99 to +2.20
+   * - held f0 against 3.5 kHz, worst of each sample (%)
+     - -2.02 to +2.56
+     - -2.02 to +2.27
+   * - drift from the trimmed f0, low and high band (%)
+     - 1.18 to 1.77, 1.28 to 1.81
+     - 1.07 to 1.64, 1.08 to 1.60
+
+Every sample met the trim rows (within 2% trimmed, within 4% held). The supply at tt is 0.56, 0.73 and 0.89 uA in the low band and 2.33, 3.04 and 3.70 uA in the high band at codes 0, 16 and 31. RANGE switched together with the code settles within 4.29 ms to the high band and 2.86 ms back to the low band at every corner and code pair, and every func gain stayed within -6 to 0 dB (-5.25 dB at worst, slow_cold, high band at code 0).
+
+Settled mean over mismatch at ff, 70 C and 1.62 V
+-------------------------------------------------
+
+``make settled-mismatch`` runs ``thd_low`` and ``thd_high`` over 20 mismatch samples at fast_hot with the supply at 1.62 V, where G3's pair device on da has its least margin (row g3_pair_headroom, 22.8 mV). fout's settled mean under 0.6 Vpp spans -7.72 to +13.35 mV in the low band and -12.51 to +9.12 mV in the high band (mean ± 3 sigma), and THD is at most 0.568% and 0.377% on every sample. Both are within the limits that settled_low_mismatch and settled_high_mismatch hold at tt.
+
 G over temperature
 ------------------
 
-``signoff sim signoff/channel.toml ota_dc --corner C --at temp=0,27,70`` runs the schematic G1 and G2 with the bank at each process corner and its supply, across the temperature range. The G1 and G2 reference diodes in the bank are wide devices that flatten G (doc/g_temperature.rst).
+``signoff sim signoff/channel.toml ota_dc --corner C --at temp=0,27,70`` runs the schematic G1 and G2 with the bank at each process corner and its supply, across the temperature range, at code 16. G1 and G2 are written as their drawn fingers, and G1 takes its 50 nA reference stack (doc/g_temperature.rst).
 
 .. list-table::
    :header-rows: 1
@@ -164,22 +205,22 @@ G over temperature
      - G2, low band, 0 / 27 / 70 C (nS)
      - G2 from 27 C
    * - tt, 1.8 V
-     - 526.3 / 538.0 / 550.8
-     - -2.18% / +2.38%
-     - 1553.3 / 1555.2 / 1565.8
-     - -0.12% / +0.68%
+     - 526.4 / 533.1 / 543.6
+     - -1.26% / +1.97%
+     - 1555.8 / 1557.0 / 1566.8
+     - -0.08% / +0.63%
    * - ss, 1.62 V
-     - 518.7 / 530.1 / 542.4
-     - -2.16% / +2.31%
-     - 1533.5 / 1539.8 / 1554.7
-     - -0.41% / +0.97%
+     - 520.3 / 526.9 / 537.0
+     - -1.25% / +1.92%
+     - 1533.8 / 1539.5 / 1553.7
+     - -0.37% / +0.92%
    * - ff, 1.98 V
-     - 533.1 / 545.3 / 559.2
-     - -2.22% / +2.56%
-     - 1568.6 / 1566.8 / 1573.7
-     - +0.11% / +0.44%
+     - 531.9 / 538.7 / 550.2
+     - -1.28% / +2.13%
+     - 1573.6 / 1570.9 / 1576.8
+     - +0.17% / +0.38%
 
-The high band moves by the same shares within 0.1 point. With ``--at vdd=1.62,1.98`` at tt and 27 C, G1 stays within 0.13% and G2 within 1.1%.
+The high band moves by the same shares within 0.1 point. With ``--at vdd=1.62,1.98`` at tt and 27 C, G1 stayed within 0.13% and G2 within 1.1% on the bank before the trim (not run again).
 
 Power-up
 --------
