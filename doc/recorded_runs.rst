@@ -37,7 +37,9 @@ Crossings
      - 70 C
      - high
 
-Rows with supply points (the THD, settled-mean and op rows) run at 1.62 and 1.98 V at every crossing too. Every row of signoff/channel.toml was met at every crossing. No block stopped working, so no new row came from these runs.
+Rows with supply, band or code points run at those points at every crossing too (``signoff sim`` runs every point of a bench's rows at the corner it is given, including the end codes that CI holds at one corner only). Every row of signoff/channel.toml was met at every crossing except supply_code31, which CI holds at tt alone: at fast_hot_low_supply and fast_hot_cap_high the high band draws 4.10 and 4.12 uA at code 31 against 4 uA. A fast die at 70 C would be trimmed to a code near 10 (doc/trim.rst), where it draws about 3.1 uA, so code 31 and fast_hot do not meet in use. The specification states the supply current at typical, where code 31 draws 3.70 uA. No block stopped working, so no new row came from these runs.
+
+These figures come from ``make crossings`` on the design as committed on 2026-12-22 with the trim (extracted core, schematic buffer and bank; op, ota_dc and pres on schematic blocks).
 
 .. list-table::
    :header-rows: 1
@@ -48,61 +50,81 @@ Rows with supply points (the THD, settled-mean and op rows) run at 1.62 and 1.98
      - slow_cold_cap_low
      - fast_hot_cap_high
    * - f0, low band (Hz)
-     - 607.4
-     - 787.5
-     - 754.8
-     - 629.9
+     - 614.5
+     - 783.7
+     - 761.9
+     - 628.0
    * - f0, high band (Hz)
-     - 2980
-     - 3851
-     - 3701
-     - 3088
+     - 3015
+     - 3833
+     - 3735
+     - 3079
    * - band ratio
      - 4.907
-     - 4.891
+     - 4.890
      - 4.902
      - 4.903
    * - THD at 0.6 Vpp, low band, worst supply (%)
-     - 0.584
+     - 0.589
      - 0.435
-     - 0.587
+     - 0.592
      - 0.437
    * - THD at 0.6 Vpp, high band, worst supply (%)
-     - 0.534
-     - 0.320
-     - 0.532
+     - 0.544
      - 0.319
+     - 0.542
+     - 0.319
+   * - THD at code 31 and 1.62 V, low and high band (%)
+     - 0.593, 0.414
+     - 0.416, 0.310
+     - 0.595, 0.389
+     - 0.417, 0.309
+   * - THD at code 0, high band, worst supply (%)
+     - 0.501
+     - 0.374
+     - 0.506
+     - 0.376
    * - fout's settled mean, low band, worst supply (mV)
-     - 1.20
-     - 2.65
-     - 2.49
-     - 1.48
+     - 1.25
+     - 2.61
+     - 2.57
+     - 1.44
    * - fout's settled mean, high band, worst supply (mV)
-     - -3.59
-     - -2.03
-     - -1.87
-     - -3.58
+     - -3.46
+     - -2.04
+     - -1.75
+     - -3.60
    * - output noise, low and high band (uVrms)
-     - 166.8, 175.6
-     - 203.9, 207.1
-     - 186.7, 190.7
-     - 182.5, 190.8
+     - 167.4, 176.6
+     - 204.3, 207.7
+     - 187.2, 191.4
+     - 182.9, 191.6
+   * - output noise at code 0, high band, worst supply (uVrms)
+     - 173.8
+     - 205.2
+     - 189.1
+     - 188.3
    * - dynamic range, low and high band (dB)
-     - 62.09, 61.64
-     - 60.35, 60.21
-     - 61.11, 60.93
-     - 61.31, 60.92
+     - 62.06, 61.59
+     - 60.33, 60.18
+     - 61.08, 60.89
+     - 61.29, 60.89
    * - filter-node DC at rest, no mismatch (mV)
      - -1.77
      - -0.57
      - -1.77
      - -0.93
-   * - transient gain at 700 Hz and 3.5 kHz (dB)
-     - -4.46, -4.47
-     - -4.70, -4.64
-     - -4.50, -4.47
+   * - transient gain at 700 Hz and 3.5 kHz, code 16 (dB)
+     - -4.49, -4.50
+     - -4.66, -4.60
+     - -4.55, -4.51
      - -4.57, -4.57
-   * - RANGE switch to high, to low (ms)
+   * - the same with each band at the other end code (dB)
+     - -4.59, -5.14
+     - -5.20, -4.63
+     - -5.01, -4.65
+     - -4.71, -5.09
+   * - RANGE switch to high, to low, code 16 (ms)
      - 2.86, 1.43
      - 1.43, 1.43
      - 2.86, 1.43
@@ -112,43 +134,73 @@ Rows with supply points (the THD, settled-mean and op rows) run at 1.62 and 1.98
      - 84.6, 84.6
      - 85.1, 85.3
      - 85.2, 85.4
-   * - supply current, high band (uA)
-     - 2.90
-     - 3.48
-     - 2.90
-     - 3.49
+   * - supply current, high band, code 16 (uA)
+     - 2.83
+     - 3.36
+     - 2.82
+     - 3.37
+   * - supply current, high band, code 31 (uA)
+     - 3.46
+     - 4.10
+     - 3.44
+     - 4.12
+   * - supply current, low band, code 16 (uA)
+     - 0.680
+     - 0.810
+     - 0.677
+     - 0.812
+   * - trimmed f0 against 700 Hz and 3.5 kHz (%)
+     - +0.13, -0.35
+     - -0.77, -0.65
+     - +0.07, +0.20
+     - -0.71, +0.29
+   * - held f0 against 700 Hz and 3.5 kHz, worst (%)
+     - +1.63, -1.64
+     - -1.71, -1.66
+     - +1.39, +1.54
+     - -1.84, +1.86
+   * - f0 at code 0 and code 31 over code 16, low band
+     - 0.710, 1.265
+     - 0.712, 1.262
+     - 0.709, 1.265
+     - 0.712, 1.263
+   * - largest code step, low and high band (%)
+     - 2.58, 2.58
+     - 2.56, 2.57
+     - 2.60, 2.59
+     - 2.56, 2.56
    * - va above vref, low band (mV)
-     - 106.0
-     - 114.5
-     - 105.5
-     - 116.9
+     - 99.2
+     - 111.4
+     - 99.0
+     - 113.6
    * - G1 and G2, low band (nS)
-     - 520, 1567
-     - 561, 1543
-     - 519, 1534
-     - 559, 1574
+     - 523, 1571
+     - 552, 1544
+     - 520, 1534
+     - 550, 1577
    * - pseudo-resistor share of G3 (%)
      - 0.062
-     - 1.03
+     - 0.960
      - 0.066
-     - 1.05
+     - 0.966
    * - model f0 against the channel, low and high band (%)
-     - +1.89, +1.81
-     - +0.84, +1.48
-     - +1.69, +1.61
-     - +1.78, +1.85
+     - +1.85, +1.78
+     - +0.86, +1.51
+     - +1.65, +1.57
+     - +1.80, +1.87
    * - model THD at 0.6 Vpp, low and high band (%)
-     - 0.472, 0.405
-     - 0.491, 0.397
-     - 0.452, 0.348
-     - 0.336, 0.252
+     - 0.474, 0.408
+     - 0.491, 0.398
+     - 0.455, 0.348
+     - 0.335, 0.251
    * - jump predicted by the describing function
      - no
      - no
      - no
      - no
 
-The op margins at the crossings equal those of the sign-off corners with the same process and temperature, because the op rows already run at both supply ends: the least were 122.9 mV (buffer tail, ss, 0 C, 1.62 V) and 149.7 mV (G2 output pair, ff, 70 C, 1.62 V).
+The op margins at the crossings equal those of the sign-off corners with the same process and temperature, because the op rows already run at both supply ends: the least were 122.9 mV (buffer tail, ss, 0 C, 1.62 V), 139.9 mV (G2 output pair, slice B, ff, 70 C, 1.62 V) and 22.8 mV (G3 pair device on da, ff, 70 C, 1.62 V).
 
 Trim records
 ------------
@@ -225,4 +277,4 @@ The high band moves by the same shares within 0.1 point. With ``--at vdd=1.62,1.
 Power-up
 --------
 
-``signoff sim signoff/channel.toml powerup --corner slow_cold`` ramps vdd, vref and the master current from 0 V over 100 us, with every capacitor discharged, and runs for 1 s in the low band. fout sits about 0.73 V above vref until G3 has recharged vb through its 0.14 nA tail, and it enters and stays within 20 mV of vref after 584 ms (final offset -1.8 mV). The design review expected about 0.4 s. No start-up aid is fitted, so a system that switches the channel on must allow about 0.6 s at slow_cold before the filter output is valid.
+``signoff sim signoff/channel.toml powerup --corner slow_cold`` ramps vdd, vref and the master current from 0 V over 100 us, with every capacitor discharged, and runs for 1 s in the low band. fout sits about 0.73 V above vref until G3 has recharged vb through its 0.14 nA tail, and it enters and stays within 20 mV of vref after 580 ms (final offset -1.8 mV; 584 ms on the bank before the trim). The design review expected about 0.4 s. No start-up aid is fitted, so a system that switches the channel on must allow about 0.6 s at slow_cold before the filter output is valid.
