@@ -37,7 +37,7 @@ Crossings
      - 70 C
      - high
 
-Rows with supply, band or code points run at those points at every crossing too (``signoff sim`` runs every point of a bench's rows at the corner it is given, including the end codes that CI holds at one corner only). Every row of signoff/channel.toml was met at every crossing except supply_code31, which CI holds at tt alone: at fast_hot_low_supply and fast_hot_cap_high the high band draws 4.10 and 4.12 uA at code 31 against 4 uA. A fast die at 70 C would be trimmed to a code near 10 (doc/trim.rst), where it draws about 3.1 uA, so code 31 and fast_hot do not meet in use. The specification states the supply current at typical, where code 31 draws 3.70 uA. No block stopped working, so no new row came from these runs.
+Rows with supply, band or code points run at those points at every crossing too (``signoff sim`` runs every point of a bench's rows at the corner it is given, including the end codes that CI holds at one corner only). Every row of signoff/channel.toml was met at every crossing except supply_code31, which CI holds at tt alone: at fast_hot_low_supply and fast_hot_cap_high the high band draws 4.10 and 4.12 uA at code 31 against 4 uA. A die at fast_hot is trimmed to code 11 in the high band (trim deck), where it draws 3.13 uA (``signoff sim signoff/channel.toml supply --corner fast_hot --at trim=11``), so code 31 and fast_hot do not meet in use. The specification states the supply current at typical, where code 31 draws 3.70 uA. No block stopped working, so no new row came from these runs.
 
 These figures come from ``make crossings`` on the design as committed on 2026-12-22 with the trim (extracted core, schematic buffer and bank; op, ota_dc and pres on schematic blocks).
 

@@ -134,7 +134,7 @@ The supply current depends on the code, because the G1 and G2 tails follow it.
 | 24 | 0.81 uA | 3.39 uA |
 | 31 | 0.89 uA | 3.70 uA |
 
-These are mean supply currents at tt from the `supply` bench in `make trim-records` (extracted core, schematic buffer and bank), the 20 nA master current included. At ff and 70 C the high band draws 4.1 uA at code 31 (`make crossings`), above the 4 uA that the specification sets at typical, but a die of that corner is trimmed to a code near 10 and draws about 3.1 uA.
+These are mean supply currents at tt from the `supply` bench in `make trim-records` (extracted core, schematic buffer and bank), the 20 nA master current included. At ff and 70 C the high band draws 4.1 uA at code 31 (`make crossings`), above the 4 uA that the specification sets at typical, but a die of that corner is trimmed to code 11 in the high band and then draws 3.13 uA (`signoff sim signoff/channel.toml supply --corner fast_hot --at trim=11`).
 
 ## Getting started
 
