@@ -34,7 +34,7 @@ The channel works from a supply of 1.62 to 1.98 V at 0 to 70 C, with a PTAT mast
 
 ## Results
 
-Every figure in this section is from the channel sign-off run (`signoff run signoff/channel.toml`, folder build/signoff/channel) whose report.json was written at 2026-12-22 06:26 UTC, and the run ended in SIGNOFF PASS. The last column of each table gives the view that the figure was simulated on and the bench that printed it. "Extracted core" means the drawn core's capacitance extraction joined to the schematic buffer and bias bank, and "schematic" means a bench that builds its blocks from their own subcircuits (op, ota_dc and pres). Note that values.csv marks every figure "schematic" because the buffer and bank have no layout, so the view is read from each run folder's cells.spice and deck instead.
+Every figure in this section is from the channel sign-off run (`signoff run signoff/channel.toml`, folder build/signoff/channel) whose report.json was written at 2026-12-22 07:35 UTC, and the run ended in SIGNOFF PASS. The last column of each table gives the view that the figure was simulated on and the bench that printed it. "Extracted core" means the drawn core's capacitance extraction joined to the schematic buffer and bias bank, and "schematic" means a bench that builds its blocks from their own subcircuits (op, ota_dc and pres). Note that values.csv marks every figure "schematic" because the buffer and bank have no layout, so the view is read from each run folder's cells.spice and deck instead.
 
 ### At the corners
 
@@ -67,18 +67,18 @@ Every figure in this section is from the channel sign-off run (`signoff run sign
 | `g1_range_ratio_extracted` G1 transconductance at the operating point, high range over low range, from the DC sweeps of the extracted core | 4.85 to 5.15 | 4.972 | 4.975 | 4.974 | met | extracted core, model |
 | `g2_range_ratio_extracted` G2 transconductance at the operating point, high range over low range, from the DC sweeps of the extracted core | 4.85 to 5.15 | 4.988 | 4.99 | 4.987 | met | extracted core, model |
 | `pseudo_res_share` pseudo-resistor conductance over G3's, low range | at most 5% | 0.07207% | 0.06615% | 0.9663% | met | schematic, pres |
-| `trim_low` low-range f0 with the code that the trim deck picks at 27 C and 1.8 V, against 700 Hz | ±2% | 0.09471% | 0.1286% | -0.772% | met | extracted core, trim |
-| `trim_high` high-range f0 with the code that the trim deck picks at 27 C and 1.8 V, against 3.5 kHz | ±2% | -0.116% | -0.35% | -0.6494% | met | extracted core, trim |
-| `trim_held_low` worst low-range f0 against 700 Hz with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V | ±4% | 1.481% | 1.628% | -1.715% | met | extracted core, trim |
-| `trim_held_high` worst high-range f0 against 3.5 kHz with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V | ±4% | 1.301% | -1.642% | -1.66% | met | extracted core, trim |
+| `trim_low` low-range f0 with the code that the trim deck picks at 27 C and 1.8 V, against 700 Hz | ±2% | 0.09529% | 0.129% | -0.7713% | met | extracted core, trim |
+| `trim_high` high-range f0 with the code that the trim deck picks at 27 C and 1.8 V, against 3.5 kHz | ±2% | -0.1163% | -0.3506% | -0.65% | met | extracted core, trim |
+| `trim_held_low` worst low-range f0 against 700 Hz with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V | ±4% | 1.482% | 1.626% | -1.714% | met | extracted core, trim |
+| `trim_held_high` worst high-range f0 against 3.5 kHz with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V | ±4% | 1.3% | -1.641% | -1.66% | met | extracted core, trim |
 | `trim_bottom_low` low-range f0 at code 0 over f0 at code 16 | at most 0.85 | 0.7102 | 0.7105 | 0.7098 | met | extracted core, trim_steps |
 | `trim_top_low` low-range f0 at code 31 over f0 at code 16 | at least 1.22 | 1.264 | 1.263 | 1.265 | met | extracted core, trim_steps |
-| `trim_rising_low` smallest rise of the low-range f0 from one code to the next, across every carry of two or more bits | at least 0% | 1.467% | 1.465% | 1.468% | met | extracted core, trim_steps |
-| `trim_step_low` largest rise of the low-range f0 from one code to the next, across every carry of two or more bits | at most 3% | 2.579% | 2.577% | 2.582% | met | extracted core, trim_steps |
+| `trim_rising_low` smallest rise of the low-range f0 from one code to the next, across every carry of two or more bits | at least 0% | 1.465% | 1.463% | 1.469% | met | extracted core, trim_steps |
+| `trim_step_low` largest rise of the low-range f0 from one code to the next, across every carry of two or more bits | at most 3% | 2.578% | 2.577% | 2.581% | met | extracted core, trim_steps |
 | `trim_bottom_high` high-range f0 at code 0 over f0 at code 16 | at most 0.85 | 0.7112 | 0.7116 | 0.7106 | met | extracted core, trim_steps |
 | `trim_top_high` high-range f0 at code 31 over f0 at code 16 | at least 1.22 | 1.262 | 1.261 | 1.263 | met | extracted core, trim_steps |
-| `trim_rising_high` smallest rise of the high-range f0 from one code to the next, across every carry of two or more bits | at least 0% | 1.454% | 1.452% | 1.456% | met | extracted core, trim_steps |
-| `trim_step_high` largest rise of the high-range f0 from one code to the next, across every carry of two or more bits | at most 3% | 2.573% | 2.568% | 2.58% | met | extracted core, trim_steps |
+| `trim_rising_high` smallest rise of the high-range f0 from one code to the next, across every carry of two or more bits | at least 0% | 1.453% | 1.453% | 1.456% | met | extracted core, trim_steps |
+| `trim_step_high` largest rise of the high-range f0 from one code to the next, across every carry of two or more bits | at most 3% | 2.573% | 2.568% | 2.581% | met | extracted core, trim_steps |
 | `model_thd_low` THD at the model's f0 and 0.6 Vpp from the state-space model with the corner's OTA curves, low range | at most 1% | 0.382% | 0.4537% | 0.3358% | met | model, model |
 | `model_thd_high` THD at the model's f0 and 0.6 Vpp from the state-space model with the corner's OTA curves, high range | at most 1% | 0.3106% | 0.3464% | 0.2516% | met | model, model |
 | `model_jump_low` 1 where G2's describing function gives more than one operating point between f0/2 and 2 f0 at the drive for 0.6 Vpp, low range | at most 0 | 0 | 0 | 0 | met | model, model |
@@ -115,7 +115,7 @@ These rows set the supply end, the trim code or the band that the condition colu
 | `thd_high_supply_swing` output swing at which thd_high_supply was taken | at least 0.6 V | 1.62 V | 0.603 V | 0.6027 V | 0.6024 V | met | extracted core, thd_high |
 | `thd_high_supply_swing` output swing at which thd_high_supply was taken | at least 0.6 V | 1.98 V | 0.6029 V | 0.603 V | 0.6027 V | met | extracted core, thd_high |
 | `settled_low` fout's mean minus vref over the thd_low window, under 0.6 Vpp after G3's loop has settled | ±20 mV | 1.62 V | 1.827 mV | 1.247 mV | 2.607 mV | met | extracted core, thd_low |
-| `settled_low` fout's mean minus vref over the thd_low window, under 0.6 Vpp after G3's loop has settled | ±20 mV | 1.98 V | 1.393 mV | 0.795 mV | 1.334 mV | met | extracted core, thd_low |
+| `settled_low` fout's mean minus vref over the thd_low window, under 0.6 Vpp after G3's loop has settled | ±20 mV | 1.98 V | 1.394 mV | 0.795 mV | 1.332 mV | met | extracted core, thd_low |
 | `settled_high` fout's mean minus vref over the thd_high window, under 0.6 Vpp after G3's loop has settled | ±20 mV | 1.62 V | -2.733 mV | -3.453 mV | -1.867 mV | met | extracted core, thd_high |
 | `settled_high` fout's mean minus vref over the thd_high window, under 0.6 Vpp after G3's loop has settled | ±20 mV | 1.98 V | -2.802 mV | -3.456 mV | -2.04 mV | met | extracted core, thd_high |
 | `noise_low_code0` output noise at code 0, low range | at most 280 uVrms | code 0, 1.62 V | not run | not run | 195.5 uVrms | met | extracted core, noise_low |
@@ -162,7 +162,7 @@ Mismatch is sampled with fixed seeds. A row with a statistic is judged on its bo
 | `offset` filter-node DC minus the 0.6 V reference, mean +/- 3 sigma | ±20 mV | tt | 30 | mean ± 3 sigma spans -9.002 to 5.479 mV | met | extracted core, mc |
 | `thd_low_mismatch` THD at the low-range f0 and 0.6 Vpp on each mismatch sample | at most 1% | tt | 20 | 0.4573 to 0.5494%, worst at sample 4 | met | extracted core, thd_low |
 | `thd_high_mismatch` THD at the high-range f0 and 0.6 Vpp on each mismatch sample | at most 1% | tt | 20 | 0.3841 to 0.4843%, worst at sample 12 | met | extracted core, thd_high |
-| `settled_low_mismatch` fout's settled mean under 0.6 Vpp, low range, mean +/- 3 sigma | ±20 mV | tt | 20 | mean ± 3 sigma spans -9.819 to 13.45 mV | met | extracted core, thd_low |
+| `settled_low_mismatch` fout's settled mean under 0.6 Vpp, low range, mean +/- 3 sigma | ±20 mV | tt | 20 | mean ± 3 sigma spans -9.82 to 13.45 mV | met | extracted core, thd_low |
 | `settled_high_mismatch` fout's settled mean under 0.6 Vpp, high range, mean +/- 3 sigma | ±20 mV | tt | 20 | mean ± 3 sigma spans -14.14 to 9.026 mV | met | extracted core, thd_high |
 | `f0_low_mismatch` low-range centre frequency on each mismatch sample | 560 to 840 Hz | tt | 30 | 666.7 to 706.7 Hz, worst at sample 19 | met | extracted core, bands |
 | `f0_low_mismatch` low-range centre frequency on each mismatch sample | 560 to 840 Hz | slow_cold | 30 | 586.4 to 624 Hz, worst at sample 19 | met | extracted core, bands |
@@ -173,9 +173,9 @@ Mismatch is sampled with fixed seeds. A row with a statistic is judged on its bo
 | `band_ratio_mismatch` band ratio, high-range f0 over low-range f0, mean +/- 3 sigma; 6% off five would take one band out of its window at a corner | 4.7 to 5.3 | tt | 30 | mean ± 3 sigma spans 4.768 to 5.05 | met | extracted core, bands |
 | `offset_corners` filter-node DC minus the 0.6 V reference at rest, mean +/- 3 sigma | ±20 mV | slow_cold | 30 | mean ± 3 sigma spans -9.412 to 5.162 mV | met | extracted core, mc |
 | `offset_corners` filter-node DC minus the 0.6 V reference at rest, mean +/- 3 sigma | ±20 mV | fast_hot | 30 | mean ± 3 sigma spans -8.456 to 5.884 mV | met | extracted core, mc |
-| `trim_low_mismatch` trimmed low-range f0 against 700 Hz on each mismatch sample | ±2% | tt | 20 | -0.7843 to 0.8641%, worst at sample 7 | met | extracted core, trim |
-| `trim_high_mismatch` trimmed high-range f0 against 3.5 kHz on each mismatch sample | ±2% | tt | 20 | -0.8046 to 0.8369%, worst at sample 1 | met | extracted core, trim |
-| `trim_held_low_mismatch` held low-range f0 against 700 Hz on each mismatch sample | ±4% | tt | 20 | -2.016 to 2.333%, worst at sample 14 | met | extracted core, trim |
+| `trim_low_mismatch` trimmed low-range f0 against 700 Hz on each mismatch sample | ±2% | tt | 20 | -0.7853 to 0.864%, worst at sample 7 | met | extracted core, trim |
+| `trim_high_mismatch` trimmed high-range f0 against 3.5 kHz on each mismatch sample | ±2% | tt | 20 | -0.8043 to 0.8366%, worst at sample 1 | met | extracted core, trim |
+| `trim_held_low_mismatch` held low-range f0 against 700 Hz on each mismatch sample | ±4% | tt | 20 | -2.015 to 2.333%, worst at sample 14 | met | extracted core, trim |
 | `trim_held_high_mismatch` held high-range f0 against 3.5 kHz on each mismatch sample | ±4% | tt | 20 | -2.031 to 2.247%, worst at sample 1 | met | extracted core, trim |
 
 The crossings that the sign-off corners leave out (slow and cold at the high supply, fast and hot at the low supply, and the MIM corners against the transistor corners) are run by `make crossings` outside CI. They are recorded in [doc/recorded_runs.rst](recorded_runs.rst) and are not part of this run.
@@ -192,7 +192,7 @@ Each planted fault is simulated alone in the same run, and a fault passes when a
 
 ### Drawn core
 
-The core sign-off run (`signoff run signoff/core.toml`, folder build/signoff/core, report.json written at 2026-12-22 05:44 UTC, SIGNOFF PASS) gives the layout figures below.
+The core sign-off run (`signoff run signoff/core.toml`, folder build/signoff/core, report.json written at 2026-12-22 07:35 UTC, SIGNOFF PASS) gives the layout figures below.
 
 | figure | limit | value | status | view |
 |---|---|---|---|---|
@@ -214,12 +214,12 @@ The trim bench prints the kept code, its f0 and the drift from the trimmed f0 in
 
 | band | corner | code | f0 at the code | against the target | held, against the target | held, against the trimmed f0 | view, bench |
 |---|---|---|---|---|---|---|---|
-| low | tt | 17 | 700.7 Hz | 0.0947% | 1.48% | 1.39% | extracted core, trim |
+| low | tt | 17 | 700.7 Hz | 0.0953% | 1.48% | 1.39% | extracted core, trim |
 | low | slow_cold | 24 | 700.9 Hz | 0.129% | 1.63% | 1.5% | extracted core, trim |
-| low | fast_hot | 10 | 694.6 Hz | -0.772% | -1.72% | 1.36% | extracted core, trim |
+| low | fast_hot | 10 | 694.6 Hz | -0.771% | -1.71% | 1.36% | extracted core, trim |
 | high | tt | 18 | 3496 Hz | -0.116% | 1.3% | 1.42% | extracted core, trim |
-| high | slow_cold | 25 | 3488 Hz | -0.35% | -1.64% | 1.54% | extracted core, trim |
-| high | fast_hot | 11 | 3477 Hz | -0.649% | -1.66% | 1.35% | extracted core, trim |
+| high | slow_cold | 25 | 3488 Hz | -0.351% | -1.64% | 1.54% | extracted core, trim |
+| high | fast_hot | 11 | 3477 Hz | -0.65% | -1.66% | 1.35% | extracted core, trim |
 
 ### Over mismatch
 
@@ -227,8 +227,8 @@ Every mismatch sample is trimmed on its own, and the table gives the spread over
 
 | corner | band | samples | trimmed, against the target | held, against the target | run | view |
 |---|---|---|---|---|---|---|
-| tt | low | 20 | -0.7843 to 0.8641% | -2.016 to 2.333% | sign-off run | extracted core |
-| tt | high | 20 | -0.8046 to 0.8369% | -2.031 to 2.247% | sign-off run | extracted core |
+| tt | low | 20 | -0.7853 to 0.864% | -2.015 to 2.333% | sign-off run | extracted core |
+| tt | high | 20 | -0.8043 to 0.8366% | -2.031 to 2.247% | sign-off run | extracted core |
 | slow_cold | low | 20 | -0.7274 to 0.7137% | -1.868 to 2.43% | build/trim/mismatch_slow_cold, 2026-12-22 | extracted core |
 | slow_cold | high | 20 | -0.7183 to 0.7686% | -2.024 to 2.565% | build/trim/mismatch_slow_cold, 2026-12-22 | extracted core |
 | fast_hot | low | 20 | -0.9497 to 0.8644% | -1.992 to 2.203% | build/trim/mismatch_fast_hot, 2026-12-22 | extracted core |
@@ -321,7 +321,7 @@ The func bench runs the low band until 30 ms, switches range and the code to the
 
 ## Model
 
-The model is a state-space biquad. Each OTA in it is its large-signal curve, taken by a DC sweep at the same corner, and its capacitances and noise sources are scaled from the transistor simulations. Every figure in this section comes from the model records in build/model (6 files, one for each band and corner, the newest written at 2026-12-22 06:58 UTC), and each record names the block simulations that it was built from (`./build/signoff/channel/spec/model/fast_hot/blocks.json`, `./build/signoff/channel/spec/model/slow_cold/blocks.json` and `./build/signoff/channel/spec/model/tt/blocks.json`). The transistor columns are those stored in the records beside the model's figures unless a cell names the sign-off run. `model_low` is met in the sign-off run (worst 1.82%). `model_high` is met in the sign-off run (worst 1.75%).
+The model is a state-space biquad. Each OTA in it is its large-signal curve, taken by a DC sweep at the same corner, and its capacitances and noise sources are scaled from the transistor simulations. Every figure in this section comes from the model records in build/model (6 files, one for each band and corner, the newest written at 2026-12-22 07:44 UTC), and each record names the block simulations that it was built from (`./build/signoff/channel/spec/model/fast_hot/blocks.json`, `./build/signoff/channel/spec/model/slow_cold/blocks.json` and `./build/signoff/channel/spec/model/tt/blocks.json`). The transistor columns are those stored in the records beside the model's figures unless a cell names the sign-off run. `model_low` is met in the sign-off run (worst 1.82%). `model_high` is met in the sign-off run (worst 1.75%).
 
 ### Centre frequency
 
