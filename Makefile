@@ -67,8 +67,8 @@ layout: tools venv gds
 	  && $(PYTHON) layout/wiring.py build/signoff/core/netlists/core.spice && exit $$status
 
 # every bench at the crossings that the sign-off corners leave out; recorded, not run in CI.
-# sim pools every point of a bench under each row, so a row with its own supply, band or code
-# can read as missed here; each corner's log holds every figure for the record.
+# sim runs every row at each crossing, also rows that CI holds at one corner only (supply_code31
+# at tt), so a corner can end non-zero here; its log holds every figure for the record.
 crossings: tools venv extracted
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
