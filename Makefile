@@ -5,6 +5,10 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/channel.toml
 CORE := signoff/core.toml
+MACRO := signoff/macro.toml
+BLOCKS := core bias buffer
+LAYOUTS := core bias buffer macro
+CONFIGS := channel $(LAYOUTS)
 CROSSINGS := runs/crossings.toml
 CROSSING_CORNERS := slow_cold_high_supply fast_hot_low_supply slow_cold_cap_low fast_hot_cap_high
 CROSSING_BENCHES := ota_dc pres op supply mc ac_low ac_high bands noise_low noise_high \
@@ -14,7 +18,7 @@ TRIM_RUNS := build/trim
 RANGE ?= low
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test typ noise mc check gds extracted layout crossings trim-records settled-mismatch model model-records datasheet clean tools range
+.PHONY: all venv test typ noise mc check gds extracted lef wiring wiring-check signoff-runs layout crossings trim-records settled-mismatch model model-records datasheet clean tools range
 
 all: check
 
@@ -40,14 +44,38 @@ range:
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# draw the core
+# draw the blocks and the macro
 gds: venv
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/bias.py
+	$(PYTHON) layout/buffer.py
+	$(PYTHON) layout/channel.py
 
-# extract it and merge its parallel fingers for the channel benches
+# extract the blocks and merge their parallel fingers for the channel benches
 extracted: gds
-	signoff extract $(CORE) core
-	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
+	for block in $(BLOCKS); do \
+	  signoff extract signoff/$$block.toml $$block || exit 1; \
+	  $(PYTHON) layout/reduce.py build/extracted/$$block.spice build/extracted/$${block}_reduced.spice || exit 1; \
+	done
+
+# the macro's abstract for place and route
+lef: gds
+	$(PYTHON) layout/lef.py
+
+# wiring that the macro adds between its blocks, written into the channel that the benches simulate
+wiring: extracted
+	signoff extract $(MACRO) channel
+	$(PYTHON) layout/wiring.py build/extracted/channel.spice $(foreach block,$(BLOCKS),--leaf $(block)=build/extracted/$(block).spice) \
+	  --out benches/channel.spice
+
+# the same into build/, compared with the committed bench view
+wiring-check: extracted
+	mkdir -p build/wiring
+	signoff extract $(MACRO) channel
+	$(PYTHON) layout/wiring.py build/extracted/channel.spice $(foreach block,$(BLOCKS),--leaf $(block)=build/extracted/$(block).spice) \
+	  --out build/wiring/channel.spice
+	@cmp benches/channel.spice build/wiring/channel.spice || \
+	  { echo "error: benches/channel.spice is not the macro's wiring; run make wiring"; exit 1; }
 
 typ: range tools venv extracted
 	signoff sim $(CONFIG) ac_$(RANGE) thd_$(RANGE) --corner tt --samples 0 -j $(JOBS)
@@ -59,12 +87,34 @@ noise: range tools venv extracted
 mc: tools venv extracted
 	signoff sim $(CONFIG) mc --corner tt -j $(JOBS)
 
-# draw the core, sign it off, and print DRC, LVS and the wiring of the sensitive nets
-layout: tools venv gds
-	signoff run $(CORE); status=$$?; \
-	$(PYTHON) -c 'import json; checks = json.load(open("build/signoff/core/report.json"))["checks"]; \
-	  [print("{}: {}, {}".format(name, item["status"], item["text"])) for name in ("drc", "lvs") for item in checks[name]["items"]]' \
-	  && $(PYTHON) layout/wiring.py build/signoff/core/netlists/core.spice && exit $$status
+# draw and sign off every block and the macro, write the LEF, and print DRC, LVS and the
+# wiring of the sensitive nets
+layout: tools venv gds lef
+	$(MAKE) --no-print-directory signoff-runs CONFIGS="$(LAYOUTS)"; status=$$?; \
+	for config in $(LAYOUTS); do \
+	  $(PYTHON) -c 'import json, sys; checks = json.load(open(sys.argv[1]))["checks"]; \
+	    [print("{}: {}: {}, {}".format(sys.argv[2], name, item["status"], item["text"])) for name in ("drc", "lvs", "lef") \
+	     for item in checks.get(name, {}).get("items", [])]' build/signoff/$$config/report.json $$config || status=1; \
+	done; \
+	$(PYTHON) layout/wiring.py build/signoff/core/netlists/core.spice || status=1; \
+	$(PYTHON) layout/wiring.py build/signoff/macro/netlists/channel.spice \
+	  $(foreach block,$(BLOCKS),--leaf $(block)=build/signoff/$(block)/netlists/$(block).spice) || status=1; \
+	exit $$status
+
+# sign-off runs side by side, each with its own log and time, printed when all have ended
+signoff-runs:
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do rm -f build/logs/$$config.status; done
+	@for config in $(CONFIGS); do \
+	  ( start=$$(date +%s); signoff run signoff/$$config.toml > build/logs/$$config.log 2>&1; \
+	    echo "$$? $$(( $$(date +%s) - start ))" > build/logs/$$config.status ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	  echo "== signoff run signoff/$$config.toml"; cat build/logs/$$config.log; \
+	  if [ -f build/logs/$$config.status ]; then read status seconds < build/logs/$$config.status; \
+	  else status=1; seconds=unknown; fi; \
+	  echo "== signoff/$$config.toml: exit $$status, $$seconds s"; [ "$$status" = 0 ] || failed=1; \
+	done; exit $$failed
 
 # every bench at the crossings that the sign-off corners leave out; recorded, not run in CI.
 # sim runs every row at each crossing, also rows that CI holds at one corner only (supply_code31
@@ -109,11 +159,11 @@ settled-mismatch: tools venv extracted
 	  --out build/settled/fast_hot_low_supply > build/settled/fast_hot_low_supply.log 2>&1; \
 	  status=$$?; tail -n 20 build/settled/fast_hot_low_supply.log; exit $$status
 
-check: tools venv test extracted
+check: tools venv test extracted lef wiring-check
 	@echo "Items still open (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	signoff run $(CORE)
-	signoff run $(CONFIG)
+	$(PYTHON) layout/lef.py --check
+	$(MAKE) --no-print-directory signoff-runs CONFIGS="$(CONFIGS)"
 
 # the state-space model from the newest block simulation, made first where there is none
 REDUCED := build/extracted/core_reduced.spice

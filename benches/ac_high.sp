@@ -1,6 +1,7 @@
 * ac_high: channel response, high range
-.include cells/channel.spice
-.param range_v={vdd} trim=16
+.include benches/channel.spice
+.param logic_drop=0
+.param range_v={vdd-logic_drop} trim=16
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -9,16 +10,16 @@ vref vref 0 0.6
 vrg rg 0 {range_v}
 rrg rg range 10k
 
-* trim code, CMOS levels through 10 kOhm
-vtr4 tr4 0 {vdd*floor(trim/16)}
+* trim code, CMOS levels through 10 kOhm, the high logic_drop below vdd
+vtr4 tr4 0 {(vdd-logic_drop)*floor(trim/16)}
 rtr4 tr4 trim4 10k
-vtr3 tr3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+vtr3 tr3 0 {(vdd-logic_drop)*(floor(trim/8)-2*floor(trim/16))}
 rtr3 tr3 trim3 10k
-vtr2 tr2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vtr2 tr2 0 {(vdd-logic_drop)*(floor(trim/4)-2*floor(trim/8))}
 rtr2 tr2 trim2 10k
-vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtr1 tr1 0 {(vdd-logic_drop)*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
-vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
+vtr0 tr0 0 {(vdd-logic_drop)*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
 bib vdd ibias i=20n*(temper+273.15)/300.15
 bibl vddl ibiasl i=20n*(temper+273.15)/300.15

@@ -1,5 +1,5 @@
 * bands: channel response in both ranges, for the band ratio
-.include cells/channel.spice
+.include benches/channel.spice
 .param range_v=0 trim=16
 
 * supplies and reference

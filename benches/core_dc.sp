@@ -19,12 +19,12 @@ rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
 bib vdd ibias i=20n*(temper+273.15)/300.15
-xbias ibias range rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
+xbias ibias range range_buf rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
 
 * quiet source with 10 kOhm impedance, OTA outputs joined to their nets
 vsrc src 0 dc 0.6
 rsrc src in 10k
-xcore in fout vref range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va vb va fout vb core
+xcore in fout vref range_buf rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va vb va fout vb core
 
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * func: tones through low, high and low range again
-.include cells/channel.spice
+.include benches/channel.spice
 .options klu
 .param trim_low=16 trim_high=16
 

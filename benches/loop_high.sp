@@ -1,5 +1,5 @@
 * loop_high: loop gain of G1, G2 and G3 by double injection, high range
-.include cells/channel.spice
+.include benches/channel.spice
 .param range_v={vdd} trim=16
 
 * supplies, reference and bias
@@ -21,7 +21,7 @@ vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
 bib vdd ibias i=20n*(temper+273.15)/300.15
 vddl vddl 0 {vdd}
-xbias ibias range rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
+xbias ibias range range_buf rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
 cw1 vbg1 0 30f
 cw2 vbg1h 0 30f
 cw3 vbg2 0 40f
@@ -36,7 +36,7 @@ cw6 vbbuf 0 40f
 * copy 1, opened at G1
 vs1 src1 0 dc 0.6
 rs1 src1 in1 10k
-xcore1 in1 fo1 vref range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va1 vb1 g1 fo1 vb1 core
+xcore1 in1 fo1 vref range_buf rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va1 vb1 g1 fo1 vb1 core
 vp1 va1 g1 dc 0 ac 0
 ip1 0 va1 dc 0 ac 0
 xb1 fo1 out1 vbbuf vdd 0 buffer
@@ -46,7 +46,7 @@ xload1 out1 next1 vref ibl1 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 * copy 2, opened at G2
 vs2 src2 0 dc 0.6
 rs2 src2 in2 10k
-xcore2 in2 fo2 vref range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va2 vb2 va2 g2 vb2 core
+xcore2 in2 fo2 vref range_buf rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va2 vb2 va2 g2 vb2 core
 vp2 fo2 g2 dc 0 ac 0
 ip2 0 fo2 dc 0 ac 0
 xb2 fo2 out2 vbbuf vdd 0 buffer
@@ -56,7 +56,7 @@ xload2 out2 next2 vref ibl2 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 * copy 3, opened at G3
 vs3 src3 0 dc 0.6
 rs3 src3 in3 10k
-xcore3 in3 fo3 vref range rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va3 vb3 va3 fo3 g3 core
+xcore3 in3 fo3 vref range_buf rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va3 vb3 va3 fo3 g3 core
 vp3 vb3 g3 dc 0 ac 0
 ip3 0 vb3 dc 0 ac 0
 xb3 fo3 out3 vbbuf vdd 0 buffer

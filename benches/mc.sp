@@ -1,5 +1,5 @@
 * mc: filter-node DC against the reference, low range, one mismatch sample
-.include cells/channel.spice
+.include benches/channel.spice
 .param trim=16
 
 * supplies and reference

@@ -62,7 +62,7 @@ def bias(tag):
     """Bank and its estimated wire loads for one copy of the core."""
     return f"""
 bib{tag} vdd ibias{tag} i={PTAT}
-xbias{tag} ibias{tag} range rangeb{tag} {PINS} vbg1{tag} vbg1h{tag} vbg2{tag} vbg2h{tag} vbg3{tag} vbbuf{tag} vdd 0 bias
+xbias{tag} ibias{tag} range range_buf{tag} rangeb{tag} {PINS} vbg1{tag} vbg1h{tag} vbg2{tag} vbg2h{tag} vbg3{tag} vbbuf{tag} vdd 0 bias
 cw1{tag} vbg1{tag} 0 30f
 cw2{tag} vbg1h{tag} 0 30f
 cw3{tag} vbg2{tag} 0 40f
@@ -73,13 +73,13 @@ cw6{tag} vbbuf{tag} 0 40f
 
 
 def core(tag, outputs):
-    return (f"xcore{tag} in{tag} fout{tag} vref range rangeb{tag} vbg1{tag} vbg1h{tag} vbg2{tag} vbg2h{tag} "
+    return (f"xcore{tag} in{tag} fout{tag} vref range_buf{tag} rangeb{tag} vbg1{tag} vbg1h{tag} vbg2{tag} vbg2h{tag} "
             f"vbg3{tag} vdd 0 va{tag} vb{tag} {outputs} core\n")
 
 
 def header(title, range_v):
     return (f"* {title}\n.include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-            f".include {os.path.abspath('cells/channel.spice')}\n"
+            f".include {os.path.abspath('benches/channel.spice')}\n"
             f".param range_v={range_v} trim={os.environ.get('SIGNOFF_TRIM', '16')}\n"
             + SUPPLY_LINES)
 

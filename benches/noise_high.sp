@@ -1,5 +1,5 @@
 * noise_high: integrated output noise, high range
-.include cells/channel.spice
+.include benches/channel.spice
 .param range_v={vdd} trim=16
 
 * supplies and reference

@@ -1,5 +1,5 @@
 * noise_low: integrated output noise, low range
-.include cells/channel.spice
+.include benches/channel.spice
 .param range_v=0 trim=16
 
 * supplies and reference

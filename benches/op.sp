@@ -1,5 +1,5 @@
 * op: headroom of G2, G3 and the buffer with fout forced to 0.3 and 0.9 V, high range
-.include cells/channel.spice
+.include benches/channel.spice
 .include cells/ota_g1.spice
 .include cells/ota_g2.spice
 .include cells/ota_g3.spice
@@ -26,7 +26,7 @@ bib vdd ibias i=20n*(temper+273.15)/300.15
 vddl vddl 0 {vdd}
 bibl1 vddl ibl1 i=20n*(temper+273.15)/300.15
 bibl2 vddl ibl2 i=20n*(temper+273.15)/300.15
-xbias ibias range rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
+xbias ibias range range_buf rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
 
 * G2 inputs 25 mV apart about the level that G1 gives va
 xg1 vref vq vq vbg1 vbg1h vdd 0 ota_g1
@@ -34,11 +34,11 @@ vvb vb vq 0
 vva va vq 25m
 
 * G2 and the buffer at each end of the swing, each buffer loaded by a channel
-xg2l va vb fl vbg2 vbg2h range rangeb vdd 0 ota_g2
+xg2l va vb fl vbg2 vbg2h range_buf rangeb vdd 0 ota_g2
 vfl fl 0 0.3
 xbl fl bl vbbuf vdd 0 buffer
 xloadl bl nextl vref ibl1 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
-xg2h va vb fh vbg2 vbg2h range rangeb vdd 0 ota_g2
+xg2h va vb fh vbg2 vbg2h range_buf rangeb vdd 0 ota_g2
 vfh fh 0 0.9
 xbh fh bh vbbuf vdd 0 buffer
 xloadh bh nexth vref ibl2 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel

@@ -22,8 +22,8 @@ vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
 bibl vdd ibl i=20n*(temper+273.15)/300.15
 bibh vdd ibh i=20n*(temper+273.15)/300.15
-xbl ibl rl rlb trim4 trim3 trim2 trim1 trim0 l1 l1h l2 l2h l3 lb vdd 0 bias
-xbh ibh rh rhb trim4 trim3 trim2 trim1 trim0 h1 h1h h2 h2h h3 hb vdd 0 bias
+xbl ibl rl rlbuf rlb trim4 trim3 trim2 trim1 trim0 l1 l1h l2 l2h l3 lb vdd 0 bias
+xbh ibh rh rhbuf rhb trim4 trim3 trim2 trim1 trim0 h1 h1h h2 h2h h3 hb vdd 0 bias
 
 * G1 as the follower it is in the core, its output forced through an ammeter
 vsweep sw 0 0.65
@@ -37,9 +37,9 @@ xfl vref val val l1 l1h vdd 0 ota_g1
 xfh vref vah vah h1 h1h vdd 0 ota_g1
 vdl vpl val 0
 vdh vph vah 0
-xg2l vpl val o2l l2 l2h rl rlb vdd 0 ota_g2
+xg2l vpl val o2l l2 l2h rlbuf rlb vdd 0 ota_g2
 vo2l o2l 0 0.6
-xg2h vph vah o2h h2 h2h rh rhb vdd 0 ota_g2
+xg2h vph vah o2h h2 h2h rhbuf rhb vdd 0 ota_g2
 vo2h o2h 0 0.6
 
 .control

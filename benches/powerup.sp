@@ -1,5 +1,5 @@
 * powerup: supply ramp from 0 V, low range, no tone
-.include cells/channel.spice
+.include benches/channel.spice
 .param trim=16
 
 * supply ramped over 100 us, reference and master current with it

@@ -21,7 +21,7 @@ rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
 bib vdd ibias i=20n*(temper+273.15)/300.15
-xbias ibias range rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
+xbias ibias range range_buf rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
 
 * vb sits where G1 puts va, and swings 25 mV either way about it
 xg1 vref vq vq vbg1 vbg1h vdd 0 ota_g1

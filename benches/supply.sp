@@ -1,5 +1,5 @@
 * supply: channel supply current, high range, no tone
-.include cells/channel.spice
+.include benches/channel.spice
 .param range_v={vdd} trim=16
 
 * supplies and reference

@@ -1,5 +1,5 @@
 * sweep: stepped-frequency sweep up then down at 0.6 Vpp, high range
-.include cells/channel.spice
+.include benches/channel.spice
 .param range_v={vdd} fc=3400 amp=0.5 trim=16
 .options reltol=1e-4 klu
 

@@ -1,5 +1,5 @@
 * thd_high: distortion at the centre frequency and 0.6 Vpp, high range, settled
-.include cells/channel.spice
+.include benches/channel.spice
 .param range_v={vdd} amp=0.1 fsig=3500 trim=16
 .options reltol=1e-4 klu
 

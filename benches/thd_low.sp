@@ -1,5 +1,5 @@
 * thd_low: distortion at the centre frequency and 0.6 Vpp, low range, settled
-.include cells/channel.spice
+.include benches/channel.spice
 .param range_v=0 amp=0.1 fsig=700 trim=16
 .options reltol=1e-4 klu
 

@@ -1,7 +1,8 @@
 * trim: code of each band at 27 C and 1.8 V, then f0 with that code held over temperature and supply
-.include cells/channel.spice
+.include benches/channel.spice
 .options klu
-.param trim=16
+.param trim=16 logic_drop=0
+.csparam drop={logic_drop}
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -10,16 +11,16 @@ vref vref 0 0.6
 vrg rg 0 0
 rrg rg range 10k
 
-* trim code, CMOS levels through 10 kOhm
-vtr4 tr4 0 {vdd*floor(trim/16)}
+* trim code, CMOS levels through 10 kOhm, the high logic_drop below vdd
+vtr4 tr4 0 {(vdd-logic_drop)*floor(trim/16)}
 rtr4 tr4 trim4 10k
-vtr3 tr3 0 {vdd*(floor(trim/8)-2*floor(trim/16))}
+vtr3 tr3 0 {(vdd-logic_drop)*(floor(trim/8)-2*floor(trim/16))}
 rtr3 tr3 trim3 10k
-vtr2 tr2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
+vtr2 tr2 0 {(vdd-logic_drop)*(floor(trim/4)-2*floor(trim/8))}
 rtr2 tr2 trim2 10k
-vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
+vtr1 tr1 0 {(vdd-logic_drop)*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
-vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
+vtr0 tr0 0 {(vdd-logic_drop)*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
 bib vdd ibias i=20n*(temper+273.15)/300.15
 bibl vddl ibiasl i=20n*(temper+273.15)/300.15
@@ -95,12 +96,12 @@ foreach band 0 1
       option temp=$celsius
       alter vdd dc = $supply
       alter vddl dc = $supply
-      alter vrg dc = $supply*$band
-      alter vtr4 dc = $supply*floor($code/16)
-      alter vtr3 dc = $supply*(floor($code/8) - 2*floor($code/16))
-      alter vtr2 dc = $supply*(floor($code/4) - 2*floor($code/8))
-      alter vtr1 dc = $supply*(floor($code/2) - 2*floor($code/4))
-      alter vtr0 dc = $supply*($code - 2*floor($code/2))
+      alter vrg dc = ($supply - drop)*$band
+      alter vtr4 dc = ($supply - drop)*floor($code/16)
+      alter vtr3 dc = ($supply - drop)*(floor($code/8) - 2*floor($code/16))
+      alter vtr2 dc = ($supply - drop)*(floor($code/4) - 2*floor($code/8))
+      alter vtr1 dc = ($supply - drop)*(floor($code/2) - 2*floor($code/4))
+      alter vtr0 dc = ($supply - drop)*($code - 2*floor($code/2))
 
       * centre frequency, geometric mean of the -3 dB edges
       op

@@ -1,5 +1,5 @@
 * trim_steps: f0 against the trim code in both bands, across the carries or at every code
-.include cells/channel.spice
+.include benches/channel.spice
 .options klu
 .param trim=16 every=0
 

@@ -1,6 +1,6 @@
 * Bias mirror bank
 
-.subckt bias ibias range rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd vss
+.subckt bias ibias range range_buf rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd vss
 
 * Sink the master current
 * Every group of NMOS units sits under a wide cascode that shares its gate. The unit drains then stay
@@ -12,26 +12,42 @@ XMN0b unit0 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.
 XMN0c unit0 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 XMN0d unit0 ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 
-* Decode range
-XMI1 rangeb range vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device, L=0.5 for low leakage
+* Restore range on this channel's own vdd
+* A logic high from a lower rail would leave the pull-ups on the reference lines partly on, so the
+* pin drives only this inverter pair, and every switch below sees range_buf and rangeb at the rails.
+* The first PMOS is long, so a high 0.36 V below vdd leaks little through it.
+XMI1 rangeb range vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, W/L 0.21 limits the leak at a low logic high
 XMI2 rangeb range vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device, L=0.5 for low leakage
+XMI3 range_buf rangeb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, rail input
+XMI4 range_buf rangeb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, rail input
 
 * Steer the high-range gates
 * The extra units are switched at their gates, so no switch carries mirror current.
-XMS1 high_gate range ibias vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries no DC current
+XMS1 high_gate range_buf ibias vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, carries no DC current
 XMS2 high_gate rangeb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum size, only holds the extra gates at vss
 
 * Decode the trim code
-XMB0p trim0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device, as the range inverter
+* Each bit is restored as range is: a weak first inverter gives trimNb at the rails, a second gives trimN_buf.
+XMB0p trim0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, as XMI1
 XMB0n trim0b trim0 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
-XMB1p trim1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+XMR0p trim0_buf trim0b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, rail input
+XMR0n trim0_buf trim0b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, rail input
+XMB1p trim1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, as XMI1
 XMB1n trim1b trim1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
-XMB2p trim2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+XMR1p trim1_buf trim1b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, rail input
+XMR1n trim1_buf trim1b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, rail input
+XMB2p trim2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, as XMI1
 XMB2n trim2b trim2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
-XMB3p trim3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+XMR2p trim2_buf trim2b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, rail input
+XMR2n trim2_buf trim2b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, rail input
+XMB3p trim3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, as XMI1
 XMB3n trim3b trim3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
-XMB4p trim4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+XMR3p trim3_buf trim3b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, rail input
+XMR3n trim3_buf trim3b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, rail input
+XMB4p trim4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, as XMI1
 XMB4n trim4b trim4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow logic device
+XMR4p trim4_buf trim4b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, rail input
+XMR4n trim4_buf trim4b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second inverter, rail input
 
 * Trim reference
 * A fixed copy of the master sinks 20 nA from a diode of 52 PMOS units, so a unit carries ibias/52.
@@ -54,32 +70,32 @@ XMPfb tfix tp tfix_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4
 XMPd0c vtrim tg0 td0 vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode of bit 0
 XMPd0a td0_mid tg0 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 unit of bit 0
 XMPd0b td0 tg0 td0_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower half
-XMS0p tg0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
-XMS0n tp trim0 tg0 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMS0p tg0 trim0_buf vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMS0n tp trim0_buf tg0 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
 XMS0t tp trim0b tg0 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
 XMPd1c vtrim tg1 td1 vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ cascode of bit 1
 XMPd1a td1_mid tg1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ 2 units of bit 1
 XMPd1b td1 tg1 td1_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ lower half
-XMS1p tg1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
-XMS1n tp trim1 tg1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMS1p tg1 trim1_buf vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMS1n tp trim1_buf tg1 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
 XMS1t tp trim1b tg1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
 XMPd2c vtrim tg2 td2 vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ cascode of bit 2
 XMPd2a td2_mid tg2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ 4 units of bit 2
 XMPd2b td2 tg2 td2_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4 $ lower half
-XMS2p tg2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
-XMS2n tp trim2 tg2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMS2p tg2 trim2_buf vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMS2n tp trim2_buf tg2 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
 XMS2t tp trim2b tg2 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
 XMPd3c vtrim tg3 td3 vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ cascode of bit 3
 XMPd3a td3_mid tg3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ 8 units of bit 3
 XMPd3b td3 tg3 td3_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ lower half
-XMS3p tg3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
-XMS3n tp trim3 tg3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMS3p tg3 trim3_buf vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMS3n tp trim3_buf tg3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
 XMS3t tp trim3b tg3 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
 XMPd4c vtrim tg4 td4 vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ cascode of bit 4
 XMPd4a td4_mid tg4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ 16 units of bit 4
 XMPd4b td4 tg4 td4_mid vdd sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16 $ lower half
-XMS4p tg4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
-XMS4n tp trim4 tg4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMS4p tg4 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMS4n tp trim4_buf tg4 vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
 XMS4t tp trim4b tg4 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
 
 * Trimmed master
@@ -148,11 +164,11 @@ XMNg3_5 g3_high high_gate vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.
 * Switch the high-range slices of G1 and G2
 * In the low range the slice gates are pulled to vdd, so those tails are off. In the high range they
 * join the reference line through a transmission gate and copy it exactly.
-XMH1p vbg1h range vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
-XMH1n vbg1 range vbg1h vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMH1p vbg1h range_buf vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMH1n vbg1 range_buf vbg1h vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
 XMH1t vbg1 rangeb vbg1h vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
-XMH2p vbg2h range vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
-XMH2n vbg2 range vbg2h vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
+XMH2p vbg2h range_buf vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, carries only gate charge
+XMH2n vbg2 range_buf vbg2h vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
 XMH2t vbg2 rangeb vbg2h vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ transmission gate, no DC current
 
 .ends bias

@@ -16,6 +16,8 @@ TRACK_STEP = 2000
 CELL_CLEARANCE = 3500
 G3_DROP = 6000
 FOUT_Y = -4500
+FOUT_STUB_GAP = 3000
+FOUT_STUB_HALF = 200
 
 # Supply straps
 STRAP = 6000
@@ -163,6 +165,7 @@ def main():
     rect(top.cell, MET1, joiner.left, y_fout - 200, joiner.right, y_fout + 200)
     top.via1(joiner.center().x, y_fout)
     top.label(MET2, db.Box(g3_vp.right + 5000, y_fout - 200, g3_vp.right + 6000, y_fout + 200), "fout")
+    fout_x = g3_box.transformed(g3_trans).right + FOUT_STUB_GAP
 
     # the input on the input array's joiner
     joiner = placed(in_pins, "in", in_trans, MET1)[0]
@@ -197,6 +200,10 @@ def main():
     print("core: wiring OTA supplies and bias")
     edge_top = top_vss[1] + EDGE_MARGIN
     edge_bottom = vss_rail[0] - EDGE_MARGIN
+
+    # fout down to the bottom edge for the buffer, narrow and clear of vb
+    rect(top.cell, MET2, fout_x - FOUT_STUB_HALF, edge_bottom, fout_x + FOUT_STUB_HALF, y_fout + 200)
+    top.label(MET2, db.Box(fout_x - FOUT_STUB_HALF, edge_bottom, fout_x + FOUT_STUB_HALF, edge_bottom + 1000), "fout")
     ports = [(g1_pins, g1_trans, {"vbias": "vbg1", "vbhigh": "vbg1h"}, top_vdd, top_vss, edge_top),
              (g2_pins, g2_trans, {"vbias": "vbg2", "vbhigh": "vbg2h", "range": "range", "rangeb": "rangeb"},
               vdd_rail, vss_rail, edge_bottom),

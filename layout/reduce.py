@@ -4,7 +4,7 @@ import collections
 import os
 import sys
 
-from wiring import read_lines
+from wiring import parse_value, read_lines
 
 SOURCE = "build/signoff/core/netlists/core.spice"
 TARGET = "build/extracted/core_reduced.spice"
@@ -51,7 +51,10 @@ def main():
         if "fet" not in model or len(nets) != 4 or not {"w", "l", "ad", "as", "pd", "ps"} <= set(values):
             sys.exit(f"reduce: {source}:{number}: cannot read device: {text}")
         drain, gate, source_net, bulk = nets
-        areas = [float(values["ad"]), float(values["as"]), float(values["pd"]), float(values["ps"])]
+        try:
+            areas = [parse_value(values[key]) for key in ("ad", "as", "pd", "ps")]
+        except ValueError:
+            sys.exit(f"reduce: {source}:{number}: cannot read junction sizes: {text}")
         if source_net < drain:
             drain, source_net = source_net, drain
             areas = [areas[1], areas[0], areas[3], areas[2]]

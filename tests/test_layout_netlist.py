@@ -71,3 +71,51 @@ def test_wiring_rejects_a_missing_net_or_file(tmp_path):
     broken.write_text(CASE.read_text().replace("g3out", "g3x"))
     assert run("wiring.py", broken).returncode != 0
     assert run("wiring.py", tmp_path / "missing.spice").returncode != 0
+
+
+MACRO = Path(__file__).parent / "cases" / "macro"
+
+
+def macro_arguments(*extra):
+    leaves = [f"--leaf={cell}={MACRO / (cell + '.spice')}" for cell in ("core", "buffer", "bias")]
+    return [MACRO / "macro.spice", *leaves, f"--schematic={MACRO / 'channel.spice'}", *extra]
+
+
+def test_macro_loads_take_off_each_block_once(tmp_path):
+    target = tmp_path / "channel.spice"
+    result = run("wiring.py", *macro_arguments(f"--out={target}"))
+    assert result.returncode == 0
+    loads = {line.split()[1]: float(line.split()[-2]) for line in result.stdout.splitlines()
+             if "between blocks" in line}
+    print(loads)
+
+    # fout carries the core's own 300 + 60 + 5 fF and the buffer's 4 fF against 390 fF in the macro
+    assert loads["fout"] == pytest.approx(21.0)
+    assert loads["vbg1"] == pytest.approx(45.0)
+    assert loads["vbbuf"] == pytest.approx(24.0)
+    assert loads["out"] == pytest.approx(42.0)
+    assert loads["ibias"] == pytest.approx(12.0)
+
+    # the core's va to g1out coupling is a short in the macro and counts nowhere
+    assert loads["va"] == pytest.approx(2.0)
+    view = target.read_text()
+    assert "CW_fout fout vss 21.0f" in view and "CW_va va vss 2.0f" in view and "CW_vdd" not in view
+    assert "XBUF fout out vbbuf vdd vss buffer" in view
+    assert view.splitlines()[0] == "* Channel as the benches simulate it"
+
+
+def test_macro_loads_reject_a_block_larger_than_the_macro(tmp_path):
+    larger = tmp_path / "macro.spice"
+    larger.write_text((MACRO / "macro.spice").read_text().replace("C0 fout vss 385f", "C0 fout vss 360f"))
+    arguments = macro_arguments()
+    arguments[0] = larger
+    result = run("wiring.py", *arguments)
+    assert result.returncode != 0 and "fout" in result.stderr
+
+
+def test_macro_loads_need_every_block(tmp_path):
+    arguments = [argument for argument in macro_arguments() if "bias" not in str(argument)]
+    assert run("wiring.py", *arguments).returncode != 0
+    arguments = macro_arguments()
+    arguments[1] = f"--leaf=core={tmp_path / 'missing.spice'}"
+    assert run("wiring.py", *arguments).returncode != 0
