@@ -91,6 +91,7 @@ mc: tools venv extracted
 # wiring of the sensitive nets
 layout: tools venv gds lef
 	$(MAKE) --no-print-directory signoff-runs CONFIGS="$(LAYOUTS)"; status=$$?; \
+	$(PYTHON) layout/render.py || status=1; \
 	for config in $(LAYOUTS); do \
 	  $(PYTHON) -c 'import json, sys; checks = json.load(open(sys.argv[1]))["checks"]; \
 	    [print("{}: {}: {}, {}".format(sys.argv[2], name, item["status"], item["text"])) for name in ("drc", "lvs", "lef") \

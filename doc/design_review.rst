@@ -211,8 +211,8 @@ A reviewer who had no part in the design read the landed netlists, benches and d
    * - 21
      - Once each block had its own configuration, the macro's wiring (bias lines, fout to the buffer, ``out``) would be in none, and a missing via on a bias line would pass every check.
      - moderate
-     - Planned with the whole channel drawn: the macro gets its own analog configuration.
-     - Not built yet. The buffer and bank are schematic with the estimated wire loads CW1 to CW7, and signoff/pending lists the drawn channel.
+     - The macro gets its own analog configuration (signoff/macro.toml: DRC, LVS against cells/channel.spice, extraction, area, LEF and two rows on the macro alone). The leaf blocks stay listed in signoff/channel.toml with their own extractions, and the wiring between them comes from the macro's extraction into benches/channel.spice.
+     - ``signoff run signoff/macro.toml``; ``make wiring-check`` in CI refuses a bench view that is not the macro's wiring; the planted fault buffer_tm_track_short (LVS).
    * - 22
      - Scaling every reference by 1.269 at the top code would put the high-band supply at 4.02 uA at tt.
      - moderate
@@ -230,3 +230,56 @@ A reviewer who had no part in the design read the landed netlists, benches and d
      - Rows function_low_codes and function_high_codes at every corner (each band at the other end code); settling by code in ``make trim-records``.
 
 The reviewer found power-up worst at slow_cold, 1.62 V and the low band (584 ms), overload and input-step recovery sound, the rest offset in the high band within its window, and leakage into vb at 70 C far below G3's tail. The plan review's minor points are in the trim as built: the search clamps its neighbours to valid codes, the return path into the references copies the trim reference's own structure, the G1 and G2 reference diodes are single devices of their schematic width, and the noise at code 0 and fast_hot is held by rows noise_low_code0 and noise_high_code0.
+
+Fourth review, of the trim as built
+-----------------------------------
+
+The as-built review of the trim read cells/bias.spice, the trim deck, doc/trim.rst and the sign-off report, and ran its own trim deck at slow_cold and fast_hot over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V. It found no fault to number. The DAC's switches carry only gate charge, the trimmed master feeds only the G1 and G2 references, every code raises f0, and its own deck agreed with the trim rows. It noted that the high band draws 4.1 uA at code 31 and fast_hot, a code that no fast_hot die needs (a fast_hot die trims to code 11, 3.13 uA, README).
+
+Fifth review, of the plan for the macro and for tuning
+------------------------------------------------------
+
+A reviewer read the plan for the channel as a macro with its LEF and for tuning by the master current. Items 25 to 27 are answered by the macro as built. Items 28 to 30 belong to tuning by the master current, which is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - The core draws nothing above met4, and the capm plates of va, vb and C3 are open from above. An abstract that obstructs only drawn metal leaves met5 free, and a met5 line across the feedback array would couple 15 to 20 fF onto vb (hand estimate).
+     - serious
+     - ``layout/lef.py`` obstructs li1 and met1 to met5 over the whole outline except the pins' own rectangles.
+     - tests/test_lef.py reads a written abstract layer by layer; ``make check`` runs ``layout/lef.py --check`` on build/lef/channel.lef; signoff's lef check in ``signoff run signoff/macro.toml``.
+   * - 26
+     - A logic high from a 1.62 V rail on a channel at 1.98 V left 0.36 V of VSG on the PMOS pull-ups that join the reference lines. At fast_hot, high band, code 21, f0 moved from 4210.7 Hz to 4190.2 Hz (-0.49%), and the held high-band trim moved from -1.71% to -0.95%.
+     - moderate
+     - ``range`` and each trim bit drive only a weak first inverter (PMOS W = 0.42 um, L = 2 um) and a second inverter on the channel's own vdd, and every pull-up and transmission gate sees the restored levels. The core's range pin takes the restored level too.
+     - ``signoff sim signoff/channel.toml ac_high --corner fast_hot --at trim=21 --at logic_drop=0,0.36`` and the same for ``trim``: f0 4210.7 Hz at both levels, trim figures equal to five digits (doc/logic_levels.rst).
+   * - 27
+     - Three more sign-off runs with single-thread DRC, LVS and extraction, run one after another, would take CI past 30 minutes.
+     - serious
+     - ``make signoff-runs`` starts the channel, core, bank, buffer and macro sign-offs side by side and prints each one's time. The planted layout fault sits on the buffer, the smallest block that shows it.
+     - CI time printed by .ci/run and each configuration's time printed by ``make check``.
+   * - 28
+     - At the top tuning point (74 nA, 1.62 V) the buffer tail and G3 pair margins go negative because they run on the untrimmed master.
+     - serious
+     - Planned with tuning by the master current.
+     - Not built yet; signoff/pending lists tuning.
+   * - 29
+     - A single power law for f0 against the master current misses the bottom tuning point by 22%.
+     - serious
+     - Planned: ``make tune`` solves by ac runs at tt.
+     - Not built yet; signoff/pending lists tuning.
+   * - 30
+     - Tuning rows at every corner and supply end would add about ten minutes to CI.
+     - serious
+     - Planned: supply ends at the worst corner only, the long runs as recorded make targets.
+     - Not built yet; signoff/pending lists tuning.
+
+The review's minor points on the macro are answered as follows. ``layout/wiring.py`` reads the macro's netlist, where g1out, g2out and g3out are joined to va, fout and vb, and takes each block's own extracted capacitance off the macro's total on every net once, so fout's 386 fF inside the core is not counted twice (tests/test_layout_netlist.py checks a short join and a block larger than the macro).
+

@@ -2,6 +2,7 @@
 
 import collections
 import os
+import re
 import sys
 
 from wiring import parse_value, read_lines
@@ -62,13 +63,18 @@ def main():
         groups.setdefault(key, []).append(areas)
         fingers += 1
 
-    # Write one instance a group, with m copies and the mismatch of their whole area
-    body = []
+    # Write one instance a group, with m copies and the mismatch of their whole area. An instance is
+    # named after its drain, gate and source where those are plain names, so a bench can probe it.
+    body, names = [], set()
     for index, (key, members) in enumerate(groups.items()):
         drain, gate, source_net, bulk, model, width, length = key
         count = len(members)
         ad, as_, pd, ps = (sum(member[k] for member in members) / count for k in range(4))
-        line = (f"XR{index} {drain} {gate} {source_net} {bulk} {model} w={width} l={length} "
+        name = f"XR_{drain}_{gate}_{source_net}"
+        if not re.fullmatch(r"\w+", name) or name.lower() in names:
+            name = f"XR{index}"
+        names.add(name.lower())
+        line = (f"{name} {drain} {gate} {source_net} {bulk} {model} w={width} l={length} "
                 f"ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}")
         if count > 1:
             line += f" m={count} mult={count}"

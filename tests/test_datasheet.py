@@ -188,6 +188,14 @@ Text after the table.
 | port | direction | level | note |
 |---|---|---|---|
 | in | input | any DC, AC coupled | about 15 pF load |
+
+## Macro
+
+The channel is one macro.
+
+| pin | side | metal | direction | level |
+|---|---|---|---|---|
+| in | left | met1 | input | AC coupled |
 """
 
 RECORD = {
@@ -505,3 +513,14 @@ def test_mismatch_record(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="do not hold the same samples"):
         datasheet.mismatch_record(record, "slow_cold", channel)
     assert datasheet.mismatch_record(tmp_path / "trim" / "mismatch_fast_hot", "fast_hot", channel) is None
+
+
+def test_macro_section_is_copied_and_required(project, capsys):
+    root, arguments = project
+    assert datasheet.main(arguments) == 0
+    sheet = (root / "doc" / "datasheet.md").read_text()
+    assert "## Macro\n\nThe channel is one macro.\n\n| pin | side | metal | direction | level |" in sheet
+    readme = root / "README.md"
+    readme.write_text(readme.read_text().split("## Macro")[0])
+    assert datasheet.main(arguments) == 1
+    assert "no pin table under '## Macro'" in capsys.readouterr().err
