@@ -18,7 +18,7 @@ TRIM_RUNS := build/trim
 RANGE ?= low
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test typ noise mc check gds extracted lef wiring wiring-check signoff-runs layout crossings trim-records settled-mismatch model model-records datasheet clean tools range
+.PHONY: all venv test typ noise mc check gds extracted core-extracted lef wiring wiring-check wiring-compare signoff-runs layout crossings trim-records settled-mismatch model model-records datasheet clean tools range
 
 all: check
 
@@ -58,6 +58,12 @@ extracted: gds
 	  $(PYTHON) layout/reduce.py build/extracted/$$block.spice build/extracted/$${block}_reduced.spice || exit 1; \
 	done
 
+# the core alone, for faults that touch only the core
+core-extracted: venv
+	$(PYTHON) layout/core.py
+	signoff extract $(CORE) core
+	$(PYTHON) layout/reduce.py build/extracted/core.spice build/extracted/core_reduced.spice
+
 # the macro's abstract for place and route
 lef: gds
 	$(PYTHON) layout/lef.py
@@ -70,6 +76,9 @@ wiring: extracted
 
 # the same into build/, compared with the committed bench view
 wiring-check: extracted
+	$(MAKE) --no-print-directory wiring-compare
+
+wiring-compare:
 	mkdir -p build/wiring
 	signoff extract $(MACRO) channel
 	$(PYTHON) layout/wiring.py build/extracted/channel.spice $(foreach block,$(BLOCKS),--leaf $(block)=build/extracted/$(block).spice) \
@@ -160,11 +169,16 @@ settled-mismatch: tools venv extracted
 	  --out build/settled/fast_hot_low_supply > build/settled/fast_hot_low_supply.log 2>&1; \
 	  status=$$?; tail -n 20 build/settled/fast_hot_low_supply.log; exit $$status
 
-check: tools venv test extracted lef wiring-check
+# the bench view's check runs beside the sign-offs, which do not read the macro's extraction
+check: tools venv test extracted lef
 	@echo "Items still open (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	$(PYTHON) layout/lef.py --check
-	$(MAKE) --no-print-directory signoff-runs CONFIGS="$(CONFIGS)"
+	@mkdir -p build/logs; rm -f build/logs/wiring.status
+	@( $(MAKE) --no-print-directory wiring-compare > build/logs/wiring.log 2>&1; echo $$? > build/logs/wiring.status ) & \
+	$(MAKE) --no-print-directory signoff-runs CONFIGS="$(CONFIGS)"; status=$$?; wait; \
+	echo "== make wiring-compare"; cat build/logs/wiring.log; \
+	[ "$$(cat build/logs/wiring.status 2>/dev/null)" = 0 ] || status=1; exit $$status
 
 # the state-space model from the newest block simulation, made first where there is none
 REDUCED := build/extracted/core_reduced.spice

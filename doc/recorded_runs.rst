@@ -1,7 +1,7 @@
 Recorded runs outside CI
 ========================
 
-Some runs are too long for CI, or need conditions that the three sign-off corners do not give. They are made with ``signoff sim`` or ``make crossings`` and recorded here with their results, failures too. Every run below simulates the extracted core (``build/extracted/core_reduced.spice``) with the schematic buffer and bank, from the design as committed on 2026-12-22, with the trim code in the bank and the 50 nA G1 reference stack (doc/trim.rst, doc/g_temperature.rst). Runs whose design predates those changes say so.
+Some runs are too long for CI, or need conditions that the three sign-off corners do not give. They are made with ``signoff sim`` or ``make crossings`` and recorded here with their results, failures too. The crossings and the trim records below simulate the drawn macro: the extracted core, bias bank and buffer (``build/extracted/*_reduced.spice``) joined by the macro's wiring (benches/channel.spice). The other runs simulate the extracted core with the schematic buffer and bank, from the design as committed on 2026-12-22 before the bank and buffer were drawn, and say so where their design predates the trim or the 50 nA G1 reference stack (doc/trim.rst, doc/g_temperature.rst).
 
 Crossings
 ---------
@@ -39,7 +39,7 @@ Crossings
 
 Rows with supply, band or code points run at those points at every crossing too (``signoff sim`` runs every point of a bench's rows at the corner it is given, including the end codes that CI holds at one corner only). Every row of signoff/channel.toml was met at every crossing except supply_code31, which CI holds at tt alone: at fast_hot_low_supply and fast_hot_cap_high the high band draws 4.10 and 4.12 uA at code 31 against 4 uA. A die at fast_hot is trimmed to code 11 in the high band (trim deck), where it draws 3.13 uA (``signoff sim signoff/channel.toml supply --corner fast_hot --at trim=11``), so code 31 and fast_hot do not meet in use. The specification states the supply current at typical, where code 31 draws 3.70 uA. No block stopped working, so no new row came from these runs.
 
-These figures come from ``make crossings`` on the design as committed on 2026-12-22 with the trim (extracted core, schematic buffer and bank; op, ota_dc and pres on schematic blocks).
+These figures come from ``make crossings`` on the drawn macro as committed on 2026-12-22 (commit df2b418 with the op bench probing the drawn buffer): the extracted core, bias bank and buffer joined by the macro's wiring, with op, ota_dc and pres building G1, G2 and G3 from their schematics. The results agree with the previous crossings on the schematic bank and buffer to within 0.2% in f0 and 0.02 percentage points in THD, except the trimmed and held f0 at fast_hot_cap_high (+0.72% and +2.28% against -0.71% and -1.84%), where the trim deck now picks the neighbouring code.
 
 .. list-table::
    :header-rows: 1
@@ -50,65 +50,65 @@ These figures come from ``make crossings`` on the design as committed on 2026-12
      - slow_cold_cap_low
      - fast_hot_cap_high
    * - f0, low band (Hz)
-     - 614.5
-     - 783.7
-     - 761.9
-     - 628.0
+     - 613.8
+     - 782.7
+     - 760.9
+     - 627.3
    * - f0, high band (Hz)
-     - 3015
-     - 3833
-     - 3735
-     - 3079
+     - 3012
+     - 3828
+     - 3730
+     - 3075
    * - band ratio
      - 4.907
      - 4.890
      - 4.902
-     - 4.903
+     - 4.902
    * - THD at 0.6 Vpp, low band, worst supply (%)
-     - 0.589
+     - 0.590
      - 0.435
-     - 0.592
+     - 0.594
      - 0.437
    * - THD at 0.6 Vpp, high band, worst supply (%)
+     - 0.545
+     - 0.319
      - 0.544
      - 0.319
-     - 0.542
-     - 0.319
    * - THD at code 31 and 1.62 V, low and high band (%)
-     - 0.593, 0.414
+     - 0.595, 0.415
      - 0.416, 0.310
-     - 0.595, 0.389
-     - 0.417, 0.309
+     - 0.597, 0.391
+     - 0.418, 0.309
    * - THD at code 0, high band, worst supply (%)
-     - 0.501
+     - 0.502
      - 0.374
-     - 0.506
+     - 0.507
      - 0.376
    * - fout's settled mean, low band, worst supply (mV)
-     - 1.25
-     - 2.61
-     - 2.57
-     - 1.44
+     - 1.24
+     - 2.60
+     - 2.56
+     - 1.43
    * - fout's settled mean, high band, worst supply (mV)
-     - -3.46
-     - -2.04
-     - -1.75
-     - -3.60
+     - -3.48
+     - -2.07
+     - -1.79
+     - -3.62
    * - output noise, low and high band (uVrms)
-     - 167.4, 176.6
-     - 204.3, 207.7
-     - 187.2, 191.4
-     - 182.9, 191.6
+     - 167.2, 176.4
+     - 204.1, 207.5
+     - 187.0, 191.2
+     - 182.7, 191.4
    * - output noise at code 0, high band, worst supply (uVrms)
-     - 173.8
-     - 205.2
-     - 189.1
-     - 188.3
+     - 173.6
+     - 205.0
+     - 188.9
+     - 188.2
    * - dynamic range, low and high band (dB)
-     - 62.06, 61.59
-     - 60.33, 60.18
-     - 61.08, 60.89
-     - 61.29, 60.89
+     - 62.07, 61.60
+     - 60.34, 60.19
+     - 61.09, 60.90
+     - 61.30, 60.89
    * - filter-node DC at rest, no mismatch (mV)
      - -1.77
      - -0.57
@@ -116,19 +116,19 @@ These figures come from ``make crossings`` on the design as committed on 2026-12
      - -0.93
    * - transient gain at 700 Hz and 3.5 kHz, code 16 (dB)
      - -4.49, -4.50
-     - -4.66, -4.60
-     - -4.55, -4.51
-     - -4.57, -4.57
+     - -4.66, -4.61
+     - -4.55, -4.52
+     - -4.54, -4.54
    * - the same with each band at the other end code (dB)
-     - -4.59, -5.14
-     - -5.20, -4.63
-     - -5.01, -4.65
+     - -4.59, -5.15
+     - -5.21, -4.64
+     - -5.01, -4.66
      - -4.71, -5.09
    * - RANGE switch to high, to low, code 16 (ms)
      - 2.86, 1.43
      - 1.43, 1.43
      - 2.86, 1.43
-     - 2.86, 1.43
+     - 1.43, 1.43
    * - smallest phase margin, low and high band (deg)
      - 85.7, 85.9
      - 84.6, 84.6
@@ -150,15 +150,15 @@ These figures come from ``make crossings`` on the design as committed on 2026-12
      - 0.677
      - 0.812
    * - trimmed f0 against 700 Hz and 3.5 kHz (%)
-     - +0.13, -0.35
-     - -0.77, -0.65
-     - +0.07, +0.20
-     - -0.71, +0.29
+     - +0.02, -0.46
+     - -0.90, -0.79
+     - -0.06, +0.06
+     - +0.72, +0.17
    * - held f0 against 700 Hz and 3.5 kHz, worst (%)
-     - +1.63, -1.64
-     - -1.71, -1.66
-     - +1.39, +1.54
-     - -1.84, +1.86
+     - +1.52, -1.75
+     - -1.84, -1.79
+     - +1.26, +1.40
+     - +2.28, +1.74
    * - f0 at code 0 and code 31 over code 16, low band
      - 0.710, 1.265
      - 0.712, 1.262
@@ -166,7 +166,7 @@ These figures come from ``make crossings`` on the design as committed on 2026-12
      - 0.712, 1.263
    * - largest code step, low and high band (%)
      - 2.58, 2.58
-     - 2.56, 2.57
+     - 2.56, 2.56
      - 2.60, 2.59
      - 2.56, 2.56
    * - va above vref, low band (mV)
@@ -185,12 +185,12 @@ These figures come from ``make crossings`` on the design as committed on 2026-12
      - 0.066
      - 0.966
    * - model f0 against the channel, low and high band (%)
-     - +1.85, +1.78
-     - +0.86, +1.51
-     - +1.65, +1.57
-     - +1.80, +1.87
+     - +1.92, +1.84
+     - +0.93, +1.58
+     - +1.72, +1.66
+     - +1.86, +1.93
    * - model THD at 0.6 Vpp, low and high band (%)
-     - 0.474, 0.408
+     - 0.475, 0.409
      - 0.491, 0.398
      - 0.455, 0.348
      - 0.335, 0.251
@@ -205,9 +205,9 @@ The op margins at the crossings equal those of the sign-off corners with the sam
 Trim records
 ------------
 
-``make trim-records`` runs the trim benches where CI does not: f0 at every code at the three sign-off corners, the trim deck over 20 mismatch samples at slow_cold and fast_hot, the supply against code at tt, and ``func`` with each band's code at 0, 16 and 31 at the three corners. The README gives f0 at five codes, the supply against code and the settling by code from these runs, and doc/datasheet.md lists every code.
+``make trim-records`` (run of 2026-12-22 on the drawn macro) runs the trim benches where CI does not: f0 at every code at the three sign-off corners, the trim deck over 20 mismatch samples at slow_cold and fast_hot, the supply against code at tt, and ``func`` with each band's code at 0, 16 and 31 at the three corners. The README gives f0 at five codes, the supply against code and the settling by code from these runs, and doc/datasheet.md lists every code.
 
-f0 rises with every code at every corner. Code 0 gives 0.710 to 0.712 and code 31 gives 1.261 to 1.265 of the f0 at code 16, in both bands at all three corners, and one code step moves f0 by 1.37% to 2.58% (rows trim_bottom_*, trim_top_*, trim_rising_* and trim_step_* hold them across the carries in CI).
+f0 rises with every code at every corner. Code 0 gives 0.710 to 0.712 and code 31 gives 1.261 to 1.265 of the f0 at code 16, in both bands at all three corners, and one code step moves f0 by 1.37% to 2.58%, as before the bank was drawn (rows trim_bottom_*, trim_top_*, trim_rising_* and trim_step_* hold them across the carries in CI).
 
 The trim deck over 20 mismatch samples, code 16 untrimmed and then trimmed at 27 C and 1.8 V, and held over 0 to 70 C and 1.62 to 1.98 V:
 
@@ -218,25 +218,25 @@ The trim deck over 20 mismatch samples, code 16 untrimmed and then trimmed at 27
      - slow_cold
      - fast_hot
    * - code picked, low and high band
-     - 22 to 26, 24 to 27
-     - 9 to 12, 10 to 12
+     - 22 to 25, 23 to 26
+     - 9 to 11, 10 to 12
    * - trimmed f0 against 700 Hz (%)
-     - -0.73 to +0.71
-     - -0.95 to +0.86
+     - -0.73 to +0.75
+     - -0.97 to +0.98
    * - trimmed f0 against 3.5 kHz (%)
-     - -0.72 to +0.77
-     - -0.97 to +0.77
+     - -0.73 to +0.62
+     - -0.93 to +0.78
    * - held f0 against 700 Hz, worst of each sample (%)
-     - -1.87 to +2.43
-     - -1.99 to +2.20
+     - -1.80 to +2.22
+     - -1.86 to +2.48
    * - held f0 against 3.5 kHz, worst of each sample (%)
-     - -2.02 to +2.56
-     - -2.02 to +2.27
+     - -1.93 to +2.20
+     - -1.97 to +2.18
    * - drift from the trimmed f0, low and high band (%)
-     - 1.18 to 1.77, 1.28 to 1.81
-     - 1.07 to 1.64, 1.08 to 1.60
+     - 1.18 to 1.60, 1.23 to 1.70
+     - 1.05 to 1.49, 1.04 to 1.51
 
-Every sample met the trim rows (within 2% trimmed, within 4% held). The supply at tt is 0.56, 0.73 and 0.89 uA in the low band and 2.33, 3.04 and 3.70 uA in the high band at codes 0, 16 and 31. RANGE switched together with the code settles within 4.29 ms to the high band and 2.86 ms back to the low band at every corner and code pair, and every func gain stayed within -6 to 0 dB (-5.25 dB at worst, slow_cold, high band at code 0).
+Every sample met the trim rows (within 2% trimmed, within 4% held). The supply at tt is 0.56, 0.73 and 0.89 uA in the low band and 2.33, 3.04 and 3.70 uA in the high band at codes 0, 16 and 31. RANGE switched together with the code settles within 4.29 ms to the high band and 4.29 ms back to the low band at every corner and code pair (the return takes 4.29 ms only at fast_hot with the low band at code 0 and the high band at code 31), and every func gain stayed within -6 to 0 dB (-5.26 dB at worst, slow_cold, high band at code 0).
 
 Settled mean over mismatch at ff, 70 C and 1.62 V
 -------------------------------------------------

@@ -27,6 +27,10 @@ STRAP = 20000
 BIAS_TO_FOUT = 11000
 BUFFER_TO_FOUT = 6000
 VREF_X = 370000
+
+# The core's met2 riser from the input array's reference pin up to its vref track; the macro
+# continues it downwards, clear of the va pin 2.6 um above its lower end.
+VREF_STUB = (513150, 161640, 513650, 162140)
 VSS_LEFT_X = 340000
 VSS_RIGHT_X = 1030000
 VDD_X = 795000
@@ -195,7 +199,7 @@ def main():
 
     # vref from the core's reference stub down the left channel, under the bank's left side
     print("channel: routing vref, fout, vbbuf and out")
-    vref_stub = db.Box(513150, 161640, 513650, 162140)
+    vref_stub = db.Box(*VREF_STUB)
     y = track_y["vref"]
     macro.vertical(MET2, grid(vref_stub.center().x), vref_stub.top, y - TRACK_WIDTH // 2, vref_stub.width())
     macro.horizontal(MET3, y, VREF_X - 250, grid(vref_stub.center().x) + 250, TRACK_WIDTH)

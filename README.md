@@ -106,9 +106,9 @@ Each block and the macro has its own sign-off configuration (signoff/core.toml, 
 
 ## Using the channel
 
-RANGE is static. After RANGE goes from low to high, the gain at 3.5 kHz is within 0.5 dB of its final value after 2.9 ms at tt and slow_cold and 1.4 ms at fast_hot, because slice B's tail gate lines must charge. From high to low it settles within 1.4 ms. The bench reads the gain in windows of 1.43 ms, so each time is rounded up to a whole window. These figures come from the `func` bench on the extracted core in the sign-off run, with both bands at code 16. When the code changes with RANGE, settling takes up to 4.3 ms (see Trimming the channel).
+RANGE is static. After RANGE goes from low to high, the gain at 3.5 kHz is within 0.5 dB of its final value after 2.9 ms at tt and slow_cold and 1.4 ms at fast_hot, because slice B's tail gate lines must charge. From high to low it settles within 1.4 ms. The bench reads the gain in windows of 1.43 ms, so each time is rounded up to a whole window. These figures come from the `func` bench in the sign-off run of 2026-12-22 on the extracted layout (the drawn blocks' extractions joined by the macro's wiring), with both bands at code 16. When the code changes with RANGE, settling takes up to 4.3 ms (see Trimming the channel).
 
-After the supply comes up, fout enters and stays within 20 mV of vref after 0.58 s at slow_cold in the low band, while G3 recharges vb through its tail (doc/recorded_runs.rst). A system that switches the channel on must allow that long before the filter output is valid.
+After the supply comes up, fout enters and stays within 20 mV of vref after 0.58 s at slow_cold in the low band, while G3 recharges vb through its tail (recorded on the extracted core with the schematic bank and buffer, doc/recorded_runs.rst). A system that switches the channel on must allow that long before the filter output is valid.
 
 ## Trimming the channel
 
@@ -116,13 +116,13 @@ The centre frequency spreads by about ±15% over process, MIM capacitance and te
 
 | code | low band, tt | slow_cold | fast_hot | high band, tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| 0 | 488.9 Hz | 431.0 Hz | 560.2 Hz | 2401 Hz | 2116 Hz | 2750 Hz |
-| 8 | 589.3 Hz | 519.4 Hz | 675.5 Hz | 2893 Hz | 2548 Hz | 3315 Hz |
-| 16 | 688.4 Hz | 606.6 Hz | 789.3 Hz | 3376 Hz | 2973 Hz | 3870 Hz |
-| 24 | 786.0 Hz | 692.4 Hz | 901.5 Hz | 3852 Hz | 3391 Hz | 4417 Hz |
-| 31 | 870.2 Hz | 766.3 Hz | 998.3 Hz | 4261 Hz | 3750 Hz | 4887 Hz |
+| 0 | 488.4 Hz | 430.5 Hz | 559.5 Hz | 2398 Hz | 2114 Hz | 2747 Hz |
+| 8 | 588.6 Hz | 518.9 Hz | 674.6 Hz | 2889 Hz | 2546 Hz | 3310 Hz |
+| 16 | 687.6 Hz | 605.9 Hz | 788.2 Hz | 3372 Hz | 2970 Hz | 3865 Hz |
+| 24 | 785.1 Hz | 691.6 Hz | 900.3 Hz | 3847 Hz | 3387 Hz | 4410 Hz |
+| 31 | 869.1 Hz | 765.4 Hz | 996.9 Hz | 4255 Hz | 3746 Hz | 4880 Hz |
 
-These figures come from `make trim-records` (the `trim_steps` bench with every code, extracted core, schematic buffer and bank), and doc/datasheet.md lists every code. doc/trim.png plots them.
+These figures come from `make trim-records` of 2026-12-22 (the `trim_steps` bench with every code, on the extracted layout), and doc/datasheet.md lists every code. doc/trim.png plots them.
 
 Trim each band once, at 27 C and 1.8 V, with `range` set to that band:
 
@@ -137,16 +137,16 @@ A change of code settles with the bias lines. The `func` bench switches RANGE an
 | low-band code | high-band code | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | 0 | 0 | 2.86 / 1.43 ms | 2.86 / 1.43 ms | 2.86 / 1.43 ms |
-| 0 | 16 | 2.86 / 1.43 ms | 2.86 / 1.43 ms | 2.86 / 2.86 ms |
-| 0 | 31 | 2.86 / 2.86 ms | 2.86 / 1.43 ms | 4.29 / 2.86 ms |
-| 16 | 0 | 2.86 / 1.43 ms | 4.29 / 1.43 ms | 2.86 / 1.43 ms |
+| 0 | 16 | 2.86 / 1.43 ms | 2.86 / 1.43 ms | 1.43 / 1.43 ms |
+| 0 | 31 | 2.86 / 1.43 ms | 2.86 / 1.43 ms | 2.86 / 4.29 ms |
+| 16 | 0 | 2.86 / 1.43 ms | 2.86 / 1.43 ms | 2.86 / 1.43 ms |
 | 16 | 16 | 2.86 / 1.43 ms | 2.86 / 1.43 ms | 1.43 / 1.43 ms |
-| 16 | 31 | 1.43 / 1.43 ms | 2.86 / 1.43 ms | 2.86 / 2.86 ms |
+| 16 | 31 | 1.43 / 1.43 ms | 2.86 / 1.43 ms | 1.43 / 1.43 ms |
 | 31 | 0 | 2.86 / 1.43 ms | 4.29 / 1.43 ms | 2.86 / 1.43 ms |
-| 31 | 16 | 2.86 / 1.43 ms | 2.86 / 1.43 ms | 2.86 / 1.43 ms |
+| 31 | 16 | 2.86 / 1.43 ms | 2.86 / 1.43 ms | 1.43 / 1.43 ms |
 | 31 | 31 | 1.43 / 1.43 ms | 2.86 / 1.43 ms | 1.43 / 1.43 ms |
 
-Each cell gives the time to settle after RANGE and the code go to the high band, then after they go back to the low band. The `func` bench reads the gain in windows of 1.43 ms, so each time is rounded up to a whole window. These come from `make trim-records` (extracted core, schematic buffer and bank).
+Each cell gives the time to settle after RANGE and the code go to the high band, then after they go back to the low band. The `func` bench reads the gain in windows of 1.43 ms, so each time is rounded up to a whole window. These come from `make trim-records` of 2026-12-22 on the extracted layout.
 
 The supply current depends on the code, because the G1 and G2 tails follow it.
 
@@ -158,7 +158,7 @@ The supply current depends on the code, because the G1 and G2 tails follow it.
 | 24 | 0.81 uA | 3.39 uA |
 | 31 | 0.89 uA | 3.70 uA |
 
-These are mean supply currents at tt from the `supply` bench in `make trim-records` (extracted core, schematic buffer and bank), the 20 nA master current included. At ff and 70 C the high band draws 4.1 uA at code 31 (`make crossings`), above the 4 uA that the specification sets at typical, but a die of that corner is trimmed to code 11 in the high band and then draws 3.13 uA (`signoff sim signoff/channel.toml supply --corner fast_hot --at trim=11`).
+These are mean supply currents at tt from the `supply` bench in `make trim-records` of 2026-12-22 on the extracted layout, the 20 nA master current included. At ff and 70 C the high band draws 4.1 uA at code 31 (`make crossings`), above the 4 uA that the specification sets at typical, but a die of that corner is trimmed to code 11 in the high band and then draws 3.13 uA (`signoff sim signoff/channel.toml supply --corner fast_hot --at trim=11`).
 
 ## Getting started
 
