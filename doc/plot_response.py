@@ -27,7 +27,7 @@ def main():
     axes.set_ylim(-40, 0)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("out / in (dB)")
-    axes.set_title("Channel response, extracted core, from signoff run", fontsize=10)
+    axes.set_title("Channel response, extracted layout, from signoff run", fontsize=10)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, loc="lower center", ncol=2)
     figure.tight_layout()

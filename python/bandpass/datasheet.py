@@ -24,7 +24,7 @@ DRAWN_BLOCKS = ("core", "bias", "buffer")
 SCHEMATIC = "schematic"
 MODEL = "model"
 MODEL_BENCH = "model"
-# figures of the model bench read straight from its DC sweeps of the extracted core
+# figures of the model bench read straight from its DC sweeps of the extracted core, biased by the extracted bank
 EXTRACTED_MODEL_FIGURES = ("model.g1_ratio", "model.g2_ratio")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 RANGES = ("low", "high")
@@ -450,7 +450,7 @@ class Views:
 
     def of_value(self, row, value):
         if row.bench == MODEL_BENCH and row.figure in EXTRACTED_MODEL_FIGURES:
-            return EXTRACTED
+            return EXTRACTED_LAYOUT
         if row.bench == MODEL_BENCH:
             return MODEL
         views = {self.of_folder(folder) for folder in self.folders(row, value)}
@@ -1369,7 +1369,7 @@ def plots_section(channel, model_folder, trim, links):
 
 ![Response in both bands]({links['response.png']})
 
-Response in both bands at the three corners, extracted core, from the ac_low and ac_high benches of {run} (doc/plot_response.py).
+Response in both bands at the three corners, extracted layout, from the ac_low and ac_high benches of {run} (doc/plot_response.py).
 
 ![THD against amplitude]({links['thd.png']})
 
