@@ -185,7 +185,7 @@ It prints the model's f0 against the channel's, THD at the level, the stepped sw
 
 | target | what it does |
 |---|---|
-| `make typ RANGE=low\|high` | ac, thd and supply benches at tt, without the mismatch rows; 250 s on a fresh clone with 8 cores, the Python environment and the core's extraction included |
+| `make typ RANGE=low\|high` | ac, thd and supply benches at tt, without the mismatch rows; 292 s on a fresh clone with 8 cores, the Python environment, the drawing of every block and their extractions included |
 | `make noise RANGE=low\|high` | integrated output noise from .noise, with the largest device contributions |
 | `make mc` | filter-node offset over the fixed-seed mismatch set |
 | `make gds` | draws the core, the bank, the buffer and the macro into build/gds/ |
