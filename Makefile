@@ -18,7 +18,7 @@ TRIM_RUNS := build/trim
 RANGE ?= low
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test typ noise mc check gds extracted core-extracted lef wiring wiring-check wiring-compare signoff-runs layout crossings trim-records settled-mismatch model model-records datasheet clean tools range
+.PHONY: all venv test typ noise mc check gds extracted core-extracted lef macro-wiring wiring wiring-check wiring-compare signoff-runs layout crossings trim-records settled-mismatch model model-records datasheet clean tools range
 
 all: check
 
@@ -68,21 +68,23 @@ core-extracted: venv
 lef: gds
 	$(PYTHON) layout/lef.py
 
-# wiring that the macro adds between its blocks, written into the channel that the benches simulate
-wiring: extracted
-	signoff extract $(MACRO) channel
-	$(PYTHON) layout/wiring.py build/extracted/channel.spice $(foreach block,$(BLOCKS),--leaf $(block)=build/extracted/$(block).spice) \
-	  --out benches/channel.spice
-
-# the same into build/, compared with the committed bench view
-wiring-check: extracted
-	$(MAKE) --no-print-directory wiring-compare
-
-wiring-compare:
+# wiring that the macro adds between its blocks, as the channel that the benches simulate
+macro-wiring:
 	mkdir -p build/wiring
 	signoff extract $(MACRO) channel
 	$(PYTHON) layout/wiring.py build/extracted/channel.spice $(foreach block,$(BLOCKS),--leaf $(block)=build/extracted/$(block).spice) \
 	  --out build/wiring/channel.spice
+
+# write it into the committed bench view
+wiring: extracted
+	$(MAKE) --no-print-directory macro-wiring
+	cp build/wiring/channel.spice benches/channel.spice
+
+# compare it with the committed bench view
+wiring-check: extracted
+	$(MAKE) --no-print-directory wiring-compare
+
+wiring-compare: macro-wiring
 	@cmp benches/channel.spice build/wiring/channel.spice || \
 	  { echo "error: benches/channel.spice is not the macro's wiring; run make wiring"; exit 1; }
 

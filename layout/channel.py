@@ -241,15 +241,14 @@ def main():
 
     # vss straps from the core's rail to the bottom edge, either side of the bank
     print("channel: drawing the supplies")
-    vss_rail_top = pin_box(core_pins, "vss", MET4, side="widest").top
+    vss_rail = pin_box(core_pins, "vss", MET4, side="widest")
     for x in (VSS_LEFT_X, VSS_RIGHT_X):
-        macro.rect(MET4, x, bottom, x + STRAP, vss_rail_top)
+        macro.rect(MET4, x, bottom, x + STRAP, vss_rail.top)
         macro.label("vss", MET4, db.Box(x, bottom, x + STRAP, bottom + PIN_DEPTH))
 
     # vdd from the core's rail under the vss rail on met3, then down to the bottom edge
     vdd_rail = pin_box(core_pins, "vdd", MET4, side="widest")
-    vss_rail_bottom = vdd_rail.bottom - 12000
-    landing = vss_rail_bottom - 1500
+    landing = vss_rail.bottom - 1500
     macro.rect(MET3, VDD_X, landing - 6000, VDD_X + STRAP, vdd_rail.top - 500)
     for x in range(VDD_X + 600, VDD_X + STRAP - 500, 1200):
         for y in list(range(vdd_rail.bottom + 600, vdd_rail.top - 1000, 1200)) + \
