@@ -74,6 +74,8 @@ Checks and extraction
 
 The core's extracted wiring is 341.7 fF on fout (plus 62.5 fF on G2's output, which the macro joins to it), 971.5 fF on va and 857.2 fF on vb. The macro adds 20.4 fF to fout between the blocks (G2's output link and the stub to the buffer), 1.0 fF to va and 1.7 fF to vb, and 18 to 72 fF to each bias line (``make wiring``).
 
+doc/macro_assembly.rst records the failures met while assembling the macro.
+
 Planted faults: tests/faults/load_tie_without_via3.patch leaves out the via3 cuts that tie C3's top plate to fout in the feedback array, and tests/faults/buffer_tm_track_short.patch ends the buffer's tm track short of the right-hand units' column. DRC passes both, and LVS catches both.
 
 Simulated views
