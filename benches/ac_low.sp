@@ -1,7 +1,7 @@
 * ac_low: channel response, low range
 .include benches/channel.spice
 .param logic_drop=0
-.param range_v=0 trim=16
+.param range_v=0 trim=16 ibias=20n
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -21,8 +21,8 @@ vtr1 tr1 0 {(vdd-logic_drop)*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {(vdd-logic_drop)*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bib vdd ibias i=20n*(temper+273.15)/300.15
-bibl vddl ibiasl i=20n*(temper+273.15)/300.15
+bib vdd ibias i={ibias}*(temper+273.15)/300.15
+bibl vddl ibiasl i={ibias}*(temper+273.15)/300.15
 
 * source with 10 kOhm impedance
 vsrc src 0 dc 0.6 ac 1
@@ -35,7 +35,6 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 .control
 set num_threads=1
 save v(in) v(out)
-op
 ac dec 200 10 100k
 write ac_low.raw v(in) v(out)
 .endc

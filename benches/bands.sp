@@ -1,6 +1,7 @@
 * bands: channel response in both ranges, for the band ratio
 .include benches/channel.spice
-.param range_v=0 trim=16
+.param range_v=0 trim=16 ibias=20n
+.csparam supply={vdd}
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -20,8 +21,8 @@ vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bib vdd ibias i=20n*(temper+273.15)/300.15
-bibl vddl ibiasl i=20n*(temper+273.15)/300.15
+bib vdd ibias i={ibias}*(temper+273.15)/300.15
+bibl vddl ibiasl i={ibias}*(temper+273.15)/300.15
 
 * source with 10 kOhm impedance
 vsrc src 0 dc 0.6 ac 1
@@ -33,16 +34,14 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1
-save v(in) v(out) v(vdd)
-op
-let supply = v(vdd)
-set supply = "$&supply"
+save v(in) v(out)
+let value = supply
+set supply = "$&value"
 ac dec 200 10 100k
 write bands.raw v(in) v(out)
 
 * switch to the high range on the same sample
 alter vrg dc=$supply
-op
 ac dec 200 10 100k
 set appendwrite
 write bands.raw v(in) v(out)

@@ -1,11 +1,11 @@
 * bias_dc: the bank alone at code 16, low range, read through one G1 tail unit
-.param trim=16
+.param trim=16 ibias=20n
 
 * supplies and master current
 vdd vdd 0 {vdd}
 vrg range 0 0
 vib vdd ibsrc 0
-bib ibsrc ibias i=20n*(temper+273.15)/300.15
+bib ibsrc ibias i={ibias}*(temper+273.15)/300.15
 
 * trim code, CMOS levels through 10 kOhm
 vtr4 tr4 0 {vdd*floor(trim/16)}

@@ -1,6 +1,6 @@
 * core_dc: the drawn core at rest, biased by the schematic bank, low range
 .include cells/bias.spice
-.param trim=16
+.param trim=16 ibias=20n
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
@@ -18,7 +18,7 @@ vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bib vdd ibias i=20n*(temper+273.15)/300.15
+bib vdd ibias i={ibias}*(temper+273.15)/300.15
 xbias ibias range range_buf rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
 
 * quiet source with 10 kOhm impedance, OTA outputs joined to their nets

@@ -1,14 +1,14 @@
 * func: tones through low, high and low range again
 .include benches/channel.spice
 .options klu
-.param trim_low=16 trim_high=16
+.param trim_low=16 trim_high=16 ibias=20n
 
 * supplies and reference
 vdd vdd 0 {vdd}
 vddl vddl 0 {vdd}
 vref vref 0 0.6
-bib vdd ibias i=20n*(temper+273.15)/300.15
-bibl vddl ibiasl i=20n*(temper+273.15)/300.15
+bib vdd ibias i={ibias}*(temper+273.15)/300.15
+bibl vddl ibiasl i={ibias}*(temper+273.15)/300.15
 
 * range low, high from 30 ms, low again from 45 ms, 10 us edges through 10 kOhm
 vrg rg 0 pwl(0 0 30m 0 30.01m {vdd} 45m {vdd} 45.01m 0)
@@ -38,7 +38,6 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 .control
 set num_threads=1
 save v(in) v(out) v(range)
-op
 tran 5u 75m 0 5u
 write func.raw v(in) v(out) v(range)
 .endc

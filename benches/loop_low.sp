@@ -1,6 +1,6 @@
 * loop_low: loop gain of G1, G2 and G3 by double injection, low range
 .include benches/channel.spice
-.param range_v=0 trim=16
+.param range_v=0 trim=16 ibias=20n
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
@@ -19,7 +19,7 @@ vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bib vdd ibias i=20n*(temper+273.15)/300.15
+bib vdd ibias i={ibias}*(temper+273.15)/300.15
 vddl vddl 0 {vdd}
 xbias ibias range range_buf rangeb trim4 trim3 trim2 trim1 trim0 vbg1 vbg1h vbg2 vbg2h vbg3 vbbuf vdd 0 bias
 cw1 vbg1 0 30f
@@ -40,7 +40,7 @@ xcore1 in1 fo1 vref range_buf rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va1 vb1 g1
 vp1 va1 g1 dc 0 ac 0
 ip1 0 va1 dc 0 ac 0
 xb1 fo1 out1 vbbuf vdd 0 buffer
-bibl1 vddl ibl1 i=20n*(temper+273.15)/300.15
+bibl1 vddl ibl1 i={ibias}*(temper+273.15)/300.15
 xload1 out1 next1 vref ibl1 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 * copy 2, opened at G2
@@ -50,7 +50,7 @@ xcore2 in2 fo2 vref range_buf rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va2 vb2 va
 vp2 fo2 g2 dc 0 ac 0
 ip2 0 fo2 dc 0 ac 0
 xb2 fo2 out2 vbbuf vdd 0 buffer
-bibl2 vddl ibl2 i=20n*(temper+273.15)/300.15
+bibl2 vddl ibl2 i={ibias}*(temper+273.15)/300.15
 xload2 out2 next2 vref ibl2 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 * copy 3, opened at G3
@@ -60,13 +60,12 @@ xcore3 in3 fo3 vref range_buf rangeb vbg1 vbg1h vbg2 vbg2h vbg3 vdd 0 va3 vb3 va
 vp3 vb3 g3 dc 0 ac 0
 ip3 0 vb3 dc 0 ac 0
 xb3 fo3 out3 vbbuf vdd 0 buffer
-bibl3 vddl ibl3 i=20n*(temper+273.15)/300.15
+bibl3 vddl ibl3 i={ibias}*(temper+273.15)/300.15
 xload3 out3 next3 vref ibl3 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1
 save v(va1) v(g1) i(vp1) v(fo2) v(g2) i(vp2) v(vb3) v(g3) i(vp3)
-op
 
 * voltage injection
 alter vp1 acmag=1

@@ -1,5 +1,5 @@
 * macro_dc: the drawn macro at rest, low range, code 16
-.param trim=16
+.param trim=16 ibias=20n
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -17,7 +17,7 @@ vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bib vdd ibias i=20n*(temper+273.15)/300.15
+bib vdd ibias i={ibias}*(temper+273.15)/300.15
 
 * quiet source with 10 kOhm impedance, out loaded by the next channel's input
 vsrc src 0 dc 0.6

@@ -1,6 +1,6 @@
 * mc: filter-node DC against the reference, low range, one mismatch sample
 .include benches/channel.spice
-.param trim=16
+.param trim=16 ibias=20n
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -20,8 +20,8 @@ vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bib vdd ibias i=20n*(temper+273.15)/300.15
-bibl vddl ibiasl i=20n*(temper+273.15)/300.15
+bib vdd ibias i={ibias}*(temper+273.15)/300.15
+bibl vddl ibiasl i={ibias}*(temper+273.15)/300.15
 
 * quiet source with 10 kOhm impedance
 vsrc src 0 dc 0.6

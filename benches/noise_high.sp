@@ -1,6 +1,9 @@
 * noise_high: integrated output noise, high range
 .include benches/channel.spice
-.param range_v={vdd} trim=16
+.param range_v={vdd} trim=16 ibias=20n wide=0
+* wide=1 integrates from 20 Hz to 20 kHz, or to twice the upper -3 dB edge where that is higher,
+* so a channel tuned to either end counts its whole passband
+.csparam wide={wide}
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -20,8 +23,8 @@ vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bib vdd ibias i=20n*(temper+273.15)/300.15
-bibl vddl ibiasl i=20n*(temper+273.15)/300.15
+bib vdd ibias i={ibias}*(temper+273.15)/300.15
+bibl vddl ibiasl i={ibias}*(temper+273.15)/300.15
 
 * source with 10 kOhm impedance
 vsrc src 0 dc 0.6 ac 1
@@ -33,10 +36,25 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1
-op
 
 * spectrum, then the per-device totals
-noise v(out) vsrc dec 50 100 10k 1
+set nstart = 100
+set nstop = 10e3
+if wide > 0
+  ac dec 100 1 1meg
+  let gain = db(v(out)/v(in))
+  meas ac peak max gain
+  let edge = gain - peak + 3.0103
+  meas ac fhigh when edge=0 fall=1
+  let value = 20e3
+  if 2*fhigh > value
+    let value = 2*fhigh
+  end
+  set nstart = 20
+  set nstop = "$&value"
+end
+echo "noise band $nstart Hz to $nstop Hz"
+noise v(out) vsrc dec 50 $nstart $nstop 1
 setplot noise1
 write noise_high.raw onoise_spectrum
 setplot noise2

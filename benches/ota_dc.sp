@@ -1,7 +1,7 @@
 * ota_dc: transconductance of G1 and G2 at their operating points, both ranges
 .include cells/ota_g1.spice
 .include cells/ota_g2.spice
-.param trim=16
+.param trim=16 ibias=20n
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
@@ -20,8 +20,8 @@ vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bibl vdd ibl i=20n*(temper+273.15)/300.15
-bibh vdd ibh i=20n*(temper+273.15)/300.15
+bibl vdd ibl i={ibias}*(temper+273.15)/300.15
+bibh vdd ibh i={ibias}*(temper+273.15)/300.15
 xbl ibl rl rlbuf rlb trim4 trim3 trim2 trim1 trim0 l1 l1h l2 l2h l3 lb vdd 0 bias
 xbh ibh rh rhbuf rhb trim4 trim3 trim2 trim1 trim0 h1 h1h h2 h2h h3 hb vdd 0 bias
 

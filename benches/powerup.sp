@@ -1,12 +1,15 @@
-* powerup: supply ramp from 0 V, low range, no tone
+* powerup: supply ramp from 0 V, low range (high=1: high range), no tone
 .include benches/channel.spice
-.param trim=16
+.param trim=16 ibias=20n window=1 high=0
+* window is the simulated time in seconds at 20 nA; time scales as 1/ibias, because every
+* time constant of G3's loop does
+.csparam tstop={window*20n/ibias}
 
 * supply ramped over 100 us, reference and master current with it
 vdd vdd 0 pwl(0 0 100u {vdd})
 vref vrefs 0 pwl(0 0 100u 0.6)
 rref vrefs vref 10k
-vrg rg 0 0
+vrg rg 0 pwl(0 0 100u {high*vdd})
 rrg rg range 10k
 
 * trim code, CMOS levels through 10 kOhm
@@ -20,8 +23,8 @@ vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bib vdd ibias i=20n*(temper+273.15)/300.15*min(max(time/100u, 0), 1)
-bibl vdd ibiasl i=20n*(temper+273.15)/300.15*min(max(time/100u, 0), 1)
+bib vdd ibias i={ibias}*(temper+273.15)/300.15*min(max(time/100u, 0), 1)
+bibl vdd ibiasl i={ibias}*(temper+273.15)/300.15*min(max(time/100u, 0), 1)
 
 * quiet source with 10 kOhm impedance
 vsrc src 0 dc 0.6
@@ -34,7 +37,12 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vdd 0 channel
 .control
 set num_threads=1
 save v(xdut.fout) v(out) v(xdut.va) v(xdut.vb) v(vref)
-tran 10u 1 0 1m uic
+let tmax = tstop*10e-6
+let tstep = tstop*1e-3
+set tmax = "$&tmax"
+set tstep = "$&tstep"
+set tstop = "$&tstop"
+tran $tmax $tstop 0 $tstep uic
 write powerup.raw v(xdut.fout) v(out) v(xdut.va) v(xdut.vb) v(vref)
 .endc
 .end

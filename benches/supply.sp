@@ -1,6 +1,6 @@
 * supply: channel supply current, high range, no tone
 .include benches/channel.spice
-.param range_v={vdd} trim=16
+.param range_v={vdd} trim=16 ibias=20n
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -20,8 +20,8 @@ vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bib vdd ibias i=20n*(temper+273.15)/300.15
-bibl vddl ibiasl i=20n*(temper+273.15)/300.15
+bib vdd ibias i={ibias}*(temper+273.15)/300.15
+bibl vddl ibiasl i={ibias}*(temper+273.15)/300.15
 
 * quiet source with 10 kOhm impedance
 vsrc src 0 dc 0.6
@@ -34,7 +34,6 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 .control
 set num_threads=1
 save i(vdd) v(vdd)
-op
 tran 10u 5m 0 10u
 meas tran drawn avg i(vdd) from=3m to=5m
 let idd_ua = -drawn*1e6

@@ -1,6 +1,6 @@
 * sweep: stepped-frequency sweep up then down at 0.6 Vpp, high range
 .include benches/channel.spice
-.param range_v={vdd} fc=3400 amp=0.5 trim=16
+.param range_v={vdd} fc=3400 amp=0.5 trim=16 ibias=20n
 .options reltol=1e-4 klu
 
 * supplies and reference
@@ -21,8 +21,8 @@ vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bib vdd ibias i=20n*(temper+273.15)/300.15
-bibl vddl ibiasl i=20n*(temper+273.15)/300.15
+bib vdd ibias i={ibias}*(temper+273.15)/300.15
+bibl vddl ibiasl i={ibias}*(temper+273.15)/300.15
 
 * frequency steps of 20/fc each, 0.5 fc to 2 fc and back
 vfr fr 0 pwl(0 0 1n {0.5*fc} {20/fc} {0.5*fc} {20/fc+1n} {0.63*fc} {40/fc} {0.63*fc} {40/fc+1n} {0.794*fc}
@@ -46,7 +46,6 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 .control
 set num_threads=1
 save v(in) v(out) v(fr)
-op
 
 * size the drive for 0.6 Vpp at the centre frequency
 ac dec 100 500 50k

@@ -1,7 +1,9 @@
 * thd_high: distortion at the centre frequency and 0.6 Vpp, high range, settled
 .include benches/channel.spice
-.param range_v={vdd} amp=0.1 fsig=3500 trim=16
+.param range_v={vdd} amp=0.1 fsig=3500 trim=16 ibias=20n
 .options reltol=1e-4 klu
+* the sweep and G3's settling follow the master current: f0 and G3's rate rise with it
+.csparam fscale={ibias/20n}
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -21,8 +23,8 @@ vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bib vdd ibias i=20n*(temper+273.15)/300.15
-bibl vddl ibiasl i=20n*(temper+273.15)/300.15
+bib vdd ibias i={ibias}*(temper+273.15)/300.15
+bibl vddl ibiasl i={ibias}*(temper+273.15)/300.15
 
 * tone source with 10 kOhm impedance
 vsrc src 0 dc 0.6 ac 1 sin(0.6 {amp} {fsig})
@@ -35,10 +37,13 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 .control
 set num_threads=1
 save v(in) v(out) v(xdut.fout)
-op
 
 * find the centre frequency
-ac dec 100 50 50k
+let fstart = 50*fscale
+let fstop = 50e3*fscale
+set fstart = "$&fstart"
+set fstop = "$&fstop"
+ac dec 100 $fstart $fstop
 let gain = db(v(out)/v(in))
 meas ac peak max gain
 let edge = gain - peak + 3.0103
@@ -52,7 +57,7 @@ set drive = "$&drive"
 * Find the drive on short runs, then settle G3's loop under the tone on long ones.
 * Shell variables carry the search, because each tran opens a new plot. A long
 * run whose swing lands outside 0.600 to 0.606 Vpp is rescaled and run again.
-let settle = 60e-3
+let settle = 60e-3/fscale
 let period = 1/f0
 let tmax = period/256
 let short_stop = 20*period

@@ -1,8 +1,12 @@
 * trim: code of each band at 27 C and 1.8 V, then f0 with that code held over temperature and supply
 .include benches/channel.spice
 .options klu
-.param trim=16 logic_drop=0
+.param trim=16 logic_drop=0 ibias=20n target_low=700 target_high=3500 bands=2
+* bands: 0 trims the low range alone, 1 the high range alone, 2 both
 .csparam drop={logic_drop}
+.csparam target_low={target_low}
+.csparam target_high={target_high}
+.csparam bands={bands}
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -22,8 +26,8 @@ vtr1 tr1 0 {(vdd-logic_drop)*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {(vdd-logic_drop)*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bib vdd ibias i=20n*(temper+273.15)/300.15
-bibl vddl ibiasl i=20n*(temper+273.15)/300.15
+bib vdd ibias i={ibias}*(temper+273.15)/300.15
+bibl vddl ibiasl i={ibias}*(temper+273.15)/300.15
 
 * source with 10 kOhm impedance
 vsrc src 0 dc 0.6 ac 1
@@ -42,9 +46,14 @@ save v(in) v(out)
 * and 1.98 V, less step 8, which is the trim condition again. Shell variables carry the
 * state, because each analysis opens a new plot.
 foreach band 0 1
-  let value = 700 + 2800*$band
+  if bands < 2
+    if bands ne $band
+      continue
+    end
+  end
+  let value = target_low + (target_high - target_low)*$band
   set target = "$&value"
-  let value = 100 + 400*$band
+  let value = $target/7
   set fstart = "$&value"
   let value = 50*$fstart
   set fstop = "$&value"
@@ -104,7 +113,6 @@ foreach band 0 1
       alter vtr0 dc = ($supply - drop)*($code - 2*floor($code/2))
 
       * centre frequency, geometric mean of the -3 dB edges
-      op
       ac dec 200 $fstart $fstop
       let gain = db(v(out)/v(in))
       meas ac peak max gain

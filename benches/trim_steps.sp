@@ -1,7 +1,7 @@
 * trim_steps: f0 against the trim code in both bands, across the carries or at every code
 .include benches/channel.spice
 .options klu
-.param trim=16 every=0
+.param trim=16 every=0 ibias=20n
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -21,8 +21,8 @@ vtr1 tr1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
-bib vdd ibias i=20n*(temper+273.15)/300.15
-bibl vddl ibiasl i=20n*(temper+273.15)/300.15
+bib vdd ibias i={ibias}*(temper+273.15)/300.15
+bibl vddl ibiasl i={ibias}*(temper+273.15)/300.15
 
 * 1 sweeps every code, 0 the codes on each side of a carry of two or more bits
 vevery every 0 {every}
@@ -71,7 +71,6 @@ foreach band 0 1
     alter vtr0 dc = $supply*($code - 2*floor($code/2))
 
     * centre frequency, geometric mean of the -3 dB edges
-    op
     ac dec 200 $fstart $fstop
     let gain = db(v(out)/v(in))
     meas ac peak max gain

@@ -27,11 +27,17 @@ def main():
     ranked = sorted(devices.items(), key=lambda item: -(item[1][0] + item[1][1]))
     if not ranked:
         raise SystemExit(f"noise: no device totals in {name}_devices.raw")
-    print(f"noise: largest of {len(ranked)} devices, 100 Hz to 10 kHz (flicker, thermal and shot)")
+    with open(os.path.join(folder, "run.log")) as log:
+        bands = re.findall(r"^noise band ([0-9.eE+-]+) Hz to ([0-9.eE+-]+) Hz$", log.read(), re.M)
+    if len(bands) != 1:
+        raise SystemExit(f"noise: expected one 'noise band' line in run.log, found {len(bands)}")
+    low, high = (float(value) for value in bands[0])
+    print(f"noise: largest of {len(ranked)} devices, {low:g} Hz to {high:g} Hz (flicker, thermal and shot)")
     for device, (flicker, rest) in ranked[:LISTED]:
         print(f"noise: {device:48s} {flicker ** 0.5 * 1e6:8.2f} uV {rest ** 0.5 * 1e6:8.2f} uV")
     print(f"vn_uv = {vn * 1e6:.2f}")
     print(f"dr_db = {measure.dynamic_range_db(vn):.2f}")
+    print(f"band_top_hz = {high:.0f}")
 
 
 if __name__ == "__main__":
