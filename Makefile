@@ -16,9 +16,11 @@ CROSSING_BENCHES := ota_dc pres op supply mc ac_low ac_high bands noise_low nois
 SIGNOFF_CORNERS := tt slow_cold fast_hot
 TRIM_RUNS := build/trim
 RANGE ?= low
+IBIAS ?= 20n
+TYP_AT = --at ibias=$(IBIAS) --at trim=16 --at vdd=1.8
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test typ noise mc check gds extracted core-extracted lef macro-wiring wiring wiring-check wiring-compare signoff-runs layout crossings trim-records settled-mismatch model model-records datasheet clean tools range
+.PHONY: all venv test typ noise mc check gds extracted core-extracted lef macro-wiring wiring wiring-check wiring-compare signoff-runs layout crossings trim-records settled-mismatch model model-records datasheet clean tools range tune-records
 
 all: check
 
@@ -88,9 +90,21 @@ wiring-compare: macro-wiring
 	@cmp benches/channel.spice build/wiring/channel.spice || \
 	  { echo "error: benches/channel.spice is not the macro's wiring; run make wiring"; exit 1; }
 
+# The nominal point alone: the master current, code and supply are pinned, so the rows' other
+# points collapse into it. Rows whose windows belong to 20 nA miss at another IBIAS, so the
+# target fails only where a figure is missing.
 typ: range tools venv extracted
-	signoff sim $(CONFIG) ac_$(RANGE) thd_$(RANGE) --corner tt --samples 0 -j $(JOBS)
-	signoff sim $(CONFIG) supply --corner tt --samples 0 --at range_v=$(if $(filter high,$(RANGE)),1.8,0) -j $(JOBS)
+	@rm -rf build/typ; mkdir -p build/typ
+	-signoff sim $(CONFIG) ac_$(RANGE) thd_$(RANGE) --corner tt --samples 0 $(TYP_AT) -j $(JOBS) --out build/typ/filter
+	-signoff sim $(CONFIG) supply --corner tt --samples 0 $(TYP_AT) --at range_v=$(if $(filter high,$(RANGE)),1.8,0) -j $(JOBS) \
+	  --out build/typ/supply
+	@$(PYTHON) -c 'import csv, sys; \
+	  found = {row["row"]: row for path in sys.argv[1:] for row in csv.DictReader(open(path))}; \
+	  need = ["f0_$(RANGE)", "thd_$(RANGE)", "thd_$(RANGE)_swing", "supply"]; \
+	  missing = [name for name in need if name not in found]; \
+	  [print("typ: {} = {} {} at {}".format(name, found[name]["value"], found[name]["unit"], found[name]["where"])) \
+	   for name in need if name in found]; \
+	  sys.exit("typ: no figure for " + ", ".join(missing) if missing else 0)' build/typ/filter/spec/values.csv build/typ/supply/spec/values.csv
 
 noise: range tools venv extracted
 	signoff sim $(CONFIG) noise_$(RANGE) --corner tt -j $(JOBS)
@@ -170,6 +184,14 @@ settled-mismatch: tools venv extracted
 	signoff sim $(CONFIG) thd_low thd_high --corner fast_hot --at vdd=1.62 --samples 20 -j $(JOBS) \
 	  --out build/settled/fast_hot_low_supply > build/settled/fast_hot_low_supply.log 2>&1; \
 	  status=$$?; tail -n 20 build/settled/fast_hot_low_supply.log; exit $$status
+
+# the filter-node offset over the 30 mismatch samples at the bottom tuning point, recorded, not run in CI
+TUNE_BOTTOM := 2.37e-9
+tune-records: tools venv extracted
+	mkdir -p build/tune-records
+	signoff sim $(CONFIG) mc --corner tt --samples 30 --at ibias=$(TUNE_BOTTOM) -j $(JOBS) \
+	  --out build/tune-records/offset_bottom > build/tune-records/offset_bottom.log 2>&1; \
+	  status=$$?; grep '^row offset' build/tune-records/offset_bottom.log; exit $$status
 
 # the bench view's check runs beside the sign-offs, which do not read the macro's extraction
 check: tools venv test extracted lef

@@ -9,7 +9,6 @@ import numpy as np
 
 from bandpass import blocks, measure, model, rawfile
 
-RANGES = {"low": ("0", 700.0), "high": ("{vdd}", 3500.0)}
 NODES = ("in", "va", "vb", "fout")
 SUPPLY_LINES = """
 vdd vdd 0 {vdd}
@@ -28,7 +27,24 @@ rtr1 tr1 trim1 10k
 vtr0 tr0 0 {vdd*(trim-2*floor(trim/2))}
 rtr0 tr0 trim0 10k
 """
-PTAT = "20n*(temper+273.15)/300.15"
+SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+
+
+def spice_number(text):
+    """A number as SPICE reads it, with its scale suffix."""
+    lowered = text.strip().lower()
+    for suffix, scale in SUFFIXES.items():
+        if lowered.endswith(suffix):
+            return float(lowered[:-len(suffix)]) * scale
+    return float(lowered)
+
+
+# master current in amperes at 27 C, 20 nA unless a row sets ibias
+IBIAS = spice_number(os.environ.get("SIGNOFF_IBIAS", "20e-9"))
+PTAT = f"{IBIAS:g}*(temper+273.15)/300.15"
+
+# the admittance is taken near f0, which follows the master current
+RANGES = {"low": ("0", 700.0 * IBIAS / 20e-9), "high": ("{vdd}", 3500.0 * IBIAS / 20e-9)}
 NOISE_SOURCES = {"g1": "vg1o", "g2": "vg2o", "g3": "vg3o", "va": "vsvao", "vb": "vsvbo"}
 CURVE_VECTORS = "i(vg1d) i(vg2d) i(vg3d) i(vsvad) i(vsvbd) i(vsfoutd) v(vad) v(vbd) v(foutd) v(g1d) v(g2d) v(g3d)"
 PINS = "trim4 trim3 trim2 trim1 trim0"

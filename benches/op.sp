@@ -1,14 +1,16 @@
-* op: headroom of G2, G3 and the buffer with fout forced to 0.3 and 0.9 V, high range
+* op: headroom of G2, G3 and the buffer with fout forced to 0.3 and 0.9 V, high range (range_v=0: low range)
 .include benches/channel.spice
 .include cells/ota_g1.spice
 .include cells/ota_g2.spice
 .include cells/ota_g3.spice
-.param trim=16 ibias=20n
+.param range_v={vdd} trim=16 ibias=20n
+.csparam range_level={range_v}
+.csparam supply={vdd}
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
 vref vref 0 0.6
-vrg rg 0 {vdd}
+vrg rg 0 {range_v}
 rrg rg range 10k
 
 * trim code, CMOS levels through 10 kOhm
@@ -61,9 +63,12 @@ if tail_h < tail_l
 end
 let pair_a = abs(@m.xg2h.xp2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xg2h.xp2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let pair_b = abs(@m.xg2h.xp4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xg2h.xp4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+* slice B carries no current in the low range, so its margin counts in the high range only
 let pair_margin_mv = 1000*pair_a
-if pair_b < pair_a
-  let pair_margin_mv = 1000*pair_b
+if range_level > supply/2
+  if pair_b < pair_a
+    let pair_margin_mv = 1000*pair_b
+  end
 end
 let mirror_margin_mv = 1000*(abs(@m.xg2l.xn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg2l.xn2.msky130_fd_pr__nfet_01v8[vdsat]))
 * the drawn buffer's lower tail half, named by layout/reduce.py after its nets

@@ -50,7 +50,10 @@ let edge = gain - peak + 3.0103
 meas ac flow when edge=0 rise=1
 meas ac fhigh when edge=0 fall=1
 let f0 = sqrt(flow*fhigh)
-let drive = 0.3/10^(peak/20)
+* Aim the first drive at 0.6036 Vpp. The tone compresses up to 1% below the small-signal
+* gain and the long run reads about 0.1% below the short one, so most searches then accept
+* their first short run.
+let drive = 0.3018/10^(peak/20)
 set centre = "$&f0"
 set drive = "$&drive"
 

@@ -25,6 +25,7 @@ def main():
         print(f"loop: {loop} crosses unity at {crossing:.1f} Hz with {margin:.1f} deg")
         margins.append(margin)
     print(f"pm_deg = {measure.worst(margins, 'min'):.2f}")
+    print(f"g3_pm_deg = {margins[-1]:.2f}")
 
 
 if __name__ == "__main__":
