@@ -420,10 +420,15 @@ def test_condition_left_out_at_a_corner():
                         samples=0, statistic="", stretch=False)
     value = datasheet.Value(row=row.name, where="slow_cold trim=31 vdd=1.62", corner="slow_cold",
                             at="trim=31 vdd=1.62", sample=None, statistic="", count=0, value=0.61, unit="%", line=2)
-    result = datasheet.Result(row=row, values=[value], worst=0.61, status="met", text="", pending="")
+    result = datasheet.Result(row=row, values=[value], worst=0.61, status="met", text="", pending="",
+                              views={2: datasheet.SCHEMATIC})
     assert datasheet.configured_points(row) == ["trim=31 vdd=1.62"]
-    assert datasheet.condition_cells(result, "trim=31 vdd=1.62", ["tt", "slow_cold", "fast_hot"]) == \
-        ["not run", "0.61%", "not run"]
+    corners = ["tt", "slow_cold", "fast_hot"]
+    line = datasheet.row_line(result, corners, "trim=31 vdd=1.62")
+    text = datasheet.render([datasheet.Table("lines", datasheet.CONDITION_COLUMNS)],
+                            {"lines": [line], "axes": {"corner": corners}})
+    print(text)
+    assert "| code 31, 1.62 V | not run | 0.61% | not run | met | schematic, thd_low |" in text
 
 
 @pytest.mark.parametrize("damage", ["missing model", "garbled value", "short line", "header", "no transistor THD"])
@@ -501,7 +506,8 @@ def test_mismatch_record(tmp_path):
     assert found["views"] == {datasheet.EXTRACTED}
     results = {row.name: datasheet.Result(row=row, values=[], worst=None, status="not measured", text="", pending="")
                for row in rows}
-    text, missing = datasheet.mismatch_table({"mismatch": {"slow_cold": found}}, results, ["slow_cold", "fast_hot"])
+    spread, missing = datasheet.mismatch_lines({"slow_cold": found}, results, ["slow_cold", "fast_hot"])
+    text = datasheet.render([datasheet.TRIM_MISMATCH._replace(text=None)], {"trim_mismatch": spread})
     print(text)
     assert "| slow_cold | low | 2 | -1.1 to 0.4% | 2.5 to 3.1% |" in text
     assert "| slow_cold | high | 2 | -0.9 to 0.3% | -2.2 to 1.8% |" in text
@@ -524,3 +530,34 @@ def test_macro_section_is_copied_and_required(project, capsys):
     readme.write_text(readme.read_text().split("## Macro")[0])
     assert datasheet.main(arguments) == 1
     assert "no pin table under '## Macro'" in capsys.readouterr().err
+
+
+def test_section_from_rows(project, monkeypatch, capsys):
+    root, arguments = project
+    write_trim_records(root)
+    rows = [datasheet.Figure("supply current, high band", "supply", digits=3),
+            datasheet.Figure("`{name}` at {condition}", "settled_low", at=datasheet.EVERY_POINT),
+            datasheet.Figure("supply current, {condition}", "supply", run="{trim_folder}/supply",
+                             at="range_v=1.8 trim=31.0")]
+    section = ["## Tuning the channel", "The rows below are read from the sign-off run and the supply record.",
+               datasheet.Table(rows, datasheet.ROW_COLUMNS)]
+    monkeypatch.setattr(datasheet, "SECTIONS", datasheet.SECTIONS + [section])
+
+    print("adding a section of rows from the sign-off run and from a record")
+    assert datasheet.main(arguments) == 0
+    tuning = (root / "doc" / "datasheet.md").read_text().split("## Tuning the channel")[1]
+    assert "| row | limit | tt | status | view, bench |" in tuning
+    assert "| supply current, high band | at most 4 uA | 3.13 uA | met | extracted core, supply |" in tuning
+    assert "| `settled_low` at 1.62 V | ±20 mV | 1.814 mV | met | extracted core, thd_low |" in tuning
+    assert "| `settled_low` at 1.98 V | ±20 mV | -2.5 mV | met | extracted core, thd_low |" in tuning
+    assert "| supply current, high band, code 31 | at most 4 uA | 3.884 uA |  | extracted core, supply |" in tuning
+
+    print("naming a row that the configuration lacks")
+    rows.append(datasheet.Figure("power-up time, low band", "powerup_low"))
+    assert datasheet.main(arguments) == 1
+    assert "row powerup_low of the channel run, which is not in the configuration" in capsys.readouterr().err
+
+    print("naming a run that was not recorded")
+    rows[-1] = datasheet.Figure("f0 against the master current", "f0_low", run="{trim_folder}/tune")
+    assert datasheet.main(arguments) == 1
+    assert "cannot read values" in capsys.readouterr().err

@@ -7,8 +7,10 @@ import json
 import math
 import os
 import re
+import string
 import sys
 import tomllib
+from collections import ChainMap, namedtuple
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,15 +24,16 @@ EXTRACTED = "extracted core"
 EXTRACTED_LAYOUT = "extracted layout"
 DRAWN_BLOCKS = ("core", "bias", "buffer")
 SCHEMATIC = "schematic"
+LAYOUT = "layout"
 MODEL = "model"
 MODEL_BENCH = "model"
 # figures of the model bench read straight from its DC sweeps of the extracted core, biased by the extracted bank
 EXTRACTED_MODEL_FIGURES = ("model.g1_ratio", "model.g2_ratio")
 CORNERS = ("tt", "slow_cold", "fast_hot")
 RANGES = ("low", "high")
+UNITS = {"um2": "um²"}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-PLOTS = ("response.png", "thd.png", "noise.png", "sweep.png", "trim.png", "layout.png")
 
 # Range pin level above which a where reads as the high band, and the order of condition words
 RANGE_HIGH_V = 0.9
@@ -40,83 +43,6 @@ WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)"
                    r"(?:, (?P<statistic>\S+) of (?P<count>\d+) samples"
                    r"| sample (?P<sample>\d+)"
                    r"| (?P<at>[A-Za-z_]+=\S+(?: [A-Za-z_]+=\S+)*))?$")
-
-# README lines: label, rows, how the worst is shown, and a word for each row
-README_ROWS = [
-    ("centre frequency, low band", ["f0_low"], "spread", None),
-    ("centre frequency, high band", ["f0_high"], "spread", None),
-    ("THD at 0.6 Vpp, low band, settled", ["thd_low"], "worst", None),
-    ("THD at 0.6 Vpp, high band, settled", ["thd_high"], "worst", None),
-    ("THD at 0.6 Vpp at 1.62 and 1.98 V, low band", ["thd_low_supply"], "worst", None),
-    ("THD at 0.6 Vpp at 1.62 and 1.98 V, high band", ["thd_high_supply"], "worst", None),
-    ("fout's settled mean under 0.6 Vpp, low band, both supplies", ["settled_low"], "worst", None),
-    ("fout's settled mean under 0.6 Vpp, high band, both supplies", ["settled_high"], "worst", None),
-    ("output noise, 100 Hz to 10 kHz, low band", ["noise_low"], "worst", None),
-    ("output noise, 100 Hz to 10 kHz, high band", ["noise_high"], "worst", None),
-    ("dynamic range, low band", ["dr_low", "dr_low_stretch"], "worst", None),
-    ("dynamic range, high band", ["dr_high", "dr_high_stretch"], "worst", None),
-    ("filter-node DC at rest, mean ± 3 sigma of {samples} samples", ["offset"], "worst", None),
-    ("the same at slow_cold and fast_hot", ["offset_corners"], "worst", None),
-    ("fout's settled mean under 0.6 Vpp, mean ± 3 sigma of {samples} samples",
-     ["settled_low_mismatch", "settled_high_mismatch"], "each", ["low band", "high band"]),
-    ("THD at 0.6 Vpp, every one of {samples} mismatch samples",
-     ["thd_low_mismatch", "thd_high_mismatch"], "each", ["low band", "high band"]),
-    ("centre frequency, every one of {samples} mismatch samples",
-     ["f0_low_mismatch", "f0_high_mismatch"], "span", None),
-    ("band ratio, mean ± 3 sigma of {samples} samples", ["band_ratio_mismatch"], "span", None),
-    ("supply current, high band", ["supply"], "worst", None),
-    ("transient gain at 700 Hz, low band", ["function_low"], "worst", None),
-    ("transient gain at 3.5 kHz, high band", ["function_high"], "worst", None),
-    ("phase margin of the G1, G2 and G3 loops", ["stability_low", "stability_high"], "group",
-     ["low band", "high band"]),
-    ("up and down stepped sweeps at 0.6 Vpp (stretch)", ["sweep_updown"], "worst", None),
-    ("G2 and buffer headroom at the swing ends, both supplies",
-     ["g2_tail_headroom", "g2_pair_headroom", "g2_mirror_headroom", "buffer_headroom"], "group",
-     ["G2 tail", "G2 pair", "G2 mirror", "buffer tail"]),
-    ("G1 and G2 transconductance, high band over low band", ["g1_range_ratio", "g2_range_ratio"],
-     "group", ["G1", "G2"]),
-    ("pseudo-resistor conductance over G3's", ["pseudo_res_share"], "worst", None),
-    ("G1 and G2 transconductance, high band over low band, from the DC sweeps of the extracted core",
-     ["g1_range_ratio_extracted", "g2_range_ratio_extracted"], "group", ["G1", "G2"]),
-    ("model THD at f0 and 0.6 Vpp", ["model_thd_low", "model_thd_high"], "group", ["low band", "high band"]),
-    ("jump predicted by G2's describing function at 0.6 Vpp (1 = jump)", ["model_jump_low", "model_jump_high"],
-     "group", ["low band", "high band"]),
-    ("trimmed centre frequency, low band, against 700 Hz at 27 C and 1.8 V", ["trim_low"], "worst", None),
-    ("trimmed centre frequency, high band, against 3.5 kHz at 27 C and 1.8 V", ["trim_high"], "worst", None),
-    ("centre frequency with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V, low band",
-     ["trim_held_low"], "worst", None),
-    ("centre frequency with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V, high band",
-     ["trim_held_high"], "worst", None),
-    ("trimmed centre frequency against the target, every one of {samples} mismatch samples",
-     ["trim_low_mismatch", "trim_high_mismatch"], "each", ["low band", "high band"]),
-    ("centre frequency with the trimmed code held, every one of {samples} mismatch samples",
-     ["trim_held_low_mismatch", "trim_held_high_mismatch"], "each", ["low band", "high band"]),
-    ("f0 at code 0 over f0 at code 16", ["trim_bottom_low", "trim_bottom_high"], "group",
-     ["low band", "high band"]),
-    ("f0 at code 31 over f0 at code 16", ["trim_top_low", "trim_top_high"], "group", ["low band", "high band"]),
-    ("smallest rise of f0 from one code to the next, across the carries", ["trim_rising_low", "trim_rising_high"],
-     "group", ["low band", "high band"]),
-    ("largest rise of f0 from one code to the next, across the carries", ["trim_step_low", "trim_step_high"],
-     "group", ["low band", "high band"]),
-    ("output noise at code 0, both supplies", ["noise_low_code0", "noise_high_code0"], "group",
-     ["low band", "high band"]),
-    ("dynamic range at code 0, both supplies", ["dr_low_code0", "dr_high_code0"], "group",
-     ["low band", "high band"]),
-    ("THD at 0.6 Vpp at code 0, high band, both supplies", ["thd_high_code0"], "worst", None),
-    ("pseudo-resistor conductance over G3's at code 0, both supplies", ["pseudo_res_share_code0"], "worst", None),
-    ("THD at 0.6 Vpp at code 31 and 1.62 V", ["thd_low_code31", "thd_high_code31"], "group",
-     ["low band", "high band"]),
-    ("G2 and buffer headroom at code 31 and 1.62 V",
-     ["g2_tail_headroom_code31", "g2_pair_headroom_code31", "g2_mirror_headroom_code31", "buffer_headroom_code31"],
-     "group", ["G2 tail", "G2 pair", "G2 mirror", "buffer tail"]),
-    ("supply current at code 31, high band", ["supply_code31"], "worst", None),
-    ("supply current, low band", ["supply_low"], "worst", None),
-    ("G3 pair headroom, fout at 0.3 V, both supplies", ["g3_pair_headroom"], "worst", None),
-    ("transient gain with range and code switched together, each band at the other end code",
-     ["function_low_codes", "function_high_codes"], "group", ["700 Hz", "3.5 kHz"]),
-]
-README_MODEL = ("model centre frequency against transistors", ["model_low", "model_high"])
-README_AREA = "core area"
 
 
 class DatasheetError(Exception):
@@ -628,7 +554,7 @@ def mismatch_record(folder, corner, channel):
 
 
 def supply_record(folder, channel):
-    """Return the supply current by code and band from a supply record, or None where there is none."""
+    """Return the supply current by code, then band, from a supply record, or None where there is none."""
     folder = Path(folder)
     if not folder.exists():
         return None
@@ -648,15 +574,16 @@ def supply_record(folder, channel):
                                  f"and range level") from None
         if code != int(code) or int(code) not in TRIM_CODES:
             raise DatasheetError(f"{path} line {value.line}: trim code {fields['trim']} is not 0 to 31")
-        key = (int(code), "high" if level > RANGE_HIGH_V else "low")
-        if key in points:
+        bands = points.setdefault(int(code), {})
+        band = "high" if level > RANGE_HIGH_V else "low"
+        if band in bands:
             raise DatasheetError(f"{path} line {value.line}: a second value at {value.where!r}")
-        points[key] = value
+        bands[band] = value.value
         found_views.add(views.of_value(rows[SUPPLY_ROW], value))
     if not points:
         raise DatasheetError(f"{path} has no value of row {SUPPLY_ROW}")
-    return {"folder": folder, "date": modified(path), "points": points, "views": found_views,
-            "corners": sorted({value.corner for value in points.values()}), "unit": rows[SUPPLY_ROW].unit}
+    return {"folder": folder, "date": modified(path), "points": points, "views": sorted(found_views),
+            "corners": sorted({value.corner for value in values[SUPPLY_ROW]}), "unit": rows[SUPPLY_ROW].unit}
 
 
 def switch_record(folder, corner, blocks):
@@ -681,25 +608,32 @@ def switch_record(folder, corner, blocks):
             if not printed.get(name):
                 raise DatasheetError(f"{log} prints no {name}")
         figures = printed_once(log, printed, ("switch_high_ms", "switch_low_ms"))
-        points.append({"low": int(float(match["low"])), "high": int(float(match["high"])), "date": modified(log),
-                       "gain_low_db": printed["gain_low_db"], "gain_high_db": printed["gain_high_db"],
-                       **figures, "view": views.of_folder(run)})
+        points.append({"corner": corner, "low": int(float(match["low"])), "high": int(float(match["high"])),
+                       "date": modified(log), "gain_low_db": printed["gain_low_db"],
+                       "gain_high_db": printed["gain_high_db"], **figures, "view": views.of_folder(run)})
     points.sort(key=lambda point: (point["low"], point["high"]))
-    return {"folder": folder, "date": max(point["date"] for point in points), "points": points}
+    return {"corner": corner, "folder": folder, "date": max(point["date"] for point in points), "points": points,
+            "views": sorted({point["view"] for point in points})}
 
 
 def trimmed_figures(channel):
-    """Return the trim bench's printed code and figures at each corner of the sign-off run, by band and corner."""
+    """Return the trim bench's printed code and figures for each band and corner of the sign-off run."""
     results = {result.row.name: result for result in channel["results"]}
     views = Views(channel["run"] / "spec", channel["blocks"])
-    trimmed = {}
+    trimmed = []
     for band in RANGES:
         result = results.get(f"trim_{band}")
-        if result is None:
-            continue
-        for value in result.values:
-            if value.at or value.sample is not None or value.statistic:
+        for corner in [corner["name"] for corner in channel["corners"]]:
+            trimmed.append(dict.fromkeys(TRIM_PRINTED + ("view",)) | {"band": band, "corner": corner})
+            found = [value for value in (result.values if result else []) if value.corner == corner
+                     and not value.at and value.sample is None and not value.statistic]
+
+            # Say why a band has no trimmed code at a corner
+            if not found:
+                trimmed[-1]["code"] = ("not in the configuration" if result is None else
+                                       "not run" if corner not in result.row.corners else "not measured")
                 continue
+            value = found[0]
             log = views.folders(result.row, value)[0] / "run.log"
             names = [f"{figure}_{band}" + {"code": "", "f0": "_hz"}.get(figure, "_pct") for figure in TRIM_PRINTED]
             printed = printed_once(log, printed_figures(log, names, "trim log"), names)
@@ -713,23 +647,83 @@ def trimmed_figures(channel):
                 if row_values and abs(row_values[0] - figures[figure]) > 1e-5 * max(1.0, abs(figures[figure])):
                     raise DatasheetError(f"{log}: {figure}_{band}_pct is {figures[figure]}, but row {name} "
                                          f"has {row_values[0]} at {value.corner} in values.csv")
-            trimmed[band, value.corner] = {"figures": figures, "view": result.views[value.line], "log": log}
+            trimmed[-1] |= figures | {"view": result.views[value.line]}
     return trimmed
 
 
+def corners_missing(corners):
+    return {"one": corners[0] if len(corners) == 1 else None, "many": corners if len(corners) > 1 else None}
+
+
+def mismatch_lines(records, results, corners):
+    """Return the trimmed spread over mismatch by corner and band, and the corners that lack their record."""
+    spread, missing = [], []
+    for corner in corners:
+        for band in RANGES:
+            names = (f"trim_{band}_mismatch", f"trim_held_{band}_mismatch")
+            line = {"corner": corner, "band": band, "samples": None, "trimmed": None, "held": None, "source": None,
+                    "views": None, "unit": ""}
+            spread.append(line)
+            if any(name not in results for name in names):
+                line["trimmed"] = "not in the configuration"
+                continue
+            if corner in results[names[0]].row.corners:
+                found = [[value for value in results[name].values if value.corner == corner] for name in names]
+                line["source"] = "sign-off run"
+                if not all(found):
+                    line["trimmed"] = "not measured"
+                    continue
+                views = sorted({results[name].views[value.line] for name, values in zip(names, found)
+                                for value in values})
+            else:
+                record = records.get(corner)
+                if record is None:
+                    line["trimmed"] = line["held"] = NOT_RECORDED
+                    if corner not in missing:
+                        missing.append(corner)
+                    continue
+                found = [record["values"][name] for name in names]
+                views = sorted(record["views"])
+                line["source"] = f"{record['folder']}, {record['date']:%Y-%m-%d}"
+            line |= {"samples": len({value.sample for value in found[0] + found[1]}), "views": views,
+                     "trimmed": [value.value for value in found[0]], "held": [value.value for value in found[1]],
+                     "unit": results[names[0]].row.unit}
+    return spread, missing
+
+
 def load_trim(folder, channel):
+    """Return the lines of the trim tables, from the sign-off run and the records in folder."""
+    results = {result.row.name: result for result in channel["results"]}
     corners = [corner["name"] for corner in channel["corners"]]
     folder = Path(folder)
+    sweeps = code_sweeps(folder, corners, channel["blocks"])
+    supply = supply_record(folder / "supply", channel)
+    switching = {corner: switch_record(folder / f"func_{corner}", corner, channel["blocks"]) for corner in corners}
 
     # Mismatch records stand in at the corners that the sign-off rows leave out
-    sampled = [result.row.corners for result in channel["results"] if result.row.name == "trim_low_mismatch"]
+    sampled = results["trim_low_mismatch"].row.corners if "trim_low_mismatch" in results else corners
     mismatch = {corner: mismatch_record(folder / f"mismatch_{corner}", corner, channel)
-                for corner in corners if sampled and corner not in sampled[0]}
-    return {"folder": folder, "trimmed": trimmed_figures(channel),
-            "codes": code_sweeps(folder, corners, channel["blocks"]), "mismatch": mismatch,
-            "supply": supply_record(folder / "supply", channel),
-            "switching": {corner: switch_record(folder / f"func_{corner}", corner, channel["blocks"])
-                          for corner in corners}}
+                for corner in corners if corner not in sampled}
+    spread, missing = mismatch_lines(mismatch, results, corners)
+
+    recorded = [sweeps[corner] for corner in corners if sweeps[corner]]
+    unrecorded = dict.fromkeys(("low", "high", "gain_high_db", "gain_low_db", "view")) | \
+        {"switch_high_ms": NOT_RECORDED, "switch_low_ms": NOT_RECORDED}
+    return {
+        "trim_folder": folder, "trimmed": trimmed_figures(channel), "trim_mismatch": spread,
+        "trim_records": [*sweeps.values(), *mismatch.values(), *switching.values(), supply],
+        "mismatch_missing": corners_missing(missing),
+        "codes": [{"code": code, "sweeps": sweeps} for code in TRIM_CODES] if recorded else [],
+        "code_records": recorded, "code_corners": [record["corner"] for record in recorded],
+        "code_views": sorted({record["view"] for record in recorded}),
+        "code_missing": corners_missing([corner for corner in corners if not sweeps[corner]]),
+        "supply": supply,
+        "supply_codes": [{"code": code, **supply} for code in sorted(supply["points"])] if supply else [],
+        "switching": [point for corner in corners for point in
+                      (switching[corner]["points"] if switching[corner] else [unrecorded | {"corner": corner}])],
+        "switch_records": [record for record in switching.values() if record],
+        "switch_missing": corners_missing([corner for corner in corners if switching[corner] is None]),
+    }
 
 
 # Formatting
@@ -743,24 +737,11 @@ def number(value, digits=4):
     return text
 
 
-def unit_text(unit):
-    return {"um2": "um²"}.get(unit, unit)
-
-
-def quantity(value, unit, digits=4):
-    text = number(value, digits)
+def quantity(value, unit, digits=4, joint=", "):
+    text = joint.join(number(item, digits) for item in (value if isinstance(value, list) else [value]))
     if not unit:
         return text
-    if unit == "%":
-        return text + "%"
-    return f"{text} {unit_text(unit)}"
-
-
-def quantities(values, unit, joint=", "):
-    text = joint.join(number(value) for value in values)
-    if not unit:
-        return text
-    return text + ("%" if unit == "%" else f" {unit_text(unit)}")
+    return text + ("%" if unit == "%" else f" {UNITS.get(unit, unit)}")
 
 
 def limit_text(row):
@@ -846,31 +827,17 @@ def worst_value(result):
     return min(result.values, key=lambda value: abs(value.value - result.worst))
 
 
-def date_text(stamp):
-    return stamp.strftime("%Y-%m-%d")
-
-
-def time_text(stamp):
-    return stamp.strftime("%Y-%m-%d %H:%M UTC")
-
-
 def table(header, lines):
     text = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     text += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in line) + " |" for line in lines]
     return "\n".join(text)
 
 
-def view_text(result, values=None):
-    values = result.values if values is None else values
+def view_text(result, values):
     views = sorted({result.views[value.line] for value in values})
     if not views:
         return f"{MODEL}, not run yet" if result.row.bench == MODEL_BENCH else "not run"
     return f"{' and '.join(views)}, {result.row.bench}"
-
-
-def source_text(results):
-    views = sorted({view for result in results for view in result.views.values()})
-    return " and ".join(views)
 
 
 def corner_text(corner):
@@ -888,608 +855,364 @@ def join_words(words):
     return ", ".join(words[:-1]) + " and " + words[-1]
 
 
-# Datasheet sections
+# Templates
+#
+# Every line of the datasheet is filled from str.format templates. The spec of a number gives its unit and its
+# significant digits ("Hz", "%.3", ".4"), and "~" prints a list of numbers as its span. A list of words is joined
+# by its spec, or as in a sentence where the spec is "words". An index named band, corner or code stands for the
+# value of the line or column at hand.
+#
+# A field that is None, an empty list or a missing key has no value. A list of pieces is filled in turn, and a
+# tuple holds choices of which the first with every field is taken. A table cell without a value is left blank,
+# and a block without one is left out.
 
-def description(channel):
-    supply = next((result for result in channel["results"] if result.row.name == "supply"), None)
-    current = ""
-    if supply is not None and supply.worst is not None:
-        current = (f" The channel draws {quantity(supply.worst, supply.row.unit, 3)} in the high band at tt "
-                   f"({view_text(supply)} bench of the sign-off run).")
-    return f"""The channel is a second-order audio bandpass filter on SKY130 for the analog front end of a hearing aid or cochlear implant. A capacitive divider of ratio 12 (MIM capacitors) sits at the input of each subthreshold OTA, so OTAs with a linear range of about 150 mV carry a 0.6 Vpp output. This raises the maximum swing and the noise together, and the dynamic range follows from their ratio.
-
-G1 sets the lower pole and G2 the upper one. G3 holds the filter output fout at the 0.6 V reference through the feedback node vb, and a PMOS source follower lifts the output by 0.1 to 0.41 V to drive the next channel. The static `range` pin selects the band centred at 700 Hz (low) or 3.5 kHz (high). In the high band the bias bank switches in a second slice of G1 and G2, four times the first at the same current density, so their transconductance and the centre frequency scale by five.{current}
-
-The bias bank also scales the G1 and G2 references by the 5-bit code on trim[4:0], so the centre frequency of each band can be trimmed (see Trimming the channel).
-
-The whole channel is drawn as one macro with its LEF abstract. The core (the three OTAs and both capacitor arrays), the bias bank and the buffer are each signed off on their own, and the macro's extraction gives the wiring between them (see Macro)."""
-
-
-def ports(readme_text):
-    match = re.search(r"^## Ports\s*\n(.*?)(?=^## |\Z)", readme_text, re.MULTILINE | re.DOTALL)
-    lines = [line for line in (match.group(1).splitlines() if match else []) if line.startswith("|")]
-    if len(lines) < 3:
-        raise DatasheetError("the README has no port table under '## Ports'")
-    return "\n".join(lines)
+INDEXES = ("band", "corner", "code")
+SPEC = re.compile(r"(?P<unit>[^.~]*)(?:\.(?P<digits>\d+))?(?P<span>~?)")
+EVERY_POINT = "*"
 
 
-def macro(readme_text):
-    match = re.search(r"^## Macro\s*\n(.*?)(?=^## |\Z)", readme_text, re.MULTILINE | re.DOTALL)
-    if not match or "| pin |" not in match.group(1):
-        raise DatasheetError("the README has no pin table under '## Macro'")
-    return "## Macro\n\n" + match.group(1).strip()
+class Absent(Exception):
+    pass
 
 
-def conditions(channel):
-    corners = channel["corners"]
-    supplies = [corner["vdd"] for corner in corners]
-    temperatures = [corner["temp"] for corner in corners]
+class Filler(string.Formatter):
+    """Fill a template from a line, where an index named band, corner or code stands for the line's own."""
+
+    def get_field(self, field_name, args, kwargs):
+        name, *keys = re.findall(r"[^[\]]+", field_name)
+        if name not in kwargs:
+            raise DatasheetError(f"a template of the datasheet names {name!r}, which no line holds")
+        value = kwargs[name]
+        for key in keys:
+            key = kwargs[key] if key in INDEXES else int(key) if key.isdigit() else key
+            try:
+                value = value[key]
+            except (KeyError, IndexError, TypeError):
+                raise Absent from None
+        return value, name
+
+    def format_field(self, value, spec):
+        if value is None or value == []:
+            raise Absent
+        if isinstance(value, str):
+            return value
+        if isinstance(value, list) and isinstance(value[0], str):
+            return join_words(value) if spec == "words" else spec.join(value)
+        if isinstance(value, datetime.datetime) or (not spec and not isinstance(value, list)):
+            return format(value, spec)
+        match = SPEC.fullmatch(spec)
+        if match["span"]:
+            return quantity([min(value), max(value)], match["unit"], int(match["digits"] or 4), " to ")
+        return quantity(value, match["unit"], int(match["digits"] or 4))
+
+
+FILLER = Filler()
+
+# Text for each entry of a list, a table, and a table line that gives a row of a run at one or every point. A run
+# is a sign-off run ("channel", "core") or the folder that a make target records ("{trim_folder}/supply").
+Each = namedtuple("Each", "item field keys joint", defaults=((), "words"))
+Table = namedtuple("Table", "lines columns text empty", defaults=(None, None))
+Figure = namedtuple("Figure", "name figure run view unit digits at",
+                    defaults=("`{name}` {about}", "", "channel", "", None, 4, ""))
+
+
+def fill(piece, namespace):
+    """Fill a template, a list of pieces in turn, or the first of a tuple of choices whose fields all hold."""
+    if isinstance(piece, str):
+        return FILLER.vformat(piece, (), namespace)
+    if isinstance(piece, list):
+        return "".join(fill(part, namespace) for part in piece)
+    if not isinstance(piece, Each):
+        for choice in piece:
+            try:
+                return fill(choice, namespace)
+            except Absent:
+                pass
+        raise Absent
+    entries = namespace[piece.field]
+    entries = [entries[key] for key in piece.keys if key in entries] if piece.keys else entries
+    texts = [fill(piece.item, ChainMap(entry if isinstance(entry, dict) else {"item": entry}, namespace))
+             for entry in entries]
+    if not texts:
+        raise Absent
+    return join_words(texts) if piece.joint == "words" else piece.joint.join(texts)
+
+
+def render(blocks, context):
+    """Return the blocks as paragraphs, leaving out those that have nothing to say."""
+    texts = []
+    for block in blocks:
+        try:
+            texts.append(table_block(block, context) if isinstance(block, Table) else fill(block, context))
+        except Absent:
+            pass
+    return "\n\n".join(text for text in texts if text)
+
+
+def table_block(block, context):
     lines = []
-    for corner in corners:
-        passives = corner.get("res", "typical")
-        if corner.get("cap", passives) != passives:
-            passives = f"resistors {corner.get('res')}, MIM {corner.get('cap')}"
-        lines.append([corner["name"], corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C", passives])
-    return f"""The channel works from a supply of {min(supplies)} to {max(supplies)} V at {min(temperatures)} to {max(temperatures)} C, with a PTAT master current of 20 nA at 27 C into ibias and the 0.6 V reference on vref. Every row of the specification is judged at the corners below. Rows that name supply points run at both ends of the supply at each corner.
+    for source in block.lines if isinstance(block.lines, list) else [block.lines]:
+        lines += figure_lines(source, context) if isinstance(source, Figure) else context[source]
+    if not lines and block.empty is not None:
+        return fill(block.empty, context)
 
-{table(["corner", "process", "supply", "temperature", "MIM and resistors"], lines)}"""
+    # Repeat a column over each value of its axes
+    columns = []
+    for header, cell, *axes in block.columns:
+        bindings = [{}]
+        for axis in axes[0] if axes else ():
+            bindings = [binding | {axis: value} for binding in bindings for value in context["axes"][axis]]
+        columns += [(fill(header, ChainMap(binding, context)), cell, binding) for binding in bindings]
 
-
-def corner_cells(result, corners):
     cells = []
-    for corner in corners:
-        if corner not in result.row.corners:
-            cells.append("not run")
-            continue
-        found = [value.value for value in result.values if value.corner == corner and not value.at]
-        cells.append(quantities(found, result.row.unit) if found else "not measured")
-    return cells
+    for line in lines:
+        cells.append([])
+        for _, cell, binding in columns:
+            try:
+                cells[-1].append(fill(cell, ChainMap(binding, line, context)))
+            except Absent:
+                cells[-1].append("")
+    grid = table([header for header, _, _ in columns], cells)
+    return grid if block.text is None else fill(block.text, context) + "\n\n" + grid
 
 
-def condition_cells(result, point, corners):
-    cells = []
-    for corner in corners:
-        if corner not in result.row.corners:
-            cells.append("not run")
-            continue
-        found = [value.value for value in result.values if value.corner == corner and value.at == point]
-        cells.append(quantities(found, result.row.unit) if found else "not measured")
-    return cells
+def missing_text(what, field):
+    """Return the sentence that names the corners in field whose record of what is missing, or nothing."""
+    one = " The WHAT at {FIELD[one]} is not recorded. Run `{records}` to record it, then `{command}`."
+    several = " The WHATs at {FIELD[many]:words} are not recorded. Run `{records}` to record them, then `{command}`."
+    return tuple(text.replace("WHAT", what).replace("FIELD", field) for text in (one, several)) + ("",)
 
 
-def held_text(results, corners):
+# Lines of the sign-off runs
+
+def row_line(result, corners, point="", figure=None):
+    """Return the fields of a row at one of its points, labelled and printed as figure says."""
+    figure = figure or Figure()
+    row = result.row
+    chosen = [value for value in result.values if value.at == point]
+    first = result.values[0] if result.values else None
+    line = {"name": row.name, "about": row.about, "limit": limit_text(row), "status": result.status,
+            "stretch": " (stretch)" if row.stretch and "stretch" not in result.status else None,
+            "unit": row.unit if figure.unit is None else figure.unit, "digits": figure.digits,
+            "condition": supply_text(point), "worst": result.worst, "samples": row.samples,
+            "text": result.text, "pending": result.pending or None, "view": figure.view or view_text(result, chosen),
+            "cells": {corner: "not run" if corner not in row.corners else
+                      [value.value for value in chosen if value.corner == corner] or "not measured"
+                      for corner in corners},
+            "first": first and {"value": first.value, "where": where_text(first), "view": result.views[first.line]}}
+    line["label"] = fill(figure.name, line)
+    return line
+
+
+def row_points(result):
+    return sorted({value.at for value in result.values}) or configured_points(result.row)
+
+
+def run_results(run, context):
+    """Return the results of a sign-off run, or of the folder that a make target records, named by a template."""
+    if run not in context["runs"]:
+        channel = context["channel"]
+        spec = Path(fill(run, context)) / "spec"
+        values = load_values(spec / "values.csv", channel["rows"], context["corners"])
+        views = Views(spec, channel["blocks"])
+        context["runs"][run] = {
+            row.name: Result(row=row, values=values[row.name], worst=None, status="", text="", pending="",
+                             views={value.line: views.of_value(row, value) for value in values[row.name]})
+            for row in channel["rows"]}
+    return context["runs"][run]
+
+
+def figure_lines(figure, context):
+    results = run_results(figure.run, context)
+    if figure.figure not in results:
+        raise DatasheetError(f"the datasheet gives row {figure.figure} of the {figure.run} run, "
+                             f"which is not in the configuration")
+    result = results[figure.figure]
+    points = row_points(result) if figure.at == EVERY_POINT else [figure.at]
+    return [row_line(result, context["corners"], point, figure) for point in points]
+
+
+def sample_line(result, corners, corner):
+    """Return the fields of a sampled row at one corner, with the figure that judges it."""
+    found = [value for value in result.values if value.corner == corner]
+    numbers = [value.value for value in found]
+    statistic = result.row.statistic
+    line = row_line(result, corners)
+    line.update(corner=corner, view=view_text(result, found), values=numbers,
+                sigma=numbers if statistic == "3sigma" else None,
+                statistic=statistic if statistic not in ("", "3sigma") else None,
+                worst_sample=min(found, key=lambda value: margin(result.row, value.value)).sample
+                if found and not statistic else None)
+    return line
+
+
+def held(results, corners):
     """Return the rows held at fewer corners, grouped by their reason."""
     reasons = {}
     for result in results:
         if set(corners) - set(result.row.corners):
             reasons.setdefault(result.row.reason, []).append(f"`{result.row.name}`")
-    if not reasons:
-        return ""
-    items = [f"- {join_words(names)} ({reason or 'no reason given'})" for reason, names in reasons.items()]
-    return "\n\nRows held at fewer corners:\n\n" + "\n".join(items)
+    return [{"reason": reason or "no reason given", "names": names} for reason, names in reasons.items()]
 
 
-def results_section(channel, core):
+def run_facts(channel, core):
     report = channel["report"]
     corners = [corner["name"] for corner in channel["corners"]]
-    plain = [result for result in channel["results"] if not result.row.samples and not result.row.at]
-    supply = [result for result in channel["results"] if result.row.at and not result.row.samples]
-    mismatch = [result for result in channel["results"] if result.row.samples]
-    own_blocks = sorted({result.row.bench for result in channel["results"] if SCHEMATIC in result.views.values()})
-    own_blocks = f" ({join_words(own_blocks)})" if own_blocks else ""
-    left_out = ""
-    if report["not_run"]:
-        left_out = f" The run left out {join_words(str(name) for name in report['not_run'])}."
-    text = [f"""## Results
+    results = channel["results"]
+    rows = {result.row.name: row_line(result, corners) for result in results}
+    plain = [result for result in results if not result.row.samples and not result.row.at]
+    conditioned = [result for result in results if result.row.at and not result.row.samples]
 
-Every figure in this section is from the channel sign-off run (`signoff run {channel['config']}`, folder {channel['run']}) whose report.json was written at {time_text(report['date'])}, and the run ended in SIGNOFF {report['verdict']}.{left_out} The last column of each table gives the view that the figure was simulated on and the bench that printed it. "Extracted layout" means the capacitance extractions of the drawn core, bias bank and buffer, joined by the wiring that the macro's own extraction adds between them (benches/channel.spice). "Extracted core" means the drawn core's extraction joined to the schematic buffer and bias bank, and "schematic" means a bench that builds its blocks from their own subcircuits{own_blocks}. The view is read from each run folder's cells.spice and deck.
+    # Give the core area as a figure at no corner
+    area = Value(row=core["row"].name, where="", corner="", at="", sample=None, statistic="", count=0,
+                 value=core["area"], unit=core["row"].unit, line=0)
+    area = Result(row=core["row"], values=[area], worst=core["area"], text="", pending="", views={0: LAYOUT},
+                  status=core["item"]["status"] if core["item"] else "no item")
 
-### At the corners
+    # Name the passives apart where they differ
+    corner_lines = []
+    for corner in channel["corners"]:
+        passives = corner.get("res", "typical")
+        if corner.get("cap", passives) != passives:
+            passives = f"resistors {corner.get('res')}, MIM {corner.get('cap')}"
+        corner_lines.append({**corner, "passives": passives})
+    supplies, temperatures = [line["vdd"] for line in corner_lines], [line["temp"] for line in corner_lines]
 
-""", table(["row", "limit", *corners, "status", "view, bench"],
-           [[f"`{result.row.name}` {result.row.about}", limit_text(result.row), *corner_cells(result, corners),
-             result.status + (" (stretch)" if result.row.stretch and "stretch" not in result.status else ""),
-             view_text(result)] for result in plain])]
-
-    # Explain cells that are not run or not measured
-    text.append(held_text(plain, corners))
-    unmeasured = [result for result in channel["results"] if not result.values]
-    for result in unmeasured:
-        reason = f" It stands in signoff/pending: {result.pending}." if result.pending else ""
-        text.append(f"\n\nRow `{result.row.name}` was not measured in this run ({result.text}).{reason}")
-
-    # Rows at their own supply, code or band
-    lines = []
-    for result in supply:
-        points = sorted({value.at for value in result.values}) or configured_points(result.row)
-        for point in points:
-            chosen = [value for value in result.values if value.at == point]
-            lines.append([f"`{result.row.name}` {result.row.about}", limit_text(result.row),
-                          supply_text(point), *condition_cells(result, point, corners), result.status,
-                          view_text(result, chosen)])
-    text.append("\n\n### At set supply, code or band\n\n")
-    if lines:
-        text.append("These rows set the supply end, the trim code or the band that the condition column "
-                    "gives, at each of their corners.\n\n")
-        text.append(table(["row", "limit", "condition", *corners, "status", "view, bench"], lines))
-        text.append(held_text(supply, corners))
-    else:
-        text.append("No row of the configuration names a supply, code or band.")
-
-    # Mismatch
-    lines = []
-    for result in mismatch:
-        for corner in [corner for corner in corners if corner in result.row.corners]:
-            found = [value for value in result.values if value.corner == corner]
-            if not found:
-                lines.append([f"`{result.row.name}` {result.row.about}", limit_text(result.row), corner,
-                              str(result.row.samples), "not measured", result.status, view_text(result, found)])
-                continue
-            spread = quantities([min(v.value for v in found), max(v.value for v in found)], result.row.unit,
-                                " to ")
-            if result.row.statistic == "3sigma":
-                outcome = f"mean ± 3 sigma spans {spread}"
-            elif result.row.statistic:
-                outcome = f"{result.row.statistic} is {quantities([v.value for v in found], result.row.unit)}"
-            else:
-                worst = min(found, key=lambda value: margin(result.row, value.value))
-                outcome = f"{spread}, worst at sample {worst.sample}"
-            lines.append([f"`{result.row.name}` {result.row.about}", limit_text(result.row), corner,
-                          str(result.row.samples), outcome, result.status, view_text(result, found)])
-    text.append("\n\n### Mismatch\n\n")
-    if lines:
-        text.append("Mismatch is sampled with fixed seeds. A row with a statistic is judged on its bounds over the "
-                    "samples, and every other row must hold on every sample.\n\n")
-        text.append(table(["row", "limit", "corner", "samples", "result", "status", "view, bench"], lines))
-    else:
-        text.append("No row of the configuration samples mismatch.")
-    text.append("\n\nThe crossings that the sign-off corners leave out (slow and cold at the high supply, fast and "
-                "hot at the low supply, and the MIM corners against the transistor corners) are run by "
-                "`make crossings` outside CI. They are recorded in [doc/recorded_runs.rst](recorded_runs.rst) "
-                "and are not part of this run.")
-
-    # Planted faults
-    if report["faults"]:
-        faults = [[f"`{item['name']}`", "caught" if item["status"] == "pass" else item["status"], item["text"]]
-                  for item in report["faults"]]
-        text.append("\n\n### Planted faults\n\nEach planted fault is simulated alone in the same run, and a "
-                    "fault passes when a row catches it.\n\n")
-        text.append(table(["fault", "result", "by"], faults))
-
-    # Drawn core
-    area_row = core["row"]
-    area_status = core["item"]["status"] if core["item"] else "no item"
-    text.append(f"""
-
-### Drawn core
-
-The core sign-off run (`signoff run {core['config']}`, folder {core['run']}, report.json written at {time_text(core['report']['date'])}, SIGNOFF {core['report']['verdict']}) gives the layout figures below.
-
-{table(["figure", "limit", "value", "status", "view"], [
-        ["core area, bounding box", limit_text(area_row), quantity(core['area'], area_row.unit), area_status, "layout"],
-        *[[f"{name.upper()} {item['name']}", "", item['text'], item['status'], "layout"]
-          for name, items in core['checks'].items() for item in items]])}""")
-    return "".join(text)
+    return {
+        "channel": channel, "corners": corners, "axes": {"band": RANGES, "corner": corners}, "rows": rows,
+        "runs": {"channel": {result.row.name: result for result in results}, "core": {"area": area}},
+        "config": channel["config"], "channel_run": channel["run"], "verdict": report["verdict"],
+        "open_verdict": None if report["verdict"] == "PASS" else report["verdict"],
+        "channel_date": report["date"],
+        "not_run": [str(name) for name in report["not_run"]],
+        "own_blocks": sorted({result.row.bench for result in results if SCHEMATIC in result.views.values()}),
+        "corner_lines": corner_lines, "corner_words": [corner_text(corner) for corner in channel["corners"]],
+        "vdd": {"low": min(supplies), "high": max(supplies)},
+        "temp": {"low": min(temperatures), "high": max(temperatures)},
+        "plain": [rows[result.row.name] for result in plain], "plain_held": held(plain, corners),
+        "unmeasured": [rows[result.row.name] for result in results if not result.values],
+        "conditioned": [row_line(result, corners, point) for result in conditioned for point in row_points(result)],
+        "conditioned_held": held(conditioned, corners),
+        "sampled": [sample_line(result, corners, corner) for result in results if result.row.samples
+                    for corner in corners if corner in result.row.corners],
+        "faults": [{"name": item["name"], "result": "caught" if item["status"] == "pass" else item["status"],
+                    "text": item["text"]} for item in report["faults"]],
+        "core_config": core["config"], "core_run": core["run"], "core_verdict": core["report"]["verdict"],
+        "core_date": core["report"]["date"],
+        "core_checks": [{"label": f"{name.upper()} {item['name']}", "limit": "", "worst": item["text"], "unit": "",
+                         "status": item["status"], "view": LAYOUT}
+                        for name, items in core["checks"].items() for item in items],
+    }
 
 
-def span_text(values, unit):
-    return quantities([min(values), max(values)], unit, " to ")
+# Lines of the model records
 
-
-def missing_text(what, corners):
-    if not corners:
-        return ""
-    if len(corners) == 1:
-        return f" The {what} at {corners[0]} is {NOT_RECORDED}. Run `{RECORDS_COMMAND}` to record it, then `{COMMAND}`."
-    return (f" The {what}s at {join_words(corners)} are {NOT_RECORDED}. Run `{RECORDS_COMMAND}` to record them, "
-            f"then `{COMMAND}`.")
-
-
-def trimmed_table(channel, trim, results, corners):
+def model_facts(channel, models, rows):
+    results = {result.row.name: result for result in channel["results"]}
     lines = []
     for band in RANGES:
-        for corner in corners:
-            found = trim["trimmed"].get((band, corner))
-            if found is None:
-                result = results.get(f"trim_{band}")
-                reason = ("not in the configuration" if result is None else
-                          "not run" if corner not in result.row.corners else "not measured")
-                lines.append([band, corner, reason, "", "", "", "", ""])
-                continue
-            figures = found["figures"]
-            lines.append([band, corner, number(figures["code"]), quantity(figures["f0"], "Hz"),
-                          quantity(figures["error"], "%", 3), quantity(figures["held"], "%", 3),
-                          quantity(figures["drift"], "%", 3), f"{found['view']}, trim"])
-    return table(["band", "corner", "code", "f0 at the code", "against the target", "held, against the target",
-                  "held, against the trimmed f0", "view, bench"], lines)
-
-
-def mismatch_table(trim, results, corners):
-    lines, missing = [], []
-    for corner in corners:
-        for band in RANGES:
-            names = (f"trim_{band}_mismatch", f"trim_held_{band}_mismatch")
-            if any(name not in results for name in names):
-                lines.append([corner, band, "", "not in the configuration", "", "", ""])
-                continue
-            if corner in results[names[0]].row.corners:
-                found = [[value for value in results[name].values if value.corner == corner] for name in names]
-                if not all(found):
-                    lines.append([corner, band, "", "not measured", "", "sign-off run", ""])
-                    continue
-                views = sorted({results[name].views[value.line] for name, values in zip(names, found)
-                                for value in values})
-                source = "sign-off run"
-            else:
-                record = trim["mismatch"].get(corner)
-                if record is None:
-                    lines.append([corner, band, "", NOT_RECORDED, NOT_RECORDED, "", ""])
-                    if corner not in missing:
-                        missing.append(corner)
-                    continue
-                found = [record["values"][name] for name in names]
-                views = sorted(record["views"])
-                source = f"{record['folder']}, {date_text(record['date'])}"
-            unit = results[names[0]].row.unit
-            lines.append([corner, band, str(len({value.sample for value in found[0] + found[1]})),
-                          span_text([value.value for value in found[0]], unit),
-                          span_text([value.value for value in found[1]], unit), source, " and ".join(views)])
-    return table(["corner", "band", "samples", "trimmed, against the target", "held, against the target",
-                  "run", "view"], lines), missing
-
-
-def codes_table(trim, corners):
-    sweeps = trim["codes"]
-    recorded = [corner for corner in corners if sweeps.get(corner)]
-    lines = []
-    for code in TRIM_CODES:
-        cells = [str(code)]
-        for band in RANGES:
-            for corner in corners:
-                cells.append(number(sweeps[corner][band][code]) if corner in recorded else NOT_RECORDED)
-        lines.append(cells)
-    header = ["code", *[f"{band}, {corner}" for band in RANGES for corner in corners]]
-    sources = [f"{corner} from {sweeps[corner]['log']} ({date_text(sweeps[corner]['date'])}, "
-               f"{sweeps[corner]['view']})" for corner in recorded]
-    return table(header, lines), sources, [corner for corner in corners if corner not in recorded]
-
-
-def supply_table(record):
-    codes = sorted({code for code, _ in record["points"]})
-    lines = []
-    for code in codes:
-        cells = [str(code)]
-        for band in RANGES:
-            value = record["points"].get((code, band))
-            cells.append(quantity(value.value, record["unit"], 3) if value else "not measured")
-        lines.append(cells)
-    return table(["code", "low band", "high band"], lines)
-
-
-def switching_table(trim, corners):
-    lines, sources, missing = [], [], []
-    for corner in corners:
-        record = trim["switching"].get(corner)
-        if record is None:
-            lines.append([corner, "", "", NOT_RECORDED, NOT_RECORDED, "", "", ""])
-            missing.append(corner)
-            continue
-        views = sorted({point["view"] for point in record["points"]})
-        sources.append(f"{corner} from {record['folder']} ({date_text(record['date'])}, {' and '.join(views)})")
-        for point in record["points"]:
-            lines.append([corner, str(point["low"]), str(point["high"]), f"{number(point['switch_high_ms'], 3)} ms",
-                          f"{number(point['switch_low_ms'], 3)} ms", quantities(point["gain_high_db"], "dB"),
-                          quantities(point["gain_low_db"], "dB"), f"{point['view']}, func"])
-    return table(["corner", "low-band code", "high-band code", "low to high", "high to low", "gain at 3.5 kHz",
-                  "gain at 700 Hz", "view, bench"], lines), sources, missing
-
-
-def trim_section(channel, trim):
-    results = {result.row.name: result for result in channel["results"]}
-    corners = [corner["name"] for corner in channel["corners"]]
-    run = f"the channel sign-off run ({channel['run']}, {date_text(channel['report']['date'])})"
-    folder = trim["folder"]
-    limits = [f"`{name}` ({limit_text(results[name].row)})" for name in
-              ("trim_low", "trim_high", "trim_held_low", "trim_held_high") if name in results]
-    limits = f" The rows and their limits are {join_words(limits)}." if limits else ""
-    text = [f"""## Trimming the channel
-
-The bias bank scales the G1 and G2 references by (36 + k)/52, where k is the code on trim[4:0] (CMOS levels, 0 to 31). Code 16 gives the nominal currents, code 0 gives 0.69 times them and code 31 gives 1.29 times. The centre frequency goes roughly as the 0.85th power of the reference current, so one code moves it by about 2.4% at code 0 and 1.3% at code 31. You keep one code for each band and apply it together with `range`.
-
-To trim a band, measure f0 at code 16 at 27 C and 1.8 V and take the code k = 52 (f_target / f16)^(1/0.85) − 36, rounded and limited to 0 to 31. Then measure that code and its two neighbours, and keep the one nearest the target (700 Hz or 3.5 kHz). The trim bench does this at every corner, keeping the corner's process and passives, and then holds the kept code over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V.
-
-The figures below come from {run} where it holds them. The rest come from the runs that `{RECORDS_COMMAND}` records in {folder}, which run outside CI and are not judged by the sign-off, so their tables give no status.
-
-### Trimmed centre frequency
-
-The trim bench prints the kept code, its f0 and the drift from the trimmed f0 in each corner's run.log (spec/trim/CORNER/run.log of the sign-off run), and its two deviations from the target are rows of the specification.{limits}
-
-""", trimmed_table(channel, trim, results, corners)]
-
-    # Mismatch
-    lines, missing = mismatch_table(trim, results, corners)
-    text.append(f"""
-
-### Over mismatch
-
-Every mismatch sample is trimmed on its own, and the table gives the spread over the samples. The corners that the rows name come from the sign-off run, and the others from the mismatch records in {folder}.{missing_text("mismatch record", missing)}
-
-""")
-    text.append(lines)
-
-    # f0 at every code
-    lines, sources, missing = codes_table(trim, corners)
-    text.append("\n\n### Centre frequency against code\n\n")
-    if sources:
-        text.append(f"The sign-off rows judge the codes on each side of a carry. The table gives f0 in Hz at every "
-                    f"code, from `signoff sim {channel['config']} trim_steps --at every=1` at each corner, read from "
-                    f"the bench's run.log because the figures of single codes are not rows. The runs are "
-                    f"{join_words(sources)}.{missing_text('code sweep', missing)}\n\n")
-        text.append(lines)
-    else:
-        text.append(f"The centre frequency at every code is {NOT_RECORDED} at any corner. Run "
-                    f"`{RECORDS_COMMAND}` to record it, then `{COMMAND}`.")
-
-    # Supply current
-    record = trim["supply"]
-    text.append("\n\n### Supply current against code\n\n")
-    if record is None:
-        text.append(f"The supply current against code is {NOT_RECORDED}. Run `{RECORDS_COMMAND}` to record it, "
-                    f"then `{COMMAND}`.")
-    else:
-        text.append(f"The mean supply current at {join_words(record['corners'])} is from the supply bench at "
-                    f"each code and band, recorded in {record['folder']} ({date_text(record['date'])}, "
-                    f"{' and '.join(sorted(record['views']))}).\n\n")
-        text.append(supply_table(record))
-
-    # Range switching
-    lines, sources, missing = switching_table(trim, corners)
-    text.append("\n\n### Switching range with the codes\n\n")
-    text.append("The func bench runs the low band until 30 ms, switches range and the code to the high band "
-                "until 45 ms, and switches back until 75 ms. A settling time runs from a range edge until the gain "
-                "stays within 0.5 dB of its final value. The gain is read in windows of one 700 Hz period "
-                "(1.43 ms), so every time is a whole number of windows. The gain at 700 Hz is given before and "
-                "after the high-band segment.")
-    if sources:
-        text.append(f" The runs are {join_words(sources)}.")
-    text.append(missing_text("func record", missing) + "\n\n")
-    text.append(lines)
-    return "".join(text)
-
-
-def model_section(channel, models, model_folder):
-    results = {result.row.name: result for result in channel["results"]}
-    corners = [corner["name"] for corner in channel["corners"]]
-    rows = [results.get(f"model_{band}") for band in RANGES]
-    limits = [limit_text(row.row) if row else "none" for row in rows]
-
-    frequency, distortion, sweeps = [], [], []
-    for band, limit in zip(RANGES, limits):
-        for corner in corners:
+        for corner in [corner["name"] for corner in channel["corners"]]:
             record = models[corner, band]
-            frequency.append([band, corner, quantity(record["f0_model_hz"], "Hz"),
-                              quantity(record["f0_transistor_hz"], "Hz"),
-                              quantity(record["f0_err_pct"], "%", 3), limit, number(record["q_model"], 3)])
+            sweep = record["sweep"]
+            line = {**record, "band": band, "row": rows.get(f"model_{band}"), "signoff_thd": None,
+                    "signoff_view": None, "curve_top": max(record["dynamic_range"]["out_vpp"]),
+                    "drive_vpp": 2 * sweep["drive_vpk"], "jump": "yes" if sweep["jump_predicted"] else "no",
+                    "branches": max(len(levels) for levels in sweep["df_branches_vpp"])}
 
             # Fall back to the sign-off THD where the record stores no transistor point
-            modelled = (f"{quantity(record['thd_at_amp']['thd_pct'], '%', 3)} at "
-                        f"{number(record['thd_at_amp']['out_vpp'], 3)} Vpp")
-            if record["thd"]["transistor_thd_pct"] is not None:
-                transistor = (f"{quantity(record['thd']['transistor_thd_pct'], '%', 3)} at "
-                              f"{number(record['thd']['transistor_out_vpp'], 3)} Vpp (record)")
-            else:
+            if record["thd"]["transistor_thd_pct"] is None:
                 thd = results.get(f"thd_{band}")
                 found = [value for value in (thd.values if thd else []) if value.corner == corner and not value.at]
                 if not found:
                     raise DatasheetError(f"no transistor THD for {corner} {band}, in the record or the sign-off run")
-                transistor = f"{quantities([found[0].value], '%')} ({thd.views[found[0].line]}, sign-off thd_{band})"
-            dynamic = record["dynamic_range"]
-            beyond = f"beyond the curve (above {number(max(dynamic['out_vpp']), 3)} Vpp)"
-            distortion.append([band, corner, modelled, transistor,
-                               quantity(record["noise"]["model_uvrms"], "uVrms"),
-                               quantity(record["noise"]["transistor_uvrms"], "uVrms"),
-                               beyond if dynamic["amp_1pct_vpp"] is None else
-                               quantity(dynamic["amp_1pct_vpp"], "Vpp", 3),
-                               "not reached" if dynamic["dr_db"] is None else quantity(dynamic["dr_db"], "dB")])
-            sweep = record["sweep"]
-            sweeps.append([band, corner, quantity(sweep["out_vpp_at_f0"], "Vpp", 3),
-                           quantity(2 * sweep["drive_vpk"], "Vpp", 3), quantity(sweep["max_gap_db"], "dB", 3),
-                           str(max(len(levels) for levels in sweep["df_branches_vpp"])),
-                           "yes" if sweep["jump_predicted"] else "no"])
-
-    judged = []
-    for row in rows:
-        if row is None:
-            continue
-        if row.values:
-            judged.append(f"`{row.row.name}` is {row.status} in the sign-off run "
-                          f"(worst {quantity(row.worst, row.row.unit, 3)}).")
-        else:
-            judged.append(f"`{row.row.name}` is {row.status} in the sign-off run, which did not measure it "
-                          f"({row.text}).")
-    updown = results.get("sweep_updown")
-    transistor_sweep = ""
-    if updown is not None and updown.values:
-        value = updown.values[0]
-        transistor_sweep = (f" On transistors, the sign-off sweep bench gives a largest gap of "
-                            f"{quantity(value.value, updown.row.unit, 3)} at {where_text(value)} "
-                            f"({updown.views[value.line]}).")
-    blocks = sorted({record["blocks"] for record in models.values()})
-    written = max(record["written"] for record in models.values())
-
-    return f"""## Model
-
-The model is a state-space biquad. Each OTA in it is its large-signal curve, taken by a DC sweep at the same corner, and its capacitances and noise sources are scaled from the transistor simulations. Every figure in this section comes from the model records in {model_folder} ({len(models)} files, one for each band and corner, the newest written at {time_text(written)}), and each record names the block simulations that it was built from ({join_words(f"`{name}`" for name in blocks)}). The transistor columns are those stored in the records beside the model's figures unless a cell names the sign-off run. {' '.join(judged)}
-
-### Centre frequency
-
-{table(["band", "corner", "model f0", "transistor f0", "error", "limit", "model Q"], frequency)}
-
-### Distortion, noise and dynamic range
-
-The model's THD is its periodic solution at the drive that gives the stated output at its own f0. The dynamic range is the amplitude at 1% THD against the model's integrated noise.
-
-{table(["band", "corner", "model THD", "transistor THD", "model noise", "transistor noise", "1% THD amplitude", "model dynamic range"], distortion)}
-
-### Stepped sweeps and jump resonance
-
-The model steps a fixed drive upward and then downward from f0/2 to 2 f0, and the describing function gives the output levels that can hold at each step. Jump resonance is predicted where it gives more than one.{transistor_sweep}
-
-{table(["band", "corner", "output at f0", "input drive", "largest up and down gap", "most branches", "jump predicted"], sweeps)}"""
+                line["signoff_thd"], line["signoff_view"] = found[0].value, thd.views[found[0].line]
+            lines.append(line)
+    return {"model": lines, "model_count": len(models),
+            "model_written": max(record["written"] for record in models.values()),
+            "model_blocks": sorted({record["blocks"] for record in models.values()})}
 
 
-def pending_section(pending):
-    if not pending:
-        return """## Open items
+# README lines
 
-signoff/pending is empty, so no row, cell or fault of the specification is open."""
-    return f"""## Open items
-
-The items of signoff/pending below are still open. A key of the form NAME:CHECK:ITEM keeps a run at SIGNOFF OPEN while its item fails. A key without a colon is an item of the project's own, which the sign-off does not judge, so it stays open whatever the verdict.
-
-{table(["item", "reason"], [[f"`{key}`", reason] for key, reason in pending])}"""
+# README lines: label, rows ("{band}" stands for both), how the worst is shown, a word for each row, and run
+SUMMARY_FIELDS = ("label", "limit", "worst", "where", "source")
+Summary = namedtuple("Summary", "label figures style words run", defaults=("worst", (), "channel"))
 
 
-def plots_section(channel, model_folder, trim, links):
-    run = f"the channel sign-off run of {date_text(channel['report']['date'])}"
-    sweeps = trim["codes"]
-    recorded = [corner for corner, sweep in sweeps.items() if sweep]
-    missing = [corner for corner, sweep in sweeps.items() if not sweep]
-    if recorded:
-        views = " and ".join(sorted({sweeps[corner]["view"] for corner in recorded}))
-        trim_caption = (f"Centre frequency against the trim code in both bands at {join_words(recorded)}, {views}, "
-                        f"from the trim_steps code sweeps that `{RECORDS_COMMAND}` writes in {trim['folder']} "
-                        f"(doc/plot_trim.py). The shaded bands are the "
-                        f"windows of the trimmed and the held f0 around 700 Hz and 3.5 kHz."
-                        f"{missing_text('code sweep', missing)}")
-    else:
-        trim_caption = (f"The code sweeps are {NOT_RECORDED}, so the plot is empty (doc/plot_trim.py). Run "
-                        f"`{RECORDS_COMMAND}` to record them, then `{COMMAND}`.")
-    return f"""## Plots
-
-![Response in both bands]({links['response.png']})
-
-Response in both bands at the three corners, extracted layout, from the ac_low and ac_high benches of {run} (doc/plot_response.py).
-
-![THD against amplitude]({links['thd.png']})
-
-THD against output amplitude from the model records in {model_folder}, with the transistor points that the records store (doc/plot_thd.py).
-
-![Noise and dynamic range]({links['noise.png']})
-
-Output noise density of the model against that of the transistors, and the model's SNR and SNDR against output amplitude, from the model records (doc/plot_noise.py).
-
-![Stepped sweeps]({links['sweep.png']})
-
-Upward and downward stepped sweeps of the model with the describing-function branches, from the model records, and the extracted-core points of the sweep bench of {run} (doc/plot_sweep.py).
-
-![Centre frequency against trim code]({links['trim.png']})
-
-{trim_caption}
-
-![Layout of the core]({links['layout.png']})
-
-The drawn core, rendered from build/gds/core.gds by layout/render.py."""
-
-
-def datasheet(channel, core, models, model_folder, trim, pending, readme_text, links):
-    header = (f"# weightcap-bandpass channel datasheet\n\n"
-              f"This file is generated by `{COMMAND}` (`{MODULE}`) from the sign-off runs in {channel['run']} "
-              f"and {core['run']}, the model records in {model_folder}, the trim records in {trim['folder']} "
-              f"and signoff/pending. Edit "
-              f"python/bandpass/datasheet.py rather than this file, because every run of `{COMMAND}` rewrites it.")
-    sections = [header, description(channel), "## Ports\n\n" + ports(readme_text), macro(readme_text),
-                "## Operating conditions\n\n" + conditions(channel), results_section(channel, core),
-                trim_section(channel, trim), model_section(channel, models, model_folder),
-                pending_section(pending), plots_section(channel, model_folder, trim, links)]
-    return "\n\n".join(sections) + "\n"
-
-
-# README results
-
-def readme_lines(channel, core, models):
-    results = {result.row.name: result for result in channel["results"]}
-    lines = []
-    for label, names, style, words in README_ROWS:
-        group = [results[name] for name in names if name in results]
-        if not group:
-            lines.append([label.format(samples="the"), "", "not in the configuration", "", ""])
-            continue
-        words = dict(zip(names, words or []))
-        first = group[0]
-        label = label.format(samples=first.row.samples)
-        limit = limit_text(first.row)
-        stretch = [result for result in group[1:] if result.row.stretch]
-        if stretch:
-            limit += " (stretch " + ", ".join(quantity(r.row.minimum if r.row.minimum is not None
-                                                       else r.row.maximum, r.row.unit) for r in stretch) + ")"
-        if first.row.stretch:
-            limit += " (stretch)" if "stretch" not in label else ""
-        if len(group) > 1 and style == "span":
-            limit = "the windows above"
-
-        measured = [result for result in group if result.values]
-        if not measured:
-            lines.append([label, limit, "not measured", "", first.text or "no run"])
-            continue
-        chosen = worst_of(group)
-        value = worst_value(chosen)
-        unit = chosen.row.unit
-        where = where_text(value) if not value.statistic else value.corner
-        if style == "spread":
-            spread = [v.value for v in chosen.values]
-            worst = f"{quantity(chosen.worst, unit)} ({number(min(spread))} to {number(max(spread))})"
-        elif style == "worst":
-            worst = quantity(chosen.worst, unit)
-        elif style == "group":
-            worst = quantity(chosen.worst, unit)
-            if chosen.row.name in words:
-                worst += f" ({words[chosen.row.name]})"
-        elif style == "each":
-            worst = ", ".join(f"{quantity(result.worst, unit) if result.values else 'not measured'} "
-                              f"{words.get(result.row.name, result.row.name)}" for result in group)
-            where = ", ".join(sorted({v.corner for result in group for v in result.values}))
-        elif style == "span":
-            worst = ", ".join(quantities([min(v.value for v in result.values), max(v.value for v in result.values)],
-                                         unit, " to ") if result.values else "not measured" for result in group)
-            where = ", ".join(sorted({v.corner for result in group for v in result.values}))
-        else:
-            raise DatasheetError(f"unknown README style {style!r}")
-        lines.append([label, limit, worst, where, source_text(group)])
-
-    # Model agreement comes from the sign-off run once it measures it, else from the records
-    label, names = README_MODEL
+def summary_line(summary, runs, models):
+    """Return the README line of a group of rows: its limit, worst value, where and view."""
+    results = runs[summary.run]
+    names = summary.figures.split()
+    words = summary.words
+    if "{band}" in summary.figures:
+        names = [summary.figures.format(band=band) for band in RANGES]
+        words = words or [f"{band} band" for band in RANGES]
     group = [results[name] for name in names if name in results]
-    limit = limit_text(group[0].row) if group else "not in the configuration"
+    words = dict(zip(names, words))
     chosen = worst_of(group)
-    if chosen is not None:
-        value = worst_value(chosen)
-        lines.append([label, limit, quantity(chosen.worst, chosen.row.unit, 3), where_text(value), MODEL])
-    else:
-        corner, band = max(models, key=lambda key: abs(models[key]["f0_err_pct"]))
-        lines.append([label, limit, quantity(models[corner, band]["f0_err_pct"], "%", 3),
-                      f"{corner}, {band} band", "model records, not yet judged by the sign-off run"])
 
-    lines.append([README_AREA, limit_text(core["row"]), quantity(core["area"], core["row"].unit), "", "layout"])
-    return lines
+    # Take model agreement from the sign-off run once it measures it, else from the records
+    if summary.style == "model":
+        limit = limit_text(group[0].row) if group else "not in the configuration"
+        if chosen is not None:
+            fields = [quantity(chosen.worst, chosen.row.unit, 3), where_text(worst_value(chosen)), MODEL]
+        else:
+            corner, band = max(models, key=lambda key: abs(models[key]["f0_err_pct"]))
+            fields = [quantity(models[corner, band]["f0_err_pct"], "%", 3), f"{corner}, {band} band",
+                      "model records, not yet judged by the sign-off run"]
+        return dict(zip(SUMMARY_FIELDS, [summary.label, limit, *fields]))
+
+    if not group:
+        return dict(zip(SUMMARY_FIELDS, [summary.label.format(samples="the"), "", "not in the configuration", "", ""]))
+    first = group[0]
+    label = summary.label.format(samples=first.row.samples)
+    limit = limit_text(first.row)
+    stretch = [result for result in group[1:] if result.row.stretch]
+    if stretch:
+        limit += " (stretch " + ", ".join(quantity(r.row.minimum if r.row.minimum is not None
+                                                   else r.row.maximum, r.row.unit) for r in stretch) + ")"
+    if first.row.stretch:
+        limit += " (stretch)" if "stretch" not in label else ""
+    if len(group) > 1 and summary.style == "span":
+        limit = "the windows above"
+    if not any(result.values for result in group):
+        return dict(zip(SUMMARY_FIELDS, [label, limit, "not measured", "", first.text or "no run"]))
+
+    value = worst_value(chosen)
+    unit = chosen.row.unit
+    worst = quantity(chosen.worst, unit)
+    where = where_text(value) if not value.statistic else value.corner
+    spans = {result.row.name: [min(v.value for v in result.values), max(v.value for v in result.values)]
+             for result in group if result.values}
+    if summary.style == "spread":
+        worst += f" ({quantity(spans[chosen.row.name], '', joint=' to ')})"
+    elif summary.style == "worst" and chosen.row.name in words:
+        worst += f" ({words[chosen.row.name]})"
+    elif summary.style == "each":
+        worst = ", ".join(f"{quantity(result.worst, unit) if result.values else 'not measured'} "
+                          f"{words.get(result.row.name, result.row.name)}" for result in group)
+    elif summary.style == "span":
+        worst = ", ".join(quantity(spans[result.row.name], unit, joint=" to ") if result.values else "not measured"
+                          for result in group)
+    elif summary.style != "worst":
+        raise DatasheetError(f"unknown README style {summary.style!r}")
+    if summary.style in ("each", "span"):
+        where = ", ".join(sorted({v.corner for result in group for v in result.values}))
+    views = sorted({view for result in group for view in result.views.values()})
+    return dict(zip(SUMMARY_FIELDS, [label, limit, worst, where, " and ".join(views)]))
 
 
-def readme_block(channel, core, models, model_folder, out):
-    report = channel["report"]
-    corners = join_words(corner_text(corner) for corner in channel["corners"])
-    if report["verdict"] == "PASS":
-        verdict = "The channel sign-off run ended in SIGNOFF PASS."
-    else:
-        verdict = (f"The channel sign-off run ended in SIGNOFF {report['verdict']}. The items in `signoff/pending` "
-                   f"are still open, and the channel is not signed off until a run ends in SIGNOFF PASS.")
-    lines = readme_lines(channel, core, models)
-    return f"""{README_BEGIN}
-This table is generated by `{COMMAND}` (`{MODULE}`) from the same values as {out}, which gives every figure at each corner. Its figures are from `signoff run {channel['config']}` of {date_text(report['date'])} and `signoff run {core['config']}` of {date_text(core['report']['date'])}, at the corners {corners}, and from the model records in {model_folder}. "Extracted layout" means the extractions of the drawn core, bank and buffer joined by the macro's wiring between them, and "extracted core" the drawn core's extraction with the schematic buffer and bank. "Schematic" means a bench that builds blocks from their subcircuits. The table gives the worst value over the corners, and over the supply ends, trim codes and bands where the row says so.
-
-{table(["row", "limit", "worst", "where", "source"], lines)}
-
-{verdict}
-{README_END}"""
+def readme_tables(text):
+    """Return the port table and the macro section of the README, which the datasheet repeats."""
+    sections = {heading: re.search(rf"^## {heading}\s*\n(.*?)(?=^## |\Z)", text, re.MULTILINE | re.DOTALL)
+                for heading in ("Ports", "Macro")}
+    ports = [line for line in (sections["Ports"].group(1).splitlines() if sections["Ports"] else [])
+             if line.startswith("|")]
+    if len(ports) < 3:
+        raise DatasheetError("the README has no port table under '## Ports'")
+    if not sections["Macro"] or "| pin |" not in sections["Macro"].group(1):
+        raise DatasheetError("the README has no pin table under '## Macro'")
+    return {"ports": "\n".join(ports), "macro": sections["Macro"].group(1).strip()}
 
 
 def rewrite_readme(text, block, path):
@@ -1498,6 +1221,244 @@ def rewrite_readme(text, block, path):
         raise DatasheetError(f"{path} lacks the markers {README_BEGIN!r} and {README_END!r}")
     return text[:begin] + block + text[end + len(README_END):]
 
+
+# Datasheet sections
+#
+# A section is a list of blocks: templates, Each and Table. A table takes its lines from a list in the context,
+# from Figure rows of a run, or from both, and each column is a header, a cell and the axes it repeats over.
+
+ROW = [("row", "{label}"), ("limit", "{limit}")]
+AT_CORNERS = ("{corner}", "{cells[corner]:{unit}.{digits}}", ("corner",))
+VIEW = ("view, bench", "{view}")
+ROW_COLUMNS = [*ROW, AT_CORNERS, ("status", ("{status}{stretch}", "{status}")), VIEW]
+CONDITION_COLUMNS = [*ROW, ("condition", "{condition}"), AT_CORNERS, ("status", "{status}"), VIEW]
+SAMPLE_COLUMNS = [*ROW, ("corner", "{corner}"), ("samples", "{samples}"),
+                  ("result", ("mean ± 3 sigma spans {sigma:{unit}~}", "{statistic} is {values:{unit}}",
+                              "{values:{unit}~}, worst at sample {worst_sample}", "not measured")),
+                  ("status", "{status}"), VIEW]
+BAND_CORNER = [("band", "{band}"), ("corner", "{corner}")]
+HELD = "- {names:words} ({reason})"
+TRIM_MISMATCH = Table("trim_mismatch", [
+    ("corner", "{corner}"), ("band", "{band}"), ("samples", "{samples}"),
+    ("trimmed, against the target", "{trimmed:{unit}~}"), ("held, against the target", "{held:{unit}~}"),
+    ("run", "{source}"), ("view", "{views: and }"),
+], ["Every mismatch sample is trimmed on its own, and the table gives the spread over the samples. The corners that the rows name come from the sign-off run, and the others from the mismatch records in {trim_folder}.",
+    missing_text("mismatch record", "mismatch_missing")])
+PLOT_ROWS = [
+    ("Response in both bands", "response.png",
+     "Response in both bands at the three corners, extracted layout, from the ac_low and ac_high benches of the channel sign-off run of {channel_date:%Y-%m-%d} (doc/plot_response.py)."),
+    ("THD against amplitude", "thd.png",
+     "THD against output amplitude from the model records in {model_folder}, with the transistor points that the records store (doc/plot_thd.py)."),
+    ("Noise and dynamic range", "noise.png",
+     "Output noise density of the model against that of the transistors, and the model's SNR and SNDR against output amplitude, from the model records (doc/plot_noise.py)."),
+    ("Stepped sweeps", "sweep.png",
+     "Upward and downward stepped sweeps of the model with the describing-function branches, from the model records, and the extracted-core points of the sweep bench of the channel sign-off run of {channel_date:%Y-%m-%d} (doc/plot_sweep.py)."),
+    ("Centre frequency against trim code", "trim.png",
+     (["Centre frequency against the trim code in both bands at {code_corners:words}, {code_views: and }, from the trim_steps code sweeps that `{records}` writes in {trim_folder} (doc/plot_trim.py). The shaded bands are the windows of the trimmed and the held f0 around 700 Hz and 3.5 kHz.",
+       missing_text("code sweep", "code_missing")],
+      "The code sweeps are not recorded, so the plot is empty (doc/plot_trim.py). Run `{records}` to record them, then `{command}`.")),
+    ("Layout of the core", "layout.png", "The drawn core, rendered from build/gds/core.gds by layout/render.py."),
+]
+PLOTS = tuple(image for _, image, _ in PLOT_ROWS)
+
+SECTIONS = [
+    [
+        "# weightcap-bandpass channel datasheet",
+        "This file is generated by `{command}` (`{module}`) from the sign-off runs in {channel_run} and {core_run}, the model records in {model_folder}, the trim records in {trim_folder} and signoff/pending. Edit python/bandpass/datasheet.py rather than this file, because every run of `{command}` rewrites it.",
+        "The channel is a second-order audio bandpass filter on SKY130 for the analog front end of a hearing aid or cochlear implant. A capacitive divider of ratio 12 (MIM capacitors) sits at the input of each subthreshold OTA, so OTAs with a linear range of about 150 mV carry a 0.6 Vpp output. This raises the maximum swing and the noise together, and the dynamic range follows from their ratio.",
+        ["G1 sets the lower pole and G2 the upper one. G3 holds the filter output fout at the 0.6 V reference through the feedback node vb, and a PMOS source follower lifts the output by 0.1 to 0.41 V to drive the next channel. The static `range` pin selects the band centred at 700 Hz (low) or 3.5 kHz (high). In the high band the bias bank switches in a second slice of G1 and G2, four times the first at the same current density, so their transconductance and the centre frequency scale by five.",
+         (Each(" The channel draws {worst:{unit}.3} in the high band at tt ({view} bench of the sign-off run).", "rows",
+               ("supply",)), "")],
+        "The bias bank also scales the G1 and G2 references by the 5-bit code on trim[4:0], so the centre frequency of each band can be trimmed (see Trimming the channel).",
+        "The whole channel is drawn as one macro with its LEF abstract. The core (the three OTAs and both capacitor arrays), the bias bank and the buffer are each signed off on their own, and the macro's extraction gives the wiring between them (see Macro).",
+    ],
+    ["## Ports", "{ports}", "## Macro", "{macro}"],
+    [
+        "## Operating conditions",
+        Table("corner_lines", [("corner", "{name}"), ("process", "{process}"), ("supply", "{vdd} V"),
+                               ("temperature", "{temp} C"), ("MIM and resistors", "{passives}")],
+              "The channel works from a supply of {vdd[low]} to {vdd[high]} V at {temp[low]} to {temp[high]} C, with a PTAT master current of 20 nA at 27 C into ibias and the 0.6 V reference on vref. Every row of the specification is judged at the corners below. Rows that name supply points run at both ends of the supply at each corner."),
+    ],
+    [
+        "## Results",
+        ["Every figure in this section is from the channel sign-off run (`signoff run {config}`, folder {channel_run}) whose report.json was written at {channel_date:%Y-%m-%d %H:%M UTC}, and the run ended in SIGNOFF {verdict}.",
+         (" The run left out {not_run:words}.", ""),
+         " The last column of each table gives the view that the figure was simulated on and the bench that printed it. \"Extracted layout\" means the capacitance extractions of the drawn core, bias bank and buffer, joined by the wiring that the macro's own extraction adds between them (benches/channel.spice). \"Extracted core\" means the drawn core's extraction joined to the schematic buffer and bias bank, and \"schematic\" means a bench that builds its blocks from their own subcircuits",
+         (" ({own_blocks:words})", ""), ". The view is read from each run folder's cells.spice and deck."],
+        "### At the corners",
+        Table("plain", ROW_COLUMNS),
+        ["Rows held at fewer corners:\n\n", Each(HELD, "plain_held", joint="\n")],
+        Each(["Row `{name}` was not measured in this run ({text}).", (" It stands in signoff/pending: {pending}.", "")],
+             "unmeasured", joint="\n\n"),
+        "### At set supply, code or band",
+        Table("conditioned", CONDITION_COLUMNS,
+              "These rows set the supply end, the trim code or the band that the condition column gives, at each of their corners.",
+              "No row of the configuration names a supply, code or band."),
+        ["Rows held at fewer corners:\n\n", Each(HELD, "conditioned_held", joint="\n")],
+        "### Mismatch",
+        Table("sampled", SAMPLE_COLUMNS,
+              "Mismatch is sampled with fixed seeds. A row with a statistic is judged on its bounds over the samples, and every other row must hold on every sample.",
+              "No row of the configuration samples mismatch."),
+        "The crossings that the sign-off corners leave out (slow and cold at the high supply, fast and hot at the low supply, and the MIM corners against the transistor corners) are run by `make crossings` outside CI. They are recorded in [doc/recorded_runs.rst](recorded_runs.rst) and are not part of this run.",
+        Table("faults", [("fault", "`{name}`"), ("result", "{result}"), ("by", "{text}")],
+              "### Planted faults\n\nEach planted fault is simulated alone in the same run, and a fault passes when a row catches it.",
+              ""),
+        "### Drawn core",
+        Table([Figure("core area, bounding box", "area", run="core", view=LAYOUT), "core_checks"],
+              [("figure", "{label}"), ("limit", "{limit}"), ("value", "{worst:{unit}}"), ("status", "{status}"),
+               ("view", "{view}")],
+              "The core sign-off run (`signoff run {core_config}`, folder {core_run}, report.json written at {core_date:%Y-%m-%d %H:%M UTC}, SIGNOFF {core_verdict}) gives the layout figures below."),
+    ],
+    [
+        "## Trimming the channel",
+        "The bias bank scales the G1 and G2 references by (36 + k)/52, where k is the code on trim[4:0] (CMOS levels, 0 to 31). Code 16 gives the nominal currents, code 0 gives 0.69 times them and code 31 gives 1.29 times. The centre frequency goes roughly as the 0.85th power of the reference current, so one code moves it by about 2.4% at code 0 and 1.3% at code 31. You keep one code for each band and apply it together with `range`.",
+        "To trim a band, measure f0 at code 16 at 27 C and 1.8 V and take the code k = 52 (f_target / f16)^(1/0.85) − 36, rounded and limited to 0 to 31. Then measure that code and its two neighbours, and keep the one nearest the target (700 Hz or 3.5 kHz). The trim bench does this at every corner, keeping the corner's process and passives, and then holds the kept code over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V.",
+        "The figures below come from the channel sign-off run ({channel_run}, {channel_date:%Y-%m-%d}) where it holds them. The rest come from the runs that `{records}` records in {trim_folder}, which run outside CI and are not judged by the sign-off, so their tables give no status.",
+        "### Trimmed centre frequency",
+        Table("trimmed", [*BAND_CORNER, ("code", "{code:.4}"), ("f0 at the code", "{f0:Hz}"),
+                          ("against the target", "{error:%.3}"), ("held, against the target", "{held:%.3}"),
+                          ("held, against the trimmed f0", "{drift:%.3}"), ("view, bench", "{view}, trim")],
+              ["The trim bench prints the kept code, its f0 and the drift from the trimmed f0 in each corner's run.log (spec/trim/CORNER/run.log of the sign-off run), and its two deviations from the target are rows of the specification.",
+               ([" The rows and their limits are ",
+                 Each("`{name}` ({limit})", "rows", ("trim_low", "trim_high", "trim_held_low", "trim_held_high")),
+                 "."], "")]),
+        "### Over mismatch",
+        TRIM_MISMATCH,
+        "### Centre frequency against code",
+        Table("codes", [("code", "{code}"),
+                        ("{band}, {corner}", ("{sweeps[corner][band][code]:.4}", "not recorded"), ("band", "corner"))],
+              ["The sign-off rows judge the codes on each side of a carry. The table gives f0 in Hz at every code, from `signoff sim {config} trim_steps --at every=1` at each corner, read from the bench's run.log because the figures of single codes are not rows. The runs are ",
+               Each("{corner} from {log} ({date:%Y-%m-%d}, {view})", "code_records"), ".",
+               missing_text("code sweep", "code_missing")],
+              "The centre frequency at every code is not recorded at any corner. Run `{records}` to record it, then `{command}`."),
+        "### Supply current against code",
+        Table("supply_codes", [("code", "{code}"), ("{band} band", ("{points[code][band]:{unit}.3}", "not measured"),
+                                                    ("band",))],
+              "The mean supply current at {supply[corners]:words} is from the supply bench at each code and band, recorded in {supply[folder]} ({supply[date]:%Y-%m-%d}, {supply[views]: and }).",
+              "The supply current against code is not recorded. Run `{records}` to record it, then `{command}`."),
+        "### Switching range with the codes",
+        Table("switching", [("corner", "{corner}"), ("low-band code", "{low}"), ("high-band code", "{high}"),
+                            ("low to high", "{switch_high_ms:ms.3}"), ("high to low", "{switch_low_ms:ms.3}"),
+                            ("gain at 3.5 kHz", "{gain_high_db:dB}"), ("gain at 700 Hz", "{gain_low_db:dB}"),
+                            ("view, bench", "{view}, func")],
+              ["The func bench runs the low band until 30 ms, switches range and the code to the high band until 45 ms, and switches back until 75 ms. A settling time runs from a range edge until the gain stays within 0.5 dB of its final value. The gain is read in windows of one 700 Hz period (1.43 ms), so every time is a whole number of windows. The gain at 700 Hz is given before and after the high-band segment.",
+               ([" The runs are ", Each("{corner} from {folder} ({date:%Y-%m-%d}, {views: and })", "switch_records"),
+                 "."], ""),
+               missing_text("func record", "switch_missing")]),
+    ],
+    [
+        "## Model",
+        ["The model is a state-space biquad. Each OTA in it is its large-signal curve, taken by a DC sweep at the same corner, and its capacitances and noise sources are scaled from the transistor simulations. Every figure in this section comes from the model records in {model_folder} ({model_count} files, one for each band and corner, the newest written at {model_written:%Y-%m-%d %H:%M UTC}), and each record names the block simulations that it was built from (",
+         Each("`{item}`", "model_blocks"),
+         "). The transistor columns are those stored in the records beside the model's figures unless a cell names the sign-off run. ",
+         (Each(("`{name}` is {status} in the sign-off run (worst {worst:{unit}.3}).",
+                "`{name}` is {status} in the sign-off run, which did not measure it ({text})."),
+               "rows", ("model_low", "model_high"), joint=" "), "")],
+        "### Centre frequency",
+        Table("model", [*BAND_CORNER, ("model f0", "{f0_model_hz:Hz}"), ("transistor f0", "{f0_transistor_hz:Hz}"),
+                        ("error", "{f0_err_pct:%.3}"), ("limit", ("{row[limit]}", "none")),
+                        ("model Q", "{q_model:.3}")]),
+        "### Distortion, noise and dynamic range",
+        Table("model", [*BAND_CORNER,
+                        ("model THD", "{thd_at_amp[thd_pct]:%.3} at {thd_at_amp[out_vpp]:.3} Vpp"),
+                        ("transistor THD",
+                         ("{thd[transistor_thd_pct]:%.3} at {thd[transistor_out_vpp]:.3} Vpp (record)",
+                          "{signoff_thd:%} ({signoff_view}, sign-off thd_{band})")),
+                        ("model noise", "{noise[model_uvrms]:uVrms}"),
+                        ("transistor noise", "{noise[transistor_uvrms]:uVrms}"),
+                        ("1% THD amplitude", ("{dynamic_range[amp_1pct_vpp]:Vpp.3}",
+                                              "beyond the curve (above {curve_top:.3} Vpp)")),
+                        ("model dynamic range", ("{dynamic_range[dr_db]:dB}", "not reached"))],
+              "The model's THD is its periodic solution at the drive that gives the stated output at its own f0. The dynamic range is the amplitude at 1% THD against the model's integrated noise."),
+        "### Stepped sweeps and jump resonance",
+        Table("model", [*BAND_CORNER, ("output at f0", "{sweep[out_vpp_at_f0]:Vpp.3}"),
+                        ("input drive", "{drive_vpp:Vpp.3}"), ("largest up and down gap", "{sweep[max_gap_db]:dB.3}"),
+                        ("most branches", "{branches}"), ("jump predicted", "{jump}")],
+              ["The model steps a fixed drive upward and then downward from f0/2 to 2 f0, and the describing function gives the output levels that can hold at each step. Jump resonance is predicted where it gives more than one.",
+               (Each(" On transistors, the sign-off sweep bench gives a largest gap of {first[value]:{unit}.3} at {first[where]} ({first[view]}).",
+                     "rows", ("sweep_updown",)), "")]),
+    ],
+    [
+        "## Open items",
+        Table("pending", [("item", "`{key}`"), ("reason", "{reason}")],
+              "The items of signoff/pending below are still open. A key of the form NAME:CHECK:ITEM keeps a run at SIGNOFF OPEN while its item fails. A key without a colon is an item of the project's own, which the sign-off does not judge, so it stays open whatever the verdict.",
+              "signoff/pending is empty, so no row, cell or fault of the specification is open."),
+    ],
+    ["## Plots"] + [block for title, image, caption in PLOT_ROWS for block in (f"![{title}]({image})", caption)],
+]
+
+
+# README results
+
+HEADROOM = ("G2 tail", "G2 pair", "G2 mirror", "buffer tail")
+SUMMARY = [
+    Summary("centre frequency, low band", "f0_low", "spread"),
+    Summary("centre frequency, high band", "f0_high", "spread"),
+    Summary("THD at 0.6 Vpp, low band, settled", "thd_low"),
+    Summary("THD at 0.6 Vpp, high band, settled", "thd_high"),
+    Summary("THD at 0.6 Vpp at 1.62 and 1.98 V, low band", "thd_low_supply"),
+    Summary("THD at 0.6 Vpp at 1.62 and 1.98 V, high band", "thd_high_supply"),
+    Summary("fout's settled mean under 0.6 Vpp, low band, both supplies", "settled_low"),
+    Summary("fout's settled mean under 0.6 Vpp, high band, both supplies", "settled_high"),
+    Summary("output noise, 100 Hz to 10 kHz, low band", "noise_low"),
+    Summary("output noise, 100 Hz to 10 kHz, high band", "noise_high"),
+    Summary("dynamic range, low band", "dr_low dr_low_stretch"),
+    Summary("dynamic range, high band", "dr_high dr_high_stretch"),
+    Summary("filter-node DC at rest, mean ± 3 sigma of {samples} samples", "offset"),
+    Summary("the same at slow_cold and fast_hot", "offset_corners"),
+    Summary("fout's settled mean under 0.6 Vpp, mean ± 3 sigma of {samples} samples", "settled_{band}_mismatch",
+            "each"),
+    Summary("THD at 0.6 Vpp, every one of {samples} mismatch samples", "thd_{band}_mismatch", "each"),
+    Summary("centre frequency, every one of {samples} mismatch samples", "f0_{band}_mismatch", "span"),
+    Summary("band ratio, mean ± 3 sigma of {samples} samples", "band_ratio_mismatch", "span"),
+    Summary("supply current, high band", "supply"),
+    Summary("transient gain at 700 Hz, low band", "function_low"),
+    Summary("transient gain at 3.5 kHz, high band", "function_high"),
+    Summary("phase margin of the G1, G2 and G3 loops", "stability_{band}"),
+    Summary("up and down stepped sweeps at 0.6 Vpp (stretch)", "sweep_updown"),
+    Summary("G2 and buffer headroom at the swing ends, both supplies",
+            "g2_tail_headroom g2_pair_headroom g2_mirror_headroom buffer_headroom", words=HEADROOM),
+    Summary("G1 and G2 transconductance, high band over low band", "g1_range_ratio g2_range_ratio", words=("G1", "G2")),
+    Summary("pseudo-resistor conductance over G3's", "pseudo_res_share"),
+    Summary("G1 and G2 transconductance, high band over low band, from the DC sweeps of the extracted core",
+            "g1_range_ratio_extracted g2_range_ratio_extracted", words=("G1", "G2")),
+    Summary("model THD at f0 and 0.6 Vpp", "model_thd_{band}"),
+    Summary("jump predicted by G2's describing function at 0.6 Vpp (1 = jump)", "model_jump_{band}"),
+    Summary("trimmed centre frequency, low band, against 700 Hz at 27 C and 1.8 V", "trim_low"),
+    Summary("trimmed centre frequency, high band, against 3.5 kHz at 27 C and 1.8 V", "trim_high"),
+    Summary("centre frequency with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V, low band", "trim_held_low"),
+    Summary("centre frequency with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V, high band",
+            "trim_held_high"),
+    Summary("trimmed centre frequency against the target, every one of {samples} mismatch samples",
+            "trim_{band}_mismatch", "each"),
+    Summary("centre frequency with the trimmed code held, every one of {samples} mismatch samples",
+            "trim_held_{band}_mismatch", "each"),
+    Summary("f0 at code 0 over f0 at code 16", "trim_bottom_{band}"),
+    Summary("f0 at code 31 over f0 at code 16", "trim_top_{band}"),
+    Summary("smallest rise of f0 from one code to the next, across the carries", "trim_rising_{band}"),
+    Summary("largest rise of f0 from one code to the next, across the carries", "trim_step_{band}"),
+    Summary("output noise at code 0, both supplies", "noise_{band}_code0"),
+    Summary("dynamic range at code 0, both supplies", "dr_{band}_code0"),
+    Summary("THD at 0.6 Vpp at code 0, high band, both supplies", "thd_high_code0"),
+    Summary("pseudo-resistor conductance over G3's at code 0, both supplies", "pseudo_res_share_code0"),
+    Summary("THD at 0.6 Vpp at code 31 and 1.62 V", "thd_{band}_code31"),
+    Summary("G2 and buffer headroom at code 31 and 1.62 V", "g2_tail_headroom_code31 g2_pair_headroom_code31 "
+            "g2_mirror_headroom_code31 buffer_headroom_code31", words=HEADROOM),
+    Summary("supply current at code 31, high band", "supply_code31"),
+    Summary("supply current, low band", "supply_low"),
+    Summary("G3 pair headroom, fout at 0.3 V, both supplies", "g3_pair_headroom"),
+    Summary("transient gain with range and code switched together, each band at the other end code",
+            "function_{band}_codes", words=("700 Hz", "3.5 kHz")),
+    Summary("model centre frequency against transistors", "model_{band}", "model"),
+    Summary("core area", "area", run="core"),
+]
+README_RESULTS = [
+    "This table is generated by `{command}` (`{module}`) from the same values as {out}, which gives every figure at each corner. Its figures are from `signoff run {config}` of {channel_date:%Y-%m-%d} and `signoff run {core_config}` of {core_date:%Y-%m-%d}, at the corners {corner_words:words}, and from the model records in {model_folder}. \"Extracted layout\" means the extractions of the drawn core, bank and buffer joined by the macro's wiring between them, and \"extracted core\" the drawn core's extraction with the schematic buffer and bank. \"Schematic\" means a bench that builds blocks from their subcircuits. The table gives the worst value over the corners, and over the supply ends, trim codes and bands where the row says so.",
+    Table("summary", [("row", "{label}"), ("limit", "{limit}"), ("worst", "{worst}"), ("where", "{where}"),
+                      ("source", "{source}")]),
+    ("The channel sign-off run ended in SIGNOFF {open_verdict}. The items in `signoff/pending` are still open, and the channel is not signed off until a run ends in SIGNOFF PASS.",
+     "The channel sign-off run ended in SIGNOFF PASS."),
+]
 
 # Command line
 
@@ -1509,24 +1470,27 @@ def build(arguments):
     models = load_models(arguments.model, [corner["name"] for corner in channel["corners"]])
     print(f"datasheet: read {len(models)} model records from {arguments.model}")
     trim = load_trim(arguments.trim, channel)
-    records = [record for name in ("codes", "mismatch", "switching") for record in trim[name].values()]
-    records.append(trim["supply"])
-    found = sum(record is not None for record in records)
-    print(f"datasheet: read {found} trim records from {arguments.trim}, {len(records) - found} not recorded")
+    found = sum(record is not None for record in trim["trim_records"])
+    print(f"datasheet: read {found} trim records from {arguments.trim}, {len(trim['trim_records']) - found} "
+          f"not recorded")
     pending = load_pending(arguments.pending)
     readme_text = read_text(arguments.readme, "README")
 
-    # Link the plots beside the datasheet, and refuse to link one that is not there
+    # Refuse to link a plot that is not beside the datasheet
     out = Path(arguments.out)
-    links = {}
     for name in PLOTS:
         plot = out.parent / name
         if not plot.is_file():
             raise DatasheetError(f"plot {plot} is missing; run its generator in doc/ first")
-        links[name] = name
 
-    text = datasheet(channel, core, models, arguments.model, trim, pending, readme_text, links)
-    readme = rewrite_readme(readme_text, readme_block(channel, core, models, arguments.model, out), arguments.readme)
+    context = {"command": COMMAND, "module": MODULE, "records": RECORDS_COMMAND, "out": out,
+               "model_folder": arguments.model, "pending": [{"key": key, "reason": reason} for key, reason in pending],
+               **readme_tables(readme_text), **run_facts(channel, core), **trim}
+    context |= model_facts(channel, models, context["rows"])
+    context["summary"] = [summary_line(summary, context["runs"], models) for summary in SUMMARY]
+    text = render([block for section in SECTIONS for block in section], context) + "\n"
+    block = f"{README_BEGIN}\n{render(README_RESULTS, context)}\n{README_END}"
+    readme = rewrite_readme(readme_text, block, arguments.readme)
     out.write_text(text)
     print(f"datasheet: wrote {out}")
     Path(arguments.readme).write_text(readme)
