@@ -1,7 +1,9 @@
 * ac_high: channel response, high range
 .include benches/channel.spice
 .param logic_drop=0
-.param range_v={vdd-logic_drop} trim=16 ibias=20n
+.param range_v={vdd-logic_drop} trim=16 ibias=20n gmin=1e-12
+* the simulator's shunt across every junction, lowered where G3's tails carry a few pA
+.csparam gmin_value={gmin}
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -34,6 +36,7 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1
+option gmin=$&gmin_value
 save v(in) v(out)
 ac dec 200 10 100k
 write ac_high.raw v(in) v(out)

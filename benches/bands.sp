@@ -1,6 +1,8 @@
 * bands: channel response in both ranges, for the band ratio
 .include benches/channel.spice
-.param range_v=0 trim=16 ibias=20n
+.param range_v=0 trim=16 ibias=20n gmin=1e-12
+* the simulator's shunt across every junction, lowered where G3's tails carry a few pA
+.csparam gmin_value={gmin}
 .csparam supply={vdd}
 
 * supplies and reference
@@ -34,6 +36,7 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1
+option gmin=$&gmin_value
 save v(in) v(out)
 let value = supply
 set supply = "$&value"

@@ -1,6 +1,8 @@
 * loop_low: loop gain of G1, G2 and G3 by double injection, low range
 .include benches/channel.spice
-.param range_v=0 trim=16 ibias=20n
+.param range_v=0 trim=16 ibias=20n gmin=1e-12
+* the simulator's shunt across every junction, lowered where G3's tails carry a few pA
+.csparam gmin_value={gmin}
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
@@ -65,6 +67,7 @@ xload3 out3 next3 vref ibl3 range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1
+option gmin=$&gmin_value
 save v(va1) v(g1) i(vp1) v(fo2) v(g2) i(vp2) v(vb3) v(g3) i(vp3)
 
 * voltage injection

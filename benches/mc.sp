@@ -1,6 +1,8 @@
 * mc: filter-node DC against the reference, low range, one mismatch sample
 .include benches/channel.spice
-.param trim=16 ibias=20n
+.param trim=16 ibias=20n gmin=1e-12
+* the simulator's shunt across every junction, lowered where G3's tails carry a few pA
+.csparam gmin_value={gmin}
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -33,6 +35,7 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1
+option gmin=$&gmin_value
 op
 let offset_mv = (v(xdut.fout) - v(vref))*1000
 print offset_mv

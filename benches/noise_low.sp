@@ -1,6 +1,8 @@
 * noise_low: integrated output noise, low range
 .include benches/channel.spice
-.param range_v=0 trim=16 ibias=20n wide=0
+.param range_v=0 trim=16 ibias=20n gmin=1e-12 wide=0
+* the simulator's shunt across every junction, lowered where G3's tails carry a few pA
+.csparam gmin_value={gmin}
 * wide=1 integrates from 20 Hz to 20 kHz, or to twice the upper -3 dB edge where that is higher,
 * so a channel tuned to either end counts its whole passband
 .csparam wide={wide}
@@ -36,6 +38,7 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1
+option gmin=$&gmin_value
 
 * spectrum, then the per-device totals
 set nstart = 100

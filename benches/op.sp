@@ -3,7 +3,9 @@
 .include cells/ota_g1.spice
 .include cells/ota_g2.spice
 .include cells/ota_g3.spice
-.param range_v={vdd} trim=16 ibias=20n
+.param range_v={vdd} trim=16 ibias=20n gmin=1e-12
+* the simulator's shunt across every junction, lowered where G3's tails carry a few pA
+.csparam gmin_value={gmin}
 .csparam range_level={range_v}
 .csparam supply={vdd}
 
@@ -52,6 +54,7 @@ eo3 o3 0 vq 0 1
 
 .control
 set num_threads=1
+option gmin=$&gmin_value
 op
 
 * margin is |vds| - |vdsat| of each device, in mV

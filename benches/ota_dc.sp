@@ -1,7 +1,9 @@
 * ota_dc: transconductance of G1 and G2 at their operating points, both ranges
 .include cells/ota_g1.spice
 .include cells/ota_g2.spice
-.param trim=16 ibias=20n
+.param trim=16 ibias=20n gmin=1e-12
+* the simulator's shunt across every junction, lowered where G3's tails carry a few pA
+.csparam gmin_value={gmin}
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
@@ -44,6 +46,7 @@ vo2h o2h 0 0.6
 
 .control
 set num_threads=1
+option gmin=$&gmin_value
 
 * G1 at the output level where its current crosses zero
 dc vsweep 0.6 0.8 1m

@@ -1,6 +1,8 @@
 * powerup: supply ramp from 0 V, low range (high=1: high range), no tone
 .include benches/channel.spice
-.param trim=16 ibias=20n window=1 high=0
+.param trim=16 ibias=20n gmin=1e-12 window=1 high=0
+* the simulator's shunt across every junction, lowered where G3's tails carry a few pA
+.csparam gmin_value={gmin}
 * window is the simulated time in seconds at 20 nA; time scales as 1/ibias, because every
 * time constant of G3's loop does
 .csparam tstop={window*20n/ibias}
@@ -36,6 +38,7 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vdd 0 channel
 
 .control
 set num_threads=1
+option gmin=$&gmin_value
 save v(xdut.fout) v(out) v(xdut.va) v(xdut.vb) v(vref)
 let tmax = tstop*10e-6
 let tstep = tstop*1e-3

@@ -2,7 +2,9 @@
 .include cells/pseudo_res.spice
 .include cells/ota_g1.spice
 .include cells/ota_g3.spice
-.param trim=16 ibias=20n
+.param trim=16 ibias=20n gmin=1e-12
+* the simulator's shunt across every junction, lowered where G3's tails carry a few pA
+.csparam gmin_value={gmin}
 
 * supplies, reference and bias
 vdd vdd 0 {vdd}
@@ -35,6 +37,7 @@ vo3 o3 vq 0
 
 .control
 set num_threads=1
+option gmin=$&gmin_value
 dc vmid -25m 25m 25m
 let pres_ps = (i(vmid)[0] - i(vmid)[2])/50m*1e12
 let leak = -i(vmid)[1]*1e12

@@ -1,6 +1,8 @@
 * sweep: stepped-frequency sweep up then down at 0.6 Vpp, high range
 .include benches/channel.spice
-.param range_v={vdd} fc=3400 amp=0.5 trim=16 ibias=20n
+.param range_v={vdd} fc=3400 amp=0.5 trim=16 ibias=20n gmin=1e-12
+* the simulator's shunt across every junction, lowered where G3's tails carry a few pA
+.csparam gmin_value={gmin}
 .options reltol=1e-4 klu
 
 * supplies and reference
@@ -45,6 +47,7 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1
+option gmin=$&gmin_value
 save v(in) v(out) v(fr)
 
 * size the drive for 0.6 Vpp at the centre frequency
@@ -61,6 +64,7 @@ set drive = "$&drive"
 alterparam fc = $centre
 alterparam amp = $drive
 reset
+option gmin=$&gmin_value
 
 * Run 1/fc past the last step, because fc and tstop pass through six-digit strings
 let tstop = 281/$centre

@@ -1,6 +1,8 @@
 * thd_low: distortion at the centre frequency and 0.6 Vpp, low range, settled
 .include benches/channel.spice
-.param range_v=0 amp=0.1 fsig=700 trim=16 ibias=20n
+.param range_v=0 amp=0.1 fsig=700 trim=16 ibias=20n gmin=1e-12
+* the simulator's shunt across every junction, lowered where G3's tails carry a few pA
+.csparam gmin_value={gmin}
 .options reltol=1e-4 klu
 * the sweep and G3's settling follow the master current: f0 and G3's rate rise with it
 .csparam fscale={ibias/20n}
@@ -36,6 +38,7 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1
+option gmin=$&gmin_value
 save v(in) v(out) v(xdut.fout)
 
 * find the centre frequency
@@ -83,6 +86,7 @@ while $count < 9
   alterparam fsig = $centre
   alterparam amp = $drive
   reset
+  option gmin=$&gmin_value
   tran $tmax $tstop 0 $tmax
   meas tran top max v(out) from=$tstart to=$tstop
   meas tran bottom min v(out) from=$tstart to=$tstop

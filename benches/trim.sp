@@ -1,7 +1,9 @@
 * trim: code of each band at 27 C and 1.8 V, then f0 with that code held over temperature and supply
 .include benches/channel.spice
 .options klu
-.param trim=16 logic_drop=0 ibias=20n target_low=700 target_high=3500 bands=2
+.param trim=16 logic_drop=0 ibias=20n gmin=1e-12 target_low=700 target_high=3500 bands=2
+* the simulator's shunt across every junction, lowered where G3's tails carry a few pA
+.csparam gmin_value={gmin}
 * bands: 0 trims the low range alone, 1 the high range alone, 2 both
 .csparam drop={logic_drop}
 .csparam target_low={target_low}
@@ -39,6 +41,7 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1
+option gmin=$&gmin_value
 save v(in) v(out)
 
 * Steps of each band: 0 measures code 16 at the trim condition, 1 to 3 the code that the

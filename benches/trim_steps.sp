@@ -1,7 +1,9 @@
 * trim_steps: f0 against the trim code in both bands, across the carries or at every code
 .include benches/channel.spice
 .options klu
-.param trim=16 every=0 ibias=20n
+.param trim=16 every=0 ibias=20n gmin=1e-12
+* the simulator's shunt across every junction, lowered where G3's tails carry a few pA
+.csparam gmin_value={gmin}
 
 * supplies and reference
 vdd vdd 0 {vdd}
@@ -37,6 +39,7 @@ xload out out2 vref ibiasl range trim4 trim3 trim2 trim1 trim0 vddl 0 channel
 
 .control
 set num_threads=1
+option gmin=$&gmin_value
 save v(in) v(out) v(every) v(vdd)
 op
 let value = v(vdd)
