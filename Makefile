@@ -186,10 +186,10 @@ settled-mismatch: tools venv extracted
 	  status=$$?; tail -n 20 build/settled/fast_hot_low_supply.log; exit $$status
 
 # the filter-node offset over the 30 mismatch samples at the bottom tuning point, recorded, not run in CI
-TUNE_BOTTOM := 2.37e-9
+TUNE_BOTTOM := --at ibias=2.4e-9 --at gmin=1e-13
 tune-records: tools venv extracted
 	mkdir -p build/tune-records
-	signoff sim $(CONFIG) mc --corner tt --samples 30 --at ibias=$(TUNE_BOTTOM) -j $(JOBS) \
+	signoff sim $(CONFIG) mc --corner tt --samples 30 $(TUNE_BOTTOM) -j $(JOBS) \
 	  --out build/tune-records/offset_bottom > build/tune-records/offset_bottom.log 2>&1; \
 	  status=$$?; grep '^row offset' build/tune-records/offset_bottom.log; exit $$status
 

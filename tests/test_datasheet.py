@@ -539,13 +539,13 @@ def test_section_from_rows(project, monkeypatch, capsys):
             datasheet.Figure("`{name}` at {condition}", "settled_low", at=datasheet.EVERY_POINT),
             datasheet.Figure("supply current, {condition}", "supply", run="{trim_folder}/supply",
                              at="range_v=1.8 trim=31.0")]
-    section = ["## Tuning the channel", "The rows below are read from the sign-off run and the supply record.",
+    section = ["## Rows from a record", "The rows below are read from the sign-off run and the supply record.",
                datasheet.Table(rows, datasheet.ROW_COLUMNS)]
     monkeypatch.setattr(datasheet, "SECTIONS", datasheet.SECTIONS + [section])
 
     print("adding a section of rows from the sign-off run and from a record")
     assert datasheet.main(arguments) == 0
-    tuning = (root / "doc" / "datasheet.md").read_text().split("## Tuning the channel")[1]
+    tuning = (root / "doc" / "datasheet.md").read_text().split("## Rows from a record")[1]
     assert "| row | limit | tt | status | view, bench |" in tuning
     assert "| supply current, high band | at most 4 uA | 3.13 uA | met | extracted core, supply |" in tuning
     assert "| `settled_low` at 1.62 V | ±20 mV | 1.814 mV | met | extracted core, thd_low |" in tuning

@@ -37,7 +37,9 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 
 # Range pin level above which a where reads as the high band, and the order of condition words
 RANGE_HIGH_V = 0.9
-CONDITION_ORDER = ("range_v", "trim", "trim_low", "trim_high", "vdd", "temp")
+CONDITION_ORDER = ("ibias", "range_v", "high", "bands", "target_low", "target_high", "trim", "trim_low", "trim_high",
+                   "wide", "vdd", "temp", "gmin")
+TUNING_PREFIX = "tune_"
 
 WHERE = re.compile(r"^(?P<corner>[A-Za-z0-9_]+)"
                    r"(?:, (?P<statistic>\S+) of (?P<count>\d+) samples"
@@ -774,6 +776,18 @@ def condition_word(key, level):
         return f"low-band code {number(value)}"
     if key == "trim_high":
         return f"high-band code {number(value)}"
+    if key == "ibias":
+        return f"{number(value * 1e9, 3)} nA master"
+    if key == "gmin":
+        return f"gmin {number(value * 1e15, 3)} fS"
+    if key == "wide":
+        return "noise from 20 Hz" if value else "noise from 100 Hz"
+    if key == "high":
+        return "high band" if value else "low band"
+    if key in ("target_low", "target_high"):
+        return f"trimmed to {number(value)} Hz"
+    if key == "bands":
+        return {0: "low band trimmed", 1: "high band trimmed"}.get(value, "both bands trimmed")
     return f"{key}={level}"
 
 
@@ -1061,7 +1075,9 @@ def run_facts(channel, core):
     results = channel["results"]
     rows = {result.row.name: row_line(result, corners) for result in results}
     plain = [result for result in results if not result.row.samples and not result.row.at]
-    conditioned = [result for result in results if result.row.at and not result.row.samples]
+    conditioned = [result for result in results if result.row.at and not result.row.samples
+                   and not result.row.name.startswith(TUNING_PREFIX)]
+    tuning = [result for result in results if result.row.name.startswith(TUNING_PREFIX)]
 
     # Give the core area as a figure at no corner
     area = Value(row=core["row"].name, where="", corner="", at="", sample=None, statistic="", count=0,
@@ -1093,6 +1109,8 @@ def run_facts(channel, core):
         "unmeasured": [rows[result.row.name] for result in results if not result.values],
         "conditioned": [row_line(result, corners, point) for result in conditioned for point in row_points(result)],
         "conditioned_held": held(conditioned, corners),
+        "tuning": [row_line(result, corners, point) for result in tuning for point in row_points(result)],
+        "tuning_held": held(tuning, corners),
         "sampled": [sample_line(result, corners, corner) for result in results if result.row.samples
                     for corner in corners if corner in result.row.corners],
         "faults": [{"name": item["name"], "result": "caught" if item["status"] == "pass" else item["status"],
@@ -1345,6 +1363,14 @@ SECTIONS = [
                ([" The runs are ", Each("{corner} from {folder} ({date:%Y-%m-%d}, {views: and })", "switch_records"),
                  "."], ""),
                missing_text("func record", "switch_missing")]),
+    ],
+    [
+        "## Tuning the channel",
+        "The poles follow the G1 and G2 tail currents, so the master current into ibias tunes the centre frequency in both bands, while the trim, the band ratio and the attenuation stay as they are. `make tune F0=...` solves for the band and master current that centre a target frequency at tt, and the README's Tuning the channel section gives f0 against the master current from a recorded sweep.",
+        Table("tuning", CONDITION_COLUMNS,
+              "The rows below are judged at the two ends of the tuning span in the channel sign-off run ({channel_run}, {channel_date:%Y-%m-%d}): the bottom, the low band at the master current that puts f0 at 100 Hz at tt, and the top, the high band at the master current that puts f0 at 10 kHz. The condition column gives the master current and the other settings of each row's runs.",
+              "No tuning row is in the configuration."),
+        ["Rows held at fewer corners:\n\n", Each(HELD, "tuning_held", joint="\n")],
     ],
     [
         "## Model",
