@@ -20,7 +20,7 @@ IBIAS ?= 20n
 TYP_AT = --at ibias=$(IBIAS) --at trim=16 --at vdd=1.8
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test typ noise mc check gds extracted core-extracted lef macro-wiring wiring wiring-check wiring-compare signoff-runs layout crossings trim-records settled-mismatch model model-records datasheet clean tools range tune-records
+.PHONY: all venv test typ noise mc check gds extracted core-extracted lef macro-wiring wiring wiring-check wiring-compare signoff-runs layout crossings trim-records settled-mismatch model model-records datasheet clean tools range tune-records g3-balance
 
 all: check
 
@@ -184,6 +184,15 @@ settled-mismatch: tools venv extracted
 	signoff sim $(CONFIG) thd_low thd_high --corner fast_hot --at vdd=1.62 --samples 20 -j $(JOBS) \
 	  --out build/settled/fast_hot_low_supply > build/settled/fast_hot_low_supply.log 2>&1; \
 	  status=$$?; tail -n 20 build/settled/fast_hot_low_supply.log; exit $$status
+
+# G3's saturated source and sink currents at fout's swing ends, against the master current and gmin, recorded
+g3-balance: tools venv extracted
+	mkdir -p build/g3-balance
+	for corner in $(SIGNOFF_CORNERS); do \
+	  signoff sim $(CONFIG) g3_balance --corner $$corner --samples 0 --at ibias=2.4e-9,20e-9,73e-9 --at range_v=0,1.8 \
+	    --at gmin=1e-12,1e-13 -j $(JOBS) --out build/g3-balance/$$corner > build/g3-balance/$$corner.log 2>&1 || exit 1; \
+	  grep '^g3_balance' build/g3-balance/$$corner.log; \
+	done
 
 # the filter-node offset over the 30 mismatch samples at the bottom tuning point, recorded, not run in CI
 TUNE_BOTTOM := --at ibias=2.4e-9 --at gmin=1e-13
