@@ -239,7 +239,7 @@ The as-built review of the trim read cells/bias.spice, the trim deck, doc/trim.r
 Fifth review, of the plan for the macro and for tuning
 ------------------------------------------------------
 
-A reviewer read the plan for the channel as a macro with its LEF and for tuning by the master current. Items 25 to 27 are answered by the macro as built. Items 28 to 30 belong to tuning by the master current, which is not built yet and stands in signoff/pending.
+A reviewer read the plan for the channel as a macro with its LEF and for tuning by the master current. Items 25 to 27 are answered by the macro as built, and items 28 to 30 by tuning by the master current as built (doc/tuning.rst).
 
 .. list-table::
    :header-rows: 1
@@ -268,18 +268,20 @@ A reviewer read the plan for the channel as a macro with its LEF and for tuning 
    * - 28
      - At the top tuning point (74 nA, 1.62 V) the buffer tail and G3 pair margins go negative because they run on the untrimmed master.
      - serious
-     - Planned with tuning by the master current.
-     - Not built yet; signoff/pending lists tuning.
+     - TOP_HEADROOM_FIX
+     - Rows tune_top_g2_tail_headroom, tune_top_g2_pair_headroom, tune_top_g2_mirror_headroom, tune_top_g3_pair_headroom and tune_top_buffer_headroom (``op`` at 73 nA and 1.62 V at every corner), and tune_top_thd, tune_top_settled with their supply end at slow_cold and 1.98 V.
    * - 29
      - A single power law for f0 against the master current misses the bottom tuning point by 22%.
      - serious
-     - Planned: ``make tune`` solves by ac runs at tt.
-     - Not built yet; signoff/pending lists tuning.
+     - ``make tune`` solves for the master current by ac runs at tt, and the README gives f0 against the master current from ``make tuning-sweep`` with a fit per band checked against every swept point.
+     - ``make tune F0=100``, ``1250`` and ``10000``, each followed by its own ac run at the solved setting (README, Tuning the channel).
    * - 30
      - Tuning rows at every corner and supply end would add about ten minutes to CI.
      - serious
-     - Planned: supply ends at the worst corner only, the long runs as recorded make targets.
-     - Not built yet; signoff/pending lists tuning.
+     - THD and the settled mean at the three corners and one added supply end at the worst corner; the trim deck at the points at tt only; the offset over mismatch at the bottom in ``make tune-records``. Each analysis finds its own operating point instead of repeating an ``op`` ahead of it, and the thd search aims its first drive so that most searches accept their first short run.
+     - CI time printed by .ci/run and each configuration's time printed by ``make check``.
 
 The review's minor points on the macro are answered as follows. ``layout/wiring.py`` reads the macro's netlist, where g1out, g2out and g3out are joined to va, fout and vb, and takes each block's own extracted capacitance off the macro's total on every net once, so fout's 386 fF inside the core is not counted twice (tests/test_layout_netlist.py checks a short join and a block larger than the macro).
 
+
+The minor points on tuning are answered as follows. The tuning noise rows integrate from 20 Hz to 20 kHz, or to twice the upper −3 dB edge where that is higher, which at the top point's tt run was 36.3 kHz. ``benches/model.py`` and the loop decks take the master current as the other benches do. Their bank's wire loads are still the estimates of 30 to 60 fF on the bias lines, where the macro's extraction gives 18 to 72 fF (benches/channel.spice), so the macro's wiring has not reached them.
