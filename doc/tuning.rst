@@ -85,7 +85,7 @@ The ``op`` bench took the smaller pair margin of G2's two slices. In the low ran
 Distortion at the bottom and 1.62 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 2.37 nA, fast_hot and 1.62 V, THD at 0.6 Vpp was 1.09% (``thd_low``, gmin 0.1 pS), and 0.57% at fast_hot's own 1.98 V. The ``op`` bench at 2.4 nA, fast_hot and 1.62 V gives G2's output-side pair 63.8 mV of margin at fout 0.9 V, against 139.9 mV at 20 nA in the high range. va stays about 0.1 V above vref at any current, while the pair's VSG falls with its current, so the pair's source, and with it the margin, falls towards the bottom. The row stays in signoff/pending.
+At 2.37 nA, fast_hot and 1.62 V, THD at 0.6 Vpp was 1.09% (``thd_low``, gmin 0.1 pS), and 0.57% at fast_hot's own 1.98 V. At 2.4 nA it was 0.84% at 1.70 V (gmin 0.1 pS) and 1.56% at 1.62 V with gmin 1 pS. The ``op`` bench at 2.4 nA, fast_hot and 1.62 V gives G2's output-side pair 63.8 mV of margin at fout 0.9 V, against 139.9 mV at 20 nA in the high range. va stays about 0.1 V above vref at any current, while the pair's VSG falls with its current, so the pair's source, and with it the margin, falls towards the bottom. The row stays in signoff/pending.
 
 Simulation time
 ~~~~~~~~~~~~~~~
