@@ -18,7 +18,7 @@ TRIM_RUNS := build/trim
 RANGE ?= low
 JOBS ?= $(shell nproc)
 
-.PHONY: all venv test typ noise mc check gds extracted core-extracted lef macro-wiring wiring wiring-check wiring-compare signoff-runs layout crossings trim-records settled-mismatch model model-records datasheet clean tools range
+.PHONY: all venv test typ noise mc check gds extracted core-extracted lef macro-wiring wiring wiring-check wiring-compare signoff-runs layout crossings trim-records settled-mismatch model model-records datasheet tune tuning-sweep bank-settings bank clean tools range
 
 all: check
 
@@ -197,6 +197,28 @@ model-records: tools venv $(REDUCED)
 	for corner in tt slow_cold fast_hot; do \
 	  $(PYTHON) -m bandpass.report --simulate-missing --corner $$corner --sweep up,down --records build/model || exit 1; \
 	done
+
+# master current and band for a target centre frequency at tt, solved by simulation
+F0 ?=
+
+tune: tools venv $(REDUCED)
+	@test -n "$(F0)" || { echo "error: give the target centre frequency, for example make tune F0=1250"; exit 2; }
+	$(PYTHON) -m bandpass.tune --f0 $(F0)
+
+# f0 against the master current in both bands at the sign-off corners, and its plot
+tuning-sweep: tools venv $(REDUCED)
+	$(PYTHON) -m bandpass.tuning --out doc/tuning_sweep.csv --runs build/tuning
+	$(PYTHON) doc/plot_tuning.py doc/tuning_sweep.csv
+
+# the sixteen channel settings of the bank, 100 Hz to 10 kHz, from the tuning solver
+bank-settings: tools venv $(REDUCED)
+	$(PYTHON) -m bandpass.bank settings --out doc/bank_settings.csv --runs build/bank/tune
+
+# the bank from its settings at tt; runs/bank.toml holds its bench outside the sign-off
+bank: tools venv $(REDUCED)
+	$(PYTHON) -m bandpass.bank deck --settings doc/bank_settings.csv --out build/bank/bank.sp
+	signoff sim runs/bank.toml bank --corner tt --samples 0 -j 1 --out build/bank/run
+	$(PYTHON) doc/plot_bank.py --run build/bank/run/spec/bank/tt --settings doc/bank_settings.csv
 
 # sign-off runs for the datasheet, made where there are none
 build/signoff/core/report.json:

@@ -160,6 +160,79 @@ The supply current depends on the code, because the G1 and G2 tails follow it.
 
 These are mean supply currents at tt from the `supply` bench in `make trim-records` of 2026-12-22 on the extracted layout, the 20 nA master current included. At ff and 70 C the high band draws 4.1 uA at code 31 (`make crossings`), above the 4 uA that the specification sets at typical, but a die of that corner is trimmed to code 11 in the high band and then draws 3.13 uA (`signoff sim signoff/channel.toml supply --corner fast_hot --at trim=11`).
 
+## Tuning by the master current
+
+The poles follow the G1 and G2 tail currents, so the master current on `ibias` tunes f0 in both bands, with the trim code, the band ratio and the attenuation unchanged. From 2.35 to 74 nA (PTAT, the value at 27 C) the low band covers 99 Hz to 2.08 kHz and the high band 493 Hz to 10.1 kHz at tt and code 16, so the two bands together reach every centre frequency from 100 Hz to 10 kHz. Outside that current range the channel is not supported. f0 rises with the master current at a local exponent of about 0.9 below 20 nA and 0.84 above it, so no single power law holds.
+
+| ibias | low band, tt | slow_cold | fast_hot | high band, tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| 2.35 nA | 99.1 Hz | 85.9 Hz | 115.9 Hz | 493.5 Hz | 427.1 Hz | 576.7 Hz |
+| 3.847 nA | 154.8 Hz | 134.8 Hz | 180.1 Hz | 769.2 Hz | 669.2 Hz | 895.1 Hz |
+| 6.297 nA | 242.6 Hz | 212.3 Hz | 280.9 Hz | 1201 Hz | 1050 Hz | 1391 Hz |
+| 10.31 nA | 379.9 Hz | 333.6 Hz | 437.9 Hz | 1873 Hz | 1644 Hz | 2159 Hz |
+| 16.87 nA | 591.3 Hz | 520.7 Hz | 678.8 Hz | 2904 Hz | 2556 Hz | 3332 Hz |
+| 27.62 nA | 911.7 Hz | 804.4 Hz | 1043 Hz | 4462 Hz | 3934 Hz | 5104 Hz |
+| 45.21 nA | 1387 Hz | 1225 Hz | 1583 Hz | 6767 Hz | 5972 Hz | 7727 Hz |
+| 74 nA | 2077 Hz | 1835 Hz | 2369 Hz | 10115 Hz | 8921 Hz | 11544 Hz |
+
+These figures come from `make tuning-sweep` of 2026-12-23 (the `ac_low` and `ac_high` benches on the extracted layout, code 16), which writes doc/tuning_sweep.csv and doc/tuning.png. A power law with one exponent below 20 nA and another above it, joined at 20 nA, lies within 0.64% of every point at tt:
+
+| band | f0 at 20 nA | exponent below 20 nA | exponent above 20 nA |
+|---|---|---|---|
+| low | 693.4 Hz | 0.909 | 0.842 |
+| high | 3401 Hz | 0.901 | 0.836 |
+
+With the master current held, f0 spreads over the corners by −11.8% to +14.1% at 74 nA and by −13.5% to +17.0% at 2.35 nA, so the spread widens towards the lower currents. A channel tuned by the master current therefore still needs its trim code, or a master current set for each die.
+
+### Finding the master current for a target
+
+`make tune F0=1250` gives the band, the master current and the trim code that centre the channel on the target at tt, and f0 with that setting at tt, slow_cold and fast_hot. It solves by simulation: starting from f0 at 20 nA and the exponents above, it runs the ac bench of each band and steps along the secant of log f0 against log ibias until f0 is within 0.5% of the target. The code stays at 16 unless no band reaches the target with it. A target outside 100 Hz to 10 kHz, or one that needs a master current outside 2.35 to 74 nA in every band at every code, stops the command with an error. The runs are kept in build/tune/.
+
+From about 500 Hz to 2 kHz both bands reach the target, and the band is chosen by this rule: the one that draws the lower supply current at tt, provided that its dynamic range (the noise bench with `wide=1`) holds 60 dB. Where only one band holds 60 dB, that band is chosen, and where neither does, the one with the higher dynamic range. The command prints the figures that decided. At each target in the table below the high band is chosen, because it reaches the same f0 with about a sixth of the master current:
+
+| target | low band | high band |
+|---|---|---|
+| 631 Hz | 18.18 nA, 0.664 uA, 61.39 dB | 3.089 nA, 0.489 uA, 62.18 dB |
+| 857.7 Hz | 25.73 nA, 0.933 uA, 60.98 dB | 4.339 nA, 0.680 uA, 61.86 dB |
+| 1166 Hz | 36.79 nA, 1.323 uA, 60.61 dB | 6.093 nA, 0.948 uA, 61.58 dB |
+| 1250 Hz | 39.95 nA, 1.434 uA, 60.53 dB | 6.58 nA, 1.022 uA, 61.52 dB |
+| 1585 Hz | 53.12 nA, 1.891 uA, 60.28 dB | 8.561 nA, 1.322 uA, 61.34 dB |
+
+Each cell gives the master current, the supply current and the dynamic range at tt, from `make tune` and `make bank-settings` of 2026-12-23.
+
+| target | band | ibias | trim | f0 at tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|
+| 100 Hz | low | 2.375 nA | 16 | 100.0 Hz | 86.7 Hz | 117.0 Hz |
+| 1250 Hz | high | 6.58 nA | 16 | 1249.9 Hz | 1092.7 Hz | 1446.8 Hz |
+| 10 kHz | high | 72.96 nA | 16 | 10001 Hz | 8821 Hz | 11413 Hz |
+
+A target that one band reaches takes 30 to 50 s, and one in the overlap about 85 s, with three runs at once.
+
+### A bank of channels
+
+Sixteen channels with centres spaced evenly in log f from 100 Hz to 10 kHz share one input. `make bank-settings` runs the tuning rule for the sixteen targets and writes doc/bank_settings.csv. `make bank` writes a deck from that file into build/bank/, with every channel loaded by an identical channel at its own setting and one source behind 10 kOhm, runs it at tt through `signoff sim runs/bank.toml`, plots doc/bank.png and prints each channel's f0 and gain. runs/bank.toml holds the bench outside the sign-off.
+
+| channel | target | band | ibias | f0 in the bank | gain at f0 |
+|---|---|---|---|---|---|
+| 1 | 100 Hz | low | 2.375 nA | 100.0 Hz | −4.07 dB |
+| 2 | 135.9 Hz | low | 3.335 nA | 135.9 Hz | −4.13 dB |
+| 3 | 184.8 Hz | low | 4.675 nA | 184.8 Hz | −4.19 dB |
+| 4 | 251.2 Hz | low | 6.533 nA | 250.9 Hz | −4.24 dB |
+| 5 | 341.5 Hz | low | 9.19 nA | 342.3 Hz | −4.30 dB |
+| 6 | 464.2 Hz | low | 12.93 nA | 466.1 Hz | −4.37 dB |
+| 7 | 631 Hz | high | 3.089 nA | 631.0 Hz | −4.16 dB |
+| 8 | 857.7 Hz | high | 4.339 nA | 857.6 Hz | −4.17 dB |
+| 9 | 1166 Hz | high | 6.093 nA | 1165.9 Hz | −4.19 dB |
+| 10 | 1585 Hz | high | 8.561 nA | 1585.0 Hz | −4.22 dB |
+| 11 | 2154 Hz | high | 12.05 nA | 2154.0 Hz | −4.25 dB |
+| 12 | 2929 Hz | high | 17.1 nA | 2938.8 Hz | −4.31 dB |
+| 13 | 3981 Hz | high | 24.2 nA | 3980.8 Hz | −4.38 dB |
+| 14 | 5412 Hz | high | 34.63 nA | 5411.0 Hz | −4.49 dB |
+| 15 | 7356 Hz | high | 50.01 nA | 7356.8 Hz | −4.64 dB |
+| 16 | 10 kHz | high | 72.96 nA | 10001.1 Hz | −4.82 dB |
+
+Every channel is at code 16. Each f0 is measured on out over in, as in the ac benches, and lies within 0.41% of its target, as it does alone. The sixteen channels load the source through 10 kOhm, so the shared input falls by 0.1 dB at 10 kHz and 1.2 dB at 40 kHz.
+
 ## Getting started
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice, Python 3 with venv, and `signoff`, the project's sign-off command, with the KLayout, Magic and netgen installations that it drives for the layout checks. Only a run that ends in SIGNOFF PASS is signed off. The Makefile builds a Python environment in `.venv` on first use.
@@ -201,6 +274,10 @@ It prints the model's f0 against the channel's, THD at the level, the stepped sw
 | `make model ARGS="..."` | the state-space model from the newest block simulation of the `model` bench (run first where there is none) |
 | `make model-records` | the model's records of both bands at the three sign-off corners, in build/model/ |
 | `make datasheet` | plots, doc/datasheet.md and the Results table above, from the last sign-off runs and the model records |
+| `make tune F0=...` | band, master current and trim code for a centre frequency from 100 Hz to 10 kHz at tt, with f0 at the three corners |
+| `make tuning-sweep` | f0 against the master current in both bands at the three corners, into doc/tuning_sweep.csv and doc/tuning.png; about 1.5 min |
+| `make bank-settings` | the settings of the sixteen-channel bank, into doc/bank_settings.csv; about 5.5 min |
+| `make bank` | the bank at tt from those settings, doc/bank.png and each channel's f0 and gain; about 3 min |
 
 ## Ports
 
@@ -223,10 +300,10 @@ The drawn core adds va and vb as ports, and each OTA output (g1out, g2out, g3out
 | cells/ | one SPICE subcircuit a block, with the reason for each size beside the device |
 | layout/ | the klayout scripts that draw the core, the bank, the buffer and the macro, the LEF writer, the finger merge, the wiring report and the plot |
 | benches/ | plain ngspice decks, one a bench, and their post scripts in benches/post/ |
-| python/bandpass/ | raw-file reader, measurements, the state-space model, its command line and the datasheet generator |
+| python/bandpass/ | raw-file reader, measurements, the state-space model, its command line, the datasheet generator, the tuning solver, the tuning sweep and the bank |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| runs/ | the crossing configuration, outside the sign-off |
+| runs/ | the crossing and bank configurations, outside the sign-off |
 | doc/ | the datasheet (generated), the model, design review table, layout, recorded runs, notes on design failures, and the plot generators |
 
 The reference documents are cited by title: C. D. Salthouse, "Analog Adaptive Nonlinear Filtering and Spectral Analysis for Low-Power Audio Applications" (PhD thesis, MIT, 2006), chapter 2 for the capacitive attenuation filter, chapter 1, section 2A, for the degeneration techniques and chapter 4, section 2A, for the degenerated transconductor. The model follows chapter 3 (Jump Resonance), section 3 for the describing-function graphical method and section 6 for the state-space analysis.
