@@ -236,14 +236,14 @@ def fake_sim(returncode, stdout, commands):
 
 def test_bench_run_matches_each_point(tmp_path, monkeypatch):
     commands = []
-    stdout = ("ac_high tt ibias=2.35e-09 trim=16.0: f0_hz=510.2, gain_db=-4.4\n"
-              "ac_high tt ibias=7.4e-08 trim=16.0: f0_hz=10115.0, gain_db=-4.6\n"
+    stdout = ("ac_high tt gmin=1e-12 ibias=2.35e-09 trim=16.0: f0_hz=510.2, gain_db=-4.4\n"
+              "ac_high tt gmin=1e-12 ibias=7.4e-08 trim=16.0: f0_hz=10115.0, gain_db=-4.6\n"
               "row f0_high, missed: 510.2 Hz (at least 2800, at most 4200) at tt ibias=2.35e-09\n")
     monkeypatch.setattr(benches.subprocess, "run", fake_sim(1, stdout, commands))
     points = [{"ibias": 74e-9, "trim": 16}, {"ibias": 2.35e-9, "trim": 16}]
     found = benches.run("ac_high", "tt", tmp_path / "sweep", points, ("f0_hz", "gain_db"), report=quiet)
     assert [values["f0_hz"] for values in found] == [10115.0, 510.2]
-    assert "--at" in commands[0] and "ibias=7.4e-08,2.35e-09" in commands[0]
+    assert "--at" in commands[0] and "ibias=7.4e-08,2.35e-09" in commands[0] and "gmin=1e-12" in commands[0]
     assert (tmp_path / "sweep.log").is_file()
 
 

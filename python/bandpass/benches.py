@@ -9,6 +9,8 @@ import time
 CONFIG = "signoff/channel.toml"
 PARALLEL_RUNS = 3
 TT_VDD = 1.8
+# the simulator's default gmin, which every deck takes as a parameter
+PINNED = {"gmin": 1e-12}
 
 RESULT = re.compile(r"^(?P<bench>\S+) (?P<corner>\S+)(?P<params>(?: [A-Za-z_]\w*=\S+)*): (?P<rest>.*)$")
 FIGURE = re.compile(r"([A-Za-z_]\w*)=([-+0-9.eE]+|nan|inf)")
@@ -60,6 +62,9 @@ def run(bench, corner, folder, points, figures, config=CONFIG, report=print):
     """
     if not points:
         raise BenchError(f"{bench}: no points to run")
+
+    # Pin gmin too, so that rows which set their own do not add points
+    points = [{**PINNED, **point} for point in points]
     names = sorted(set().union(*points))
     command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(folder)]
     for name in names:
