@@ -66,8 +66,8 @@ if pair_b < pair_a
   let pair_margin_mv = 1000*pair_b
 end
 let mirror_margin_mv = 1000*(abs(@m.xg2l.xn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xg2l.xn2.msky130_fd_pr__nfet_01v8[vdsat]))
-* the drawn buffer's lower tail half, named by layout/reduce.py after its nets
-let buffer_margin_mv = 1000*(abs(@m.xbh.xr_out_vbias_tm.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbh.xr_out_vbias_tm.msky130_fd_pr__pfet_01v8[vdsat]))
+* the drawn buffer's tail units, named by layout/reduce.py after their nets
+let buffer_margin_mv = 1000*(abs(@m.xbh.xr_out_vbias_vdd.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbh.xr_out_vbias_vdd.msky130_fd_pr__pfet_01v8[vdsat]))
 let g3_pair_margin_mv = 1000*(abs(@m.xg3.xp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xg3.xp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let level = v(vq)
 let source_h = v(xg2h.sb)

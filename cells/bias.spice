@@ -131,10 +131,10 @@ XMCg2l vbg2 vtrim g2_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 p
 XMNg2 g2_low vtrim vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=6 m=6 $ 6 unit copies of the trimmed master, 30 nA at code 16
 
 * Mirror into the buffer tail reference
-* The buffer's tail is built as copies of this W=4 unit (m and mult), because a single W=32 device
-* carries about 30% less than eight units.
-XMPbufa buf_mid vbbuf vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one tail unit, W=4 L=40 in two halves
-XMPbufb vbbuf vbbuf buf_mid vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lower half of the unit
+* The buffer's tail is built as copies of this W=4 L=20 unit (m and mult), because a single W=32 device
+* carries about 30% less than eight units. The reference is two units, so each of the 24 tail units
+* carries half of a reference unit's current, 5 nA in the low range and 25 nA in the high range.
+XMPbufa vbbuf vbbuf vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 $ two tail units, so each of the 24 in the tail carries half of one
 XMCbufl vbbuf ibias buf_low vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 $ same current density as XMC0
 XMNbuf_1 buf_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy
 XMNbuf_2 buf_low ibias vss vss sky130_fd_pr__nfet_01v8 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit copy

@@ -22,8 +22,8 @@ XD1 sa vp sm vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=
 XD2 sm vn sb vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 $ matches XD1
 
 * cascoded mirror
-XN3 da da na vss sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ cascode diode, lifts da towards vb
-XN4 out da nb vss sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ holds nb at na, so DIBL can't skew the mirror
+XN3 da da na vss sky130_fd_pr__nfet_01v8_lvt W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ cascode diode, lifts da towards vb; lvt keeps da about 0.1 V lower, so XP1 stays saturated at the fout trough with a 74 nA master
+XN4 out da nb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2 $ holds nb at na, so DIBL can't skew the mirror
 XN1 na na vss vss sky130_fd_pr__nfet_01v8 W=10 L=19.1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ 4.5% shorter than XN2 to cancel the larger tail share that XP1 takes
 XN2 nb na vss vss sky130_fd_pr__nfet_01v8 W=10 L=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2 mult=2 $ 400 um2, its mismatch moves fout about 6 times under a tone
 .ends ota_g3

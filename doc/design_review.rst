@@ -212,7 +212,7 @@ A reviewer who had no part in the design read the landed netlists, benches and d
      - Once each block had its own configuration, the macro's wiring (bias lines, fout to the buffer, ``out``) would be in none, and a missing via on a bias line would pass every check.
      - moderate
      - The macro gets its own analog configuration (signoff/macro.toml: DRC, LVS against cells/channel.spice, extraction, area, LEF and two rows on the macro alone). The leaf blocks stay listed in signoff/channel.toml with their own extractions, and the wiring between them comes from the macro's extraction into benches/channel.spice.
-     - ``signoff run signoff/macro.toml``; ``make wiring-check`` in CI refuses a bench view that is not the macro's wiring; the planted fault buffer_tm_track_short (LVS).
+     - ``signoff run signoff/macro.toml``; ``make wiring-check`` in CI refuses a bench view that is not the macro's wiring; the planted fault buffer_out_track_short (LVS).
    * - 22
      - Scaling every reference by 1.269 at the top code would put the high-band supply at 4.02 uA at tt.
      - moderate

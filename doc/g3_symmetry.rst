@@ -7,7 +7,7 @@ With split tails and a bridge, each saturated current is the tail current less t
 
 G3 was changed in four ways:
 
-- The NMOS mirror is cascoded (W = 4 um, L = 10 um cascodes), so both mirror devices see one drain voltage.
+- The NMOS mirror is cascoded (W = 4 um, L = 10 um cascodes), so both mirror devices see one drain voltage. The cascodes are lvt devices, which keeps XP1 saturated at the fout trough when the master current is raised (doc/top_headroom.rst).
 - The bridge devices are sixteen times the pair's W/L (W = 8 um, L = 5 um against W = 2 um, L = 20 um), so a saturated tail sends most of its current through the bridge, and the pair's share and its mismatch matter less. The bank's G3 reference now has 37 units instead of 32, which brings G3 back to about 3 nS with the weaker degeneration.
 - The pair is W/L 0.1, which raises its VSG. With vb about 0.11 V above vref, a W/L 1.6 pair left its output device in triode at ff, 70 C and 1.62 V, where it passed 19 pA of a 180 pA tail while its partner passed 38 pA, and fout settled 29 mV above vref.
 - The mirror devices are 400 um² (W = L = 20 um, drawn as two fingers each), which cuts their mismatch, because the mismatch of the mirror's gain enters the difference directly. They are not on fout, so their size costs no pole. The mirror's input device is 4.5% shorter than its output device (L = 19.1 um against 20 um). That cancels the larger share of its tail that the pair device with its drain on da (0.46 V) takes, against the one on vb.

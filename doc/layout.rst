@@ -19,12 +19,12 @@ The abstract, build/lef/channel.lef, is written by ``layout/lef.py`` (``make lef
 Bias bank
 ---------
 
-``layout/bias.py`` draws the bank in rows of strips over bands of met2 tracks, each row with a tap row under its band. The PMOS trim units (52 diode units, 36 fixed units and the 1, 2, 4, 8 and 16 units of the code bits) are one strip each, two L = 20 um halves and an L = 1 um cascode in one diffusion, placed in nine blocks of seven with a dummy at each row end. The four lower blocks are point reflections of the upper four about the centre row, whose middle unit is bit 0, so each bit's units share the array's centroid. The NMOS unit mirrors are common-centroid rows with dummies at their ends: the master's, the buffer's and G3's copies (their high-range units included) are mirrored about G3's single low-range unit, the G1 and G2 copies share a row, and the B units of the trim reference and the trimmed master alternate as t1 t2 t2 t1 t1 t2 t2 t1. The G1 reference is four single fingers of W = 8.75 um, L = 4 um and the G2 reference two of W = 16.3 um, L = 20 um, because their temperature correction rests on W and L. Every ``m`` of the schematic is drawn as that many fingers, and the middle nodes of the stacks are joined in metal under their schematic names. The logic inputs, ``ibias`` and the bank's outputs are on met2 pins at its bottom and top edges.
+``layout/bias.py`` draws the bank in rows of strips over bands of met2 tracks, each row with a tap row under its band. The PMOS trim units (52 diode units, 36 fixed units and the 1, 2, 4, 8 and 16 units of the code bits) are one strip each, two L = 20 um halves and an L = 1 um cascode in one diffusion, placed in nine blocks of seven with a dummy at each row end. The four lower blocks are point reflections of the upper four about the centre row, whose middle unit is bit 0, so each bit's units share the array's centroid. The NMOS unit mirrors are common-centroid rows with dummies at their ends: the master's, the buffer's and G3's copies (their high-range units included) are mirrored about G3's single low-range unit, the G1 and G2 copies share a row, and the B units of the trim reference and the trimmed master alternate as t1 t2 t2 t1 t1 t2 t2 t1. The G1 reference is four single fingers of W = 8.75 um, L = 4 um and the G2 reference two of W = 16.3 um, L = 20 um, because their temperature correction rests on W and L. The buffer reference is two parallel fingers of the buffer's W = 4 um, L = 20 um tail unit. Every ``m`` of the schematic is drawn as that many fingers, and the middle nodes of the stacks are joined in metal under their schematic names. The logic inputs, ``ibias`` and the bank's outputs are on met2 pins at its bottom and top edges.
 
 Buffer
 ------
 
-``layout/buffer.py`` draws the twelve tail units as in the core's tails (each unit its own W = 4 um finger with two L = 20 um gates, the middle nodes joined on a met2 track) in six rows of dummy, unit, unit, dummy. The follower is four lvt fingers of W = 10 um in its own n-well, which an n-tap row ties to ``out``, 1.6 um from the tail's well.
+``layout/buffer.py`` draws the 24 tail units as single W = 4 um, L = 20 um fingers in six rows of dummy, four units, dummy, each row one diffusion with the units' drains on two ``out`` columns. A met2 track joins the follower to the left-hand column, and a second track joins both columns to the ``out`` pin at the right edge. The follower is four lvt fingers of W = 10 um in its own n-well, which an n-tap row ties to ``out``, 1.6 um from the tail's well. doc/top_headroom.rst explains why the buffer's units are single L = 20 um devices, unlike the L = 40 um tail units elsewhere.
 
 Arrays
 ------
@@ -36,7 +36,7 @@ The top plates carry met4 only along a 1 um cross over their via3 cuts. Magic's 
 OTAs
 ----
 
-``layout/ota.py`` draws G1, G2, G3 and the pseudo-resistors with the device functions of ``layout/devices.py``. Every tail unit is its own W = 4 um finger with two L = 20 um gates in one diffusion, and the middle nodes of all units of a tail are joined in metal, because the kit's models do not give a wide device the current of its fingers. The pair and degeneration devices of each OTA lie in chains of drain, pair, degeneration, degeneration, pair, drain, mirrored in a second band for a common centroid. Mirrors are interdigitated. The pair wells are at vdd, and each pseudo-resistor device has its own well on its gate end.
+``layout/ota.py`` draws G1, G2, G3 and the pseudo-resistors with the device functions of ``layout/devices.py``. Every tail unit is its own W = 4 um finger with two L = 20 um gates in one diffusion, and the middle nodes of all units of a tail are joined in metal, because the kit's models do not give a wide device the current of its fingers. The pair and degeneration devices of each OTA lie in chains of drain, pair, degeneration, degeneration, pair, drain, mirrored in a second band for a common centroid. Mirrors are interdigitated, and G3's mirror cascodes are lvt devices under their own lvtn layer. The pair wells are at vdd, and each pseudo-resistor device has its own well on its gate end.
 
 Checks and extraction
 ---------------------
@@ -76,7 +76,7 @@ The core's extracted wiring is 341.7 fF on fout (plus 62.5 fF on G2's output, wh
 
 doc/macro_assembly.rst records the failures met while assembling the macro.
 
-Planted faults: tests/faults/load_tie_without_via3.patch leaves out the via3 cuts that tie C3's top plate to fout in the feedback array, and tests/faults/buffer_tm_track_short.patch ends the buffer's tm track short of the right-hand units' column. DRC passes both, and LVS catches both.
+Planted faults: tests/faults/load_tie_without_via3.patch leaves out the via3 cuts that tie C3's top plate to fout in the feedback array, and tests/faults/buffer_out_track_short.patch starts the buffer's tail track to the ``out`` pin past the left-hand ``out`` column, so twelve tail units and the follower lose the pin. DRC passes both, and LVS catches both.
 
 Simulated views
 ---------------

@@ -365,7 +365,7 @@ def main():
                    per_slice("trim{k}_buf", "vbg1h"),
                    per_slice("tg{k}", "vbg2h")]
     upper = Row(canvas, wiring, "pmos", y_tap, upper_slots,
-                internal=("g1_mid1", "g1_mid2", "g1_mid3", "g2_mid", "buf_mid"))
+                internal=("g1_mid1", "g1_mid2", "g1_mid3", "g2_mid"))
     logic(upper, RANGE_X + 0.2, [("vdd", "range", "rangeb", 0.42, PULLUP_L),
                                  ("vdd", "rangeb", "range_buf", 1.0, SHORT_L),
                                  ("vdd", "range_buf", "vbg1h", 1.0, SHORT_L),
@@ -378,11 +378,11 @@ def main():
                                ("vdd", f"trim{k}_buf", f"tg{k}", 1.0, SHORT_L),
                                ("tp", f"trim{k}b", f"tg{k}", 1.0, SHORT_L)])
 
-    # references: G1 and G2 stacks as single fingers, the buffer unit, 37 G3 units
+    # references: G1 and G2 stacks as single fingers, two buffer units, 37 G3 units
     x = BLOCKS_X
     x = upper.strip(x, 8.75, _strip(["vdd", "g1_mid1", "g1_mid2", "g1_mid3", "vbg1"], [("vbg1", 4.0)] * 4), "vbg1")
     x = upper.strip(x, 16.3, _strip(["vdd", "g2_mid", "vbg2"], [("vbg2", UNIT_L)] * 2), "vbg2")
-    x = upper.strip(x, 4.0, _strip(["vdd", "buf_mid", "vbbuf"], [("vbbuf", UNIT_L)] * 2), "vbbuf")
+    x = upper.strip(x, 4.0, _strip(["vbbuf", "vdd", "vbbuf"], [("vbbuf", UNIT_L)] * 2), "vbbuf")
     x = upper.strip(x, 1.0, _strip(["vbg3", "g3_mid", "vdd", "g3_mid", "vbg3"], [("vbg3", UNIT_L)] * 4), "vbg3",
                     rows=12)
     reference_x1 = upper.strip(x, 1.0, _strip(["vdd", "g3_mid", "vbg3"], [("vbg3", UNIT_L)] * 2), "vbg3", rows=13)

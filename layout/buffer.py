@@ -10,7 +10,7 @@ from ota import BAR_REACH, TAIL_LENGTH, TAIL_WIDTH, TAP_TO_DIFF, _contact_x, _st
 
 OUTPUT = "build/gds/buffer.gds"
 
-TAIL_ROWS = 6               # six rows of two units: within the 15 um latch-up reach of the tap rows
+TAIL_ROWS = 6               # six rows of four units: within the 15 um latch-up reach of the tap rows
 FOLLOWER = (10.0, 1.0, 4)   # finger W, L and count: W=40 in all
 WELL_GAP = 1.6              # follower well to tail well, over nwell.2a's 1.27 um
 PIN = 0.8                   # side of a signal pin box
@@ -43,12 +43,10 @@ def main():
     canvas.rect("nwell", fx0 - BAR_REACH - 0.2, follower.extent[1] - 0.2,
                 fx1 + dev.NWELL_ENCLOSURE + 0.02, f_tap + dev.TAP_HEIGHT / 2 + dev.NWELL_ENCLOSURE)
 
-    # tail: six rows of dummy, unit, unit, dummy in one diffusion each
-    def unit(first, last):
-        return _strip([first, "tm", last], [("vbias", TAIL_LENGTH)] * 2)
-
+    # tail: six rows of dummy, four units, dummy in one diffusion each
     dummy = _strip(["vdd"] * 3, [("vdd", TAIL_LENGTH)] * 2)
-    tail_strip = dummy + unit("vdd", "out")[1:] + unit("out", "vdd")[1:] + dummy[1:]
+    units = _strip(["vdd", "out", "vdd", "out", "vdd"], [("vbias", TAIL_LENGTH)] * 4)
+    tail_strip = dummy + units[1:] + dummy[1:]
     x_tail = fx1 + dev.NWELL_ENCLOSURE + 0.02 + WELL_GAP + BAR_REACH + 0.2
     tail = mos_block(canvas, x_tail, y_tail, "pmos", TAIL_WIDTH, TAIL_ROWS, [tail_strip], top="vdd",
                      bottom="vbias", bar_reach=(BAR_REACH, BAR_REACH))
@@ -94,13 +92,13 @@ def main():
     poly_contact(canvas, in_x, in_y)
     dev.via1(canvas, in_x, in_y)
 
-    # join the tail's middle nodes, and out from the follower to the tail and the right edge
-    tm_x = [x for net, x, _, _ in tail.columns if net == "tm"]
+    # join the follower to the tail's first out column, and the tail's out columns to the pin
+    tail_out_x = [x for net, x, _, _ in tail.columns if net == "out"]
     out_x = [x for net, x, _, _ in follower.columns if net == "out"]
-    tm_y = ty0 + 3.0
+    tail_out_y = ty0 + 3.0
     out_y = fy0 + 8.0
-    wiring.track("tm", tm_y, tm_x[0] - 0.3, tm_x[-1] + 0.3)
-    wiring.track("out", out_y, out_x[0] - 0.3, x_right)
+    wiring.track("out", out_y, out_x[0] - 0.3, tail_out_x[0] + 0.3)
+    wiring.track("out", tail_out_y, tail_out_x[0] - 0.3, x_right)
 
     # pins
     x_left = 0.0
@@ -110,7 +108,7 @@ def main():
     wiring.track("in", in_y, x_left, in_x)
     pin(canvas, pins, "vbias", x_left, vbias_y - 0.3, x_left + PIN, vbias_y + 0.3)
     pin(canvas, pins, "in", x_left, in_y - 0.3, x_left + PIN, in_y + 0.3)
-    pin(canvas, pins, "out", x_right - PIN, out_y - 0.3, x_right, out_y + 0.3)
+    pin(canvas, pins, "out", x_right - PIN, tail_out_y - 0.3, x_right, tail_out_y + 0.3)
     pin(canvas, pins, "vss", x_left, y_bottom, x_right, y_ptap + 0.3)
     pin(canvas, pins, "vdd", tx0, y_tap_high - 0.3, tx1, y_top)
     for x in range(int(tx0) + 5, int(tx1), 10):

@@ -268,9 +268,9 @@ def _pair_tap(canvas, wiring, x0, x1, y, vias):
 
 
 # NMOS block above the tap row at y_tap, gate bars at both ends contacted on the left
-def _nmos_block(canvas, wiring, x, y_tap, width, rows, strips, gate):
+def _nmos_block(canvas, wiring, x, y_tap, width, rows, strips, gate, lvt=False):
     block = mos_block(canvas, x, y_tap + TAP_TO_DIFF, "nmos", width, rows, strips, top=gate, bottom=gate,
-                      bar_reach=(BAR_REACH, 0.0))
+                      lvt=lvt, bar_reach=(BAR_REACH, 0.0))
     wiring.block(block)
     spine_x = _contact_x(block, "left")
     low, high = sum(block.bar_bottom) / 2, sum(block.bar_top) / 2
@@ -505,7 +505,7 @@ def ota_g3(layout):
                 pair_tap + dev.TAP_HEIGHT / 2 + dev.NWELL_ENCLOSURE)
     wiring.column("vn", pair["vn_x"], pair["vn_low"] - 0.16, pair["vn_high"] + 0.16, width=0.32)
 
-    # draw the mirror na N1 vss N2 nb N2 vss N1 na and the cascodes
+    # draw the mirror na N1 vss N2 nb N2 vss N1 na and the lvt cascodes
     # da N3 na, nb N4 out N4 nb, na N3 da above it
     mirror_tap = pair_tap + 0.75
     mirror_strip = _strip(["na", "vss", "nb", "vss", "na"],
@@ -517,7 +517,7 @@ def ota_g3(layout):
                       _strip(["nb", "out", "nb"], [("da", cascode_l)] * 2),
                       _strip(["na", "da"], [("da", cascode_l)])]
     cascodes, top_tap, da_x, _, da_high = _nmos_block(canvas, wiring, 26.0, middle_tap, cascode_w / 2, 1,
-                                                      cascode_strips, "da")
+                                                      cascode_strips, "da", lvt=True)
 
     # strap the p-taps, the middle row only through the mirror's vss columns
     tap_x1 = x1 + 0.8
