@@ -268,7 +268,7 @@ A reviewer read the plan for the channel as a macro with its LEF and for tuning 
    * - 28
      - At the top tuning point (74 nA, 1.62 V) the buffer tail and G3 pair margins go negative because they run on the untrimmed master.
      - serious
-     - TOP_HEADROOM_FIX
+     - The buffer's tail is 24 single W = 4 um, L = 20 um units mirrored from a reference of two such units, so it keeps its current at half the former density and with one device's VSD in place of an L = 40 um stack. G3's mirror cascodes XN3 and XN4 are lvt, which holds da about 0.1 V lower, so XP1 stays saturated at the fout trough. At 73 nA and 1.62 V the op bench gives the buffer 67.4 mV at slow_cold and G3's pair 45.5 mV at fast_hot.
      - Rows tune_top_g2_tail_headroom, tune_top_g2_pair_headroom, tune_top_g2_mirror_headroom, tune_top_g3_pair_headroom and tune_top_buffer_headroom (``op`` at 73 nA and 1.62 V at every corner), and tune_top_thd, tune_top_settled with their supply end at slow_cold and 1.98 V.
    * - 29
      - A single power law for f0 against the master current misses the bottom tuning point by 22%.

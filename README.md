@@ -160,7 +160,7 @@ The supply current depends on the code, because the G1 and G2 tails follow it.
 
 These are mean supply currents at tt from the `supply` bench in `make trim-records` of 2026-12-22 on the extracted layout, the 20 nA master current included. At ff and 70 C the high band draws 4.1 uA at code 31 (`make crossings`), above the 4 uA that the specification sets at typical, but a die of that corner is trimmed to code 11 in the high band and then draws 3.13 uA (`signoff sim signoff/channel.toml supply --corner fast_hot --at trim=11`).
 
-## Tuning by the master current
+## Tuning the channel
 
 The poles follow the G1 and G2 tail currents, so the master current on `ibias` tunes f0 in both bands, with the trim code, the band ratio and the attenuation unchanged. From 2.35 to 74 nA (PTAT, the value at 27 C) the low band covers 99 Hz to 2.08 kHz and the high band 493 Hz to 10.1 kHz at tt and code 16, so the two bands together reach every centre frequency from 100 Hz to 10 kHz. Outside that current range the channel is not supported. f0 rises with the master current at a local exponent of about 0.9 below 20 nA and 0.84 above it, so no single power law holds.
 
