@@ -1275,7 +1275,11 @@ PLOT_ROWS = [
      (["Centre frequency against the trim code in both bands at {code_corners:words}, {code_views: and }, from the trim_steps code sweeps that `{records}` writes in {trim_folder} (doc/plot_trim.py). The shaded bands are the windows of the trimmed and the held f0 around 700 Hz and 3.5 kHz.",
        missing_text("code sweep", "code_missing")],
       "The code sweeps are not recorded, so the plot is empty (doc/plot_trim.py). Run `{records}` to record them, then `{command}`.")),
-    ("Layout of the core", "layout.png", "The drawn core, rendered from build/gds/core.gds by layout/render.py."),
+    ("Layout of the macro", "layout.png", "The drawn macro with its pins, rendered from build/gds/channel.gds by layout/render.py."),
+    ("Centre frequency against the master current", "tuning.png",
+     "f0 against the master current in both bands at the three corners, code 16, extracted layout, from the ac_low and ac_high benches that `make tuning-sweep` runs (doc/tuning_sweep.csv, doc/plot_tuning.py), with the fit of each band."),
+    ("Bank of sixteen channels", "bank.png",
+     "Sixteen channels on one input, centred from 100 Hz to 10 kHz with the settings that `make bank-settings` solves (doc/bank_settings.csv), ac at tt on the extracted layout, from `make bank` (doc/plot_bank.py)."),
 ]
 PLOTS = tuple(image for _, image, _ in PLOT_ROWS)
 
