@@ -322,7 +322,7 @@ def test_datasheet_from_run(project):
     assert "| `datasheet` | a check of the generator's own |" in sheet
     assert "Row `model_low` was not measured in this run (there is no [[bench]] named model yet)" in sheet
     assert "| core area, bounding box | at most 680,000 um² | 669,158 um² | pass | layout |" in sheet
-    assert "![Layout of the core](layout.png)" in sheet
+    assert "![Layout of the macro](layout.png)" in sheet
     assert "| `thd_low_code31` THD at code 31 | at most 1% | code 31, 1.62 V | 0.61% | met | extracted core, thd_low |" \
         in sheet
 
