@@ -3,7 +3,7 @@ Headroom at a high master current
 
 The buffer's tail and G3's two tails copy the untrimmed master current, so they grow with it when you raise the master to tune the channel. At 74 nA the high band's f0 is 10 kHz at tt, and both blocks must then stay saturated at the ends of the fout swing at 1.62 V. The buffer's tail is 24 single W = 4 um, L = 20 um units, biased from a reference of two such units in the bank, so each unit carries 25 nA in the high band with a 20 nA master and the tail carries 600 nA as before. G3's mirror cascodes XN3 and XN4 are nfet_01v8_lvt devices (W = 2 um, L = 10 um, two fingers each), which hold da about 0.1 V lower than the nfet_01v8 cascodes did.
 
-The rows buffer_headroom and g3_pair_headroom in signoff/channel.toml judge these margins at the default 20 nA master only. To see them at the top of the tuning range, run the op bench with ``--at ibias=74e-9``.
+The rows buffer_headroom and g3_pair_headroom in signoff/channel.toml judge these margins at the default 20 nA master, and tune_top_buffer_headroom and tune_top_g3_pair_headroom at the top tuning point, 73 nA.
 
 Cause
 -----
