@@ -108,7 +108,7 @@ Each block and the macro has its own sign-off configuration (signoff/core.toml, 
 
 RANGE is static. After RANGE goes from low to high, the gain at 3.5 kHz is within 0.5 dB of its final value after 2.9 ms at tt and slow_cold and 1.4 ms at fast_hot, because slice B's tail gate lines must charge. From high to low it settles within 1.4 ms. The bench reads the gain in windows of 1.43 ms, so each time is rounded up to a whole window. These figures come from the `func` bench in the sign-off run of 2026-12-22 on the extracted layout (the drawn blocks' extractions joined by the macro's wiring), with both bands at code 16. When the code changes with RANGE, settling takes up to 4.3 ms (see Trimming the channel).
 
-After the supply comes up, fout enters and stays within 20 mV of vref after 0.58 s at slow_cold in the low band, while G3 recharges vb through its tail (recorded on the extracted core with the schematic bank and buffer, doc/recorded_runs.rst). A system that switches the channel on must allow that long before the filter output is valid.
+After the supply comes up, fout enters and stays within 20 mV of vref after 0.58 s at slow_cold in the low band, while G3 recharges vb through its tail (recorded on the extracted core with the schematic bank and buffer, doc/recorded_runs.rst). A system that switches the channel on must allow that long before the filter output is valid. At another master current the time scales as 1/ibias (see Tuning the channel).
 
 ## Trimming the channel
 
@@ -162,7 +162,7 @@ These are mean supply currents at tt from the `supply` bench in `make trim-recor
 
 ## Tuning the channel
 
-The poles follow the G1 and G2 tail currents, so the master current on `ibias` tunes f0 in both bands, with the trim code, the band ratio and the attenuation unchanged. From 2.35 to 74 nA (PTAT, the value at 27 C) the low band covers 99 Hz to 2.08 kHz and the high band 493 Hz to 10.1 kHz at tt and code 16, so the two bands together reach every centre frequency from 100 Hz to 10 kHz. Outside that current range the channel is not supported. f0 rises with the master current at a local exponent of about 0.9 below 20 nA and 0.84 above it, so no single power law holds.
+The poles follow the G1 and G2 tail currents, so the master current on `ibias` tunes f0 in both bands, with the trim code, the band ratio and the attenuation unchanged. From 2.35 to 74 nA (PTAT, the value at 27 C) the low band covers 99 Hz to 2.08 kHz and the high band 493 Hz to 10.1 kHz at tt and code 16, so the two bands together reach every centre frequency from 100 Hz to 10 kHz. The sign-off judges the channel at the two ends of that span, 2.4 nA in the low band and 73 nA in the high band (below), and the tuning tools accept 2.35 to 74 nA. Outside that current range the channel is not supported. f0 rises with the master current at a local exponent of about 0.9 below 20 nA and 0.84 above it, so no single power law holds.
 
 | ibias | low band, tt | slow_cold | fast_hot | high band, tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
@@ -183,6 +183,30 @@ These figures come from `make tuning-sweep` of 2026-12-23 (the `ac_low` and `ac_
 | high | 3401 Hz | 0.901 | 0.836 |
 
 With the master current held, f0 spreads over the corners by −11.8% to +14.1% at 74 nA and by −13.5% to +17.0% at 2.35 nA, so the spread widens towards the lower currents. A channel tuned by the master current therefore still needs its trim code, or a master current set for each die.
+
+### At both ends of the span
+
+The sign-off holds the channel to its own rows at two tuning points, code 16: the bottom, the low band at 2.4 nA (f0 100 Hz at tt), and the top, the high band at 73 nA (f0 10 kHz at tt). The rows and their limits are in signoff/channel.toml under the names tune_bottom_* and tune_top_*. At the bottom G3's tails carry about 16 pA, and the simulator's default gmin of 1 pS across every junction would unbalance G3's saturated currents by 7% and move fout's settled mean by about 25 mV, so the bottom's rows run with gmin at 0.1 pS (doc/tuning.rst). The tuning tools and the tables above use the default gmin, which puts the bottom's f0 about 1% higher.
+
+| figure | limit | bottom, tt | slow_cold | fast_hot | top, tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|---|---|
+| f0 | ±20% of the target | 100.0 Hz | 87.0 Hz | 116.9 Hz | 10004 Hz | 8825 Hz | 11416 Hz |
+| THD at 0.6 Vpp | at most 1% | 0.58% | 0.66% | 0.57% | 0.36% | 0.25% | 0.26% |
+| fout's settled mean | ±20 mV | 2.9 mV | 2.8 mV | −7.0 mV | −4.3 mV | −5.5 mV | −3.4 mV |
+| output noise, 20 Hz to 20 kHz or to twice the upper edge | at most 280 uVrms | 113.6 uV | 99.3 uV | 132.7 uV | 177.4 uV | 167.8 uV | 190.4 uV |
+| dynamic range | at least 57 dB (60 dB stretch) | 65.4 dB | 66.6 dB | 64.1 dB | 61.6 dB | 62.0 dB | 60.9 dB |
+| least phase margin of the G1, G2 and G3 loops | at least 45° | 85.5° | 86.0° | 85.2° | 84.8° | 85.4° | 84.0° |
+| least headroom margin at 1.62 V (G2 tail, pair and mirror, G3 pair, buffer tail) | at least 0 | 201.0 mV (G2 pair) | 264.5 mV (G2 mirror) | 63.8 mV (G2 pair) | 66.1 mV (G3 pair) | 67.4 mV (buffer) | 45.5 mV (G3 pair) |
+| pseudo-resistor share of G3 | at most 5% | 0.10% | 0.05% | 4.86% | | | |
+| power-up until fout stays within 20 mV of vref | the bench's window | 2.66 s | 3.78 s | 1.66 s | 26.1 ms | 57.1 ms | 18.0 ms |
+
+At the worst corner's other supply end, the bottom (fast_hot, 1.62 V) gives THD 1.16% with a settled mean of 0.1 mV, which misses the 1% limit and stands in signoff/pending, and the top (slow_cold, 1.98 V) gives 0.47% and −4.9 mV. G2's output-side pair is the cause at the bottom: its VSG falls with the master current while va stays about 0.1 V above vref, so at fout's 0.9 V peak it keeps 63.8 mV of margin at fast_hot and 1.62 V. THD there was 0.84% at 1.70 V. Keep the supply at 1.70 V or more for a channel tuned near the bottom of the span.
+
+The trim deck at each point at tt picks its code at 27 C and 1.8 V and holds it over 0 to 70 C and 1.62 to 1.98 V: trimmed within 0.016% of 100 Hz and held within 2.23% at the bottom, trimmed within 0.043% of 10 kHz and held within 1.70% at the top. The top draws 10.7 uA at tt. Over 30 mismatch samples at the bottom (tt), the filter-node offset at rest spans −8.4 to +6.1 mV as mean ± 3 sigma (`make tune-records`, outside CI).
+
+Power-up grows as 1/ibias, because every time constant of G3's loop does, so a channel tuned to the bottom needs up to 3.8 s (slow_cold) before its output is valid. The `powerup` bench's window is 1 s at 20 nA scaled as 1/ibias, and each row requires fout to settle within it. A start-up aid would hold va and vb at vref through a power-on pulse, or raise G3's tail for its first milliseconds. Either needs a pulse from the system and a switch on va and vb that leaks well below G3's 16 pA at the bottom, and neither is built.
+
+Every figure in this section comes from the clean-clone sign-off run of 2026-12-23 (`signoff run signoff/channel.toml`, extracted layout, except the op bench's G2 and G3 margins, which use their schematic OTAs with the drawn bank and buffer), unless it names another run.
 
 ### Finding the master current for a target
 
@@ -239,6 +263,8 @@ You need the SKY130 kit under `$PDK_ROOT`, ngspice, Python 3 with venv, and `sig
 
 ```
 make typ RANGE=low      # gain, centre frequency, THD at 0.6 Vpp and supply power at tt
+make typ RANGE=low IBIAS=2.5n   # the same with the channel tuned by its master current
+make tune F0=1250       # band, master current and code for a centre frequency
 make layout             # draw and sign off every block and the macro, write the LEF, print DRC, LVS and wiring
 make check              # unit tests, then every configuration in signoff/ side by side
 make model ARGS="--range high --amp 0.6 --sweep up,down"
@@ -258,7 +284,7 @@ It prints the model's f0 against the channel's, THD at the level, the stepped sw
 
 | target | what it does |
 |---|---|
-| `make typ RANGE=low\|high` | ac, thd and supply benches at tt, without the mismatch rows; 292 s on a fresh clone with 8 cores, the Python environment, the drawing of every block and their extractions included |
+| `make typ RANGE=low\|high [IBIAS=2.5n]` | ac, thd and supply benches at tt and code 16 at the master current IBIAS (20n by default), without the mismatch rows; 292 s on a fresh clone with 8 cores, the Python environment, the drawing of every block and their extractions included |
 | `make noise RANGE=low\|high` | integrated output noise from .noise, with the largest device contributions |
 | `make mc` | filter-node offset over the fixed-seed mismatch set |
 | `make gds` | draws the core, the bank, the buffer and the macro into build/gds/ |
@@ -278,6 +304,8 @@ It prints the model's f0 against the channel's, THD at the level, the stepped sw
 | `make tuning-sweep` | f0 against the master current in both bands at the three corners, into doc/tuning_sweep.csv and doc/tuning.png; about 1.5 min |
 | `make bank-settings` | the settings of the sixteen-channel bank, into doc/bank_settings.csv; about 5.5 min |
 | `make bank` | the bank at tt from those settings, doc/bank.png and each channel's f0 and gain; about 3 min |
+| `make tune-records` | the filter-node offset over 30 mismatch samples at the bottom tuning point, in build/tune-records/ |
+| `make g3-balance` | G3's saturated source and sink currents at the fout swing ends against the master current and gmin, at the three corners (doc/tuning.rst) |
 
 ## Ports
 
