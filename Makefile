@@ -17,7 +17,8 @@ SIGNOFF_CORNERS := tt slow_cold fast_hot
 TRIM_RUNS := build/trim
 RANGE ?= low
 IBIAS ?= 20n
-TYP_AT = --at ibias=$(IBIAS) --at trim=16 --at vdd=1.8
+GMIN ?= 1e-12
+TYP_AT = --at ibias=$(IBIAS) --at gmin=$(GMIN) --at trim=16 --at vdd=1.8
 JOBS ?= $(shell nproc)
 
 .PHONY: all venv test typ noise mc check gds extracted core-extracted lef macro-wiring wiring wiring-check wiring-compare signoff-runs layout crossings trim-records settled-mismatch model model-records datasheet tune tuning-sweep bank-settings bank clean tools range tune-records g3-balance
@@ -90,7 +91,7 @@ wiring-compare: macro-wiring
 	@cmp benches/channel.spice build/wiring/channel.spice || \
 	  { echo "error: benches/channel.spice is not the macro's wiring; run make wiring"; exit 1; }
 
-# The nominal point alone: the master current, code and supply are pinned, so the rows' other
+# The nominal point alone: the master current, gmin, code and supply are pinned, so the rows' other
 # points collapse into it. Rows whose windows belong to 20 nA miss at another IBIAS, so the
 # target fails only where a figure is missing.
 typ: range tools venv extracted

@@ -73,7 +73,7 @@ fout's settled mean under 0.6 Vpp at 2.37 nA was +23.5 mV at tt and +26.4 mV at 
      - +2.2%
      - +2.2%
 
-The figure is source current less sink current over their sum. The simulator puts gmin across every junction, so about 0.7 pA per device sits on G3's nodes at 0.7 V, and this is several percent of the 30 pA that G3 saturates at on the bottom point. The kit's own junction leakage is about 0.13 pA at ff and 70 C. With gmin at 0.1 pS, G3 is balanced within 2.2% at every master current and corner. The bottom's rows therefore set ``gmin = 1e-13``. At 0.01 pS the operating point at tt came out wrong (f0 17 Hz in ``thd_low``), so 0.1 pS is the lowest value tried that converges at every corner. At 2.37 nA and 0.1 pS, ``thd_low`` gave +2.6 mV at tt, +2.5 mV at slow_cold, −12.7 mV at fast_hot and −5.6 mV at fast_hot and 1.62 V.
+The figure is source current less sink current over their sum. The simulator puts gmin across every junction, so about 0.7 pA per device sits on G3's nodes at 0.7 V, and this is several percent of the 30 pA that G3 saturates at on the bottom point. The kit's own junction leakage is about 0.13 pA at ff and 70 C. With gmin at 0.1 pS, G3 is balanced within 2.2% at every master current and corner. The bottom's rows therefore set ``gmin = 1e-13``. At 0.01 pS the operating point at tt came out wrong (f0 17 Hz in ``thd_low``), so 0.1 pS is the lowest value tried that converges at every corner. At 2.37 nA and 0.1 pS, ``thd_low`` gave +2.6 mV at tt, +2.5 mV at slow_cold, −12.7 mV at fast_hot and −5.6 mV at fast_hot and 1.62 V. At the bottom point, 2.4 nA, the clean-clone sign-off run of 2026-12-23 gave +2.9, +2.8 and −7.0 mV at the three corners and +0.1 mV at fast_hot and 1.62 V.
 
 The rows at 20 nA keep the default gmin of 1 pS, so they are computed as before. At 20 nA the default gmin balances G3 to 0.2% in the low band, against 1.9% with 0.1 pS.
 
@@ -85,9 +85,9 @@ The ``op`` bench took the smaller pair margin of G2's two slices. In the low ran
 Distortion at the bottom and 1.62 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 2.37 nA, fast_hot and 1.62 V, THD at 0.6 Vpp was 1.09% (``thd_low``, gmin 0.1 pS), and 0.57% at fast_hot's own 1.98 V. At 2.4 nA it was 0.84% at 1.70 V (gmin 0.1 pS) and 1.56% at 1.62 V with gmin 1 pS. The ``op`` bench at 2.4 nA, fast_hot and 1.62 V gives G2's output-side pair 63.8 mV of margin at fout 0.9 V, against 139.9 mV at 20 nA in the high range. va stays about 0.1 V above vref at any current, while the pair's VSG falls with its current, so the pair's source, and with it the margin, falls towards the bottom. The row stays in signoff/pending.
+At 2.37 nA, fast_hot and 1.62 V, THD at 0.6 Vpp was 1.09% (``thd_low``, gmin 0.1 pS), and 0.57% at fast_hot's own 1.98 V. At 2.4 nA it was 0.84% at 1.70 V (gmin 0.1 pS) and 1.56% at 1.62 V with gmin 1 pS. The ``op`` bench at 2.4 nA, fast_hot and 1.62 V gives G2's output-side pair 63.8 mV of margin at fout 0.9 V, against 139.9 mV at 20 nA in the high range. va stays about 0.1 V above vref at any current, while the pair's VSG falls with its current, so the pair's source, and with it the margin, falls towards the bottom. In the clean-clone sign-off run at 2.4 nA it was 1.16% (tune_bottom_thd_supply). Raising va, or lowering the pair's W/L to raise its VSG, would take the same margin from G2's tail at the top point, which keeps 91 mV at slow_cold and 1.62 V, so the row stays in signoff/pending, and the README advises a supply of at least 1.70 V near the bottom of the span.
 
 Simulation time
 ~~~~~~~~~~~~~~~
 
-The tuning rows add about 30 runs to the channel sign-off, eight of them thd runs, and the bottom's thd runs settle for 2.5 s of simulated time. To keep CI within 30 minutes, each analysis now finds its own operating point (an ``op`` ahead of ``ac`` or ``tran`` doubled it, and each one runs gmin stepping for about a second), which took the trim deck from 53 s to 31 s at tt with the same figures. The thd search aims its first drive at 0.6036 Vpp, so most searches accept their first short run.
+The tuning rows add about 30 runs to the channel sign-off, eight of them thd runs, and the bottom's thd runs settle for 2.5 s of simulated time. To keep CI within 30 minutes, each analysis now finds its own operating point (an ``op`` ahead of ``ac`` or ``tran`` doubled it, and each one runs gmin stepping for about a second), which took the trim deck from 53 s to 31 s at tt with the same figures. The thd search aims its first drive at 0.6036 Vpp, so most searches accept their first short run. The benches are listed longest first. With the tuning rows, the clean-clone CI run of 2026-12-23 took 1611 s, of which the channel sign-off took 1572 s, against 1652 s and 1619 s before.
