@@ -284,7 +284,7 @@ It prints the model's f0 against the channel's, THD at the level, the stepped sw
 
 | target | what it does |
 |---|---|
-| `make typ RANGE=low\|high [IBIAS=2.5n]` | ac, thd and supply benches at tt and code 16 at the master current IBIAS (20n by default), without the mismatch rows; 292 s on a fresh clone with 8 cores, the Python environment, the drawing of every block and their extractions included |
+| `make typ RANGE=low\|high [IBIAS=2.5n] [GMIN=1e-13]` | ac, thd and supply benches at tt and code 16, at the master current IBIAS (20n by default) and the simulator's gmin GMIN (1e-12 by default), without the mismatch rows; `make typ RANGE=low IBIAS=2.5n` took 294 s on a fresh clone with 8 cores, the Python environment, the drawing of every block and their extractions included |
 | `make noise RANGE=low\|high` | integrated output noise from .noise, with the largest device contributions |
 | `make mc` | filter-node offset over the fixed-seed mismatch set |
 | `make gds` | draws the core, the bank, the buffer and the macro into build/gds/ |
