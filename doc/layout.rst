@@ -41,7 +41,7 @@ OTAs
 Checks and extraction
 ---------------------
 
-``make layout`` draws every block and the macro, writes the LEF, runs the four layout sign-offs side by side (signoff/core.toml, bias.toml, buffer.toml and macro.toml: DRC in the kit's KLayout deck and in Magic's full rules, LVS with netgen, capacitance extraction, the area and each block's own rows), renders doc/layout.png and prints DRC, LVS, the LEF check and the wiring of the sensitive nets. In the run of 2026-12-22 (``make check`` on commit df2b418) every configuration ended in SIGNOFF PASS:
+``make layout`` draws every block and the macro, writes the LEF, runs the four layout sign-offs side by side (signoff/core.toml, bias.toml, buffer.toml and macro.toml: DRC in the kit's KLayout deck and in Magic's full rules, LVS with netgen, capacitance extraction, the area and each block's own rows), renders doc/layout.png and prints DRC, LVS, the LEF check and the wiring of the sensitive nets. In the clean-clone CI run of 2026-12-23 (``make check``) every configuration ended in SIGNOFF PASS:
 
 .. list-table::
    :header-rows: 1
@@ -59,17 +59,17 @@ Checks and extraction
    * - bias bank
      - 442.9 x 175.9 um, 77,906 um²
      - no violation
-     - 112 devices, 17 ports
+     - 111 devices, 17 ports
      - one G1 tail unit over half the master, 0.944 to 1.061
    * - buffer
      - 175.0 x 29.7 um, 5,196 um²
      - no violation
-     - 3 devices, 5 ports
+     - 2 devices, 5 ports
      - level shift 103 to 409 mV, tail 109 to 138 nA
    * - macro
      - 1357.9 x 689.7 um, 936,523 um²
      - no violation
-     - 218 devices, 12 ports
+     - 216 devices, 12 ports
      - fout's rest offset and the buffer's shift through the macro wiring; LEF with 12 pins and no metal outside a pin or obstruction
 
 The core's extracted wiring is 341.7 fF on fout (plus 62.5 fF on G2's output, which the macro joins to it), 971.5 fF on va and 857.2 fF on vb. The macro adds 20.4 fF to fout between the blocks (G2's output link and the stub to the buffer), 1.0 fF to va and 1.7 fF to vb, and 18 to 72 fF to each bias line (``make wiring``).

@@ -39,7 +39,66 @@ Crossings
 
 Rows with supply, band or code points run at those points at every crossing too (``signoff sim`` runs every point of a bench's rows at the corner it is given, including the end codes that CI holds at one corner only). Every row of signoff/channel.toml was met at every crossing except supply_code31, which CI holds at tt alone: at fast_hot_low_supply and fast_hot_cap_high the high band draws 4.10 and 4.12 uA at code 31 against 4 uA. A die at fast_hot is trimmed to code 11 in the high band (trim deck), where it draws 3.13 uA (``signoff sim signoff/channel.toml supply --corner fast_hot --at trim=11``), so code 31 and fast_hot do not meet in use. The specification states the supply current at typical, where code 31 draws 3.70 uA. No block stopped working, so no new row came from these runs.
 
-These figures come from ``make crossings`` on the drawn macro as committed on 2026-12-22 (commit df2b418 with the op bench probing the drawn buffer): the extracted core, bias bank and buffer joined by the macro's wiring, with op, ota_dc and pres building G1, G2 and G3 from their schematics. The results agree with the previous crossings on the schematic bank and buffer to within 0.2% in f0 and 0.02 percentage points in THD, except the trimmed and held f0 at fast_hot_cap_high (+0.72% and +2.28% against -0.71% and -1.84%), where the trim deck now picks the neighbouring code.
+``make crossings`` was run again on 2026-12-23, after the buffer's tail and G3's cascodes were changed and the tuning rows were added. Every row at 20 nA was met again at every crossing except supply_code31 (4.10 uA at fast_hot_low_supply, 4.12 uA at fast_hot_cap_high, as before). The tuning rows missed at two crossings:
+
+- tune_bottom_thd and tune_bottom_thd_supply at fast_hot_low_supply, 1.163% against 1%, and tune_bottom_thd_supply at fast_hot_cap_high and 1.62 V, 1.157%. This is the condition of the open row tune_bottom_thd_supply (fast_hot and 1.62 V), which stands in signoff/pending.
+- tune_bottom_trim_held at fast_hot_cap_high, 4.05% against 4%. The trim deck picks the code at 27 C and 1.8 V with that corner's process and passives, and f0 then rises by 4.05% at 70 C. CI runs the trim deck at the tuning points at tt alone (2.23%), so this miss stands in signoff/pending as the project's own item.
+
+.. list-table:: Tuning rows at the crossings, 2026-12-23 (worst over each row's points)
+   :header-rows: 1
+
+   * - figure
+     - slow_cold_high_supply
+     - fast_hot_low_supply
+     - slow_cold_cap_low
+     - fast_hot_cap_high
+   * - f0 at the bottom, 2.4 nA (Hz)
+     - 87.56
+     - 118.53
+     - 109.28
+     - 93.00
+   * - f0 at the top, 73 nA (Hz)
+     - 9035
+     - 11206
+     - 11080
+     - 9086
+   * - THD at the bottom and the top (%)
+     - 0.681, 0.475
+     - 1.163, 0.187
+     - 0.659, 0.297
+     - 0.575, 0.263
+   * - fout's settled mean at the bottom and the top (mV)
+     - 2.34, -4.86
+     - 0.10, -3.38
+     - 4.23, -3.79
+     - -7.77, -4.95
+   * - dynamic range at the bottom and the top (dB)
+     - 66.57, 62.12
+     - 64.11, 60.86
+     - 65.05, 61.67
+     - 65.59, 61.31
+   * - pseudo-resistor share at the bottom (%)
+     - 0.046
+     - 4.49
+     - 0.049
+     - 4.86
+   * - trimmed and held f0 at the bottom (%)
+     - -0.43, -2.18
+     - -0.35, 3.97
+     - -0.74, -2.50
+     - 0.21, 4.05
+   * - trimmed and held f0 at the top (%)
+     - 0.27, 2.15
+     - 0.84, 2.35
+     - 0.93, 2.39
+     - -0.42, -2.10
+   * - supply current at the top (uA)
+     - 9.92
+     - 11.91
+     - 9.87
+     - 11.95
+
+The table below gives the figures at 20 nA from the run of 2026-12-22. These figures come from ``make crossings`` on the drawn macro as committed on 2026-12-22 (commit df2b418 with the op bench probing the drawn buffer): the extracted core, bias bank and buffer joined by the macro's wiring, with op, ota_dc and pres building G1, G2 and G3 from their schematics. The results agree with the previous crossings on the schematic bank and buffer to within 0.2% in f0 and 0.02 percentage points in THD, except the trimmed and held f0 at fast_hot_cap_high (+0.72% and +2.28% against -0.71% and -1.84%), where the trim deck now picks the neighbouring code.
 
 .. list-table::
    :header-rows: 1

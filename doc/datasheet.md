@@ -60,53 +60,53 @@ The channel works from a supply of 1.62 to 1.98 V at 0 to 70 C, with a PTAT mast
 
 ## Results
 
-Every figure in this section is from the channel sign-off run (`signoff run signoff/channel.toml`, folder build/signoff/channel) whose report.json was written at 2026-12-22 22:32 UTC, and the run ended in SIGNOFF PASS. The last column of each table gives the view that the figure was simulated on and the bench that printed it. "Extracted layout" means the capacitance extractions of the drawn core, bias bank and buffer, joined by the wiring that the macro's own extraction adds between them (benches/channel.spice). "Extracted core" means the drawn core's extraction joined to the schematic buffer and bias bank, and "schematic" means a bench that builds its blocks from their own subcircuits (op, ota_dc and pres). The view is read from each run folder's cells.spice and deck.
+Every figure in this section is from the channel sign-off run (`signoff run signoff/channel.toml`, folder build/signoff/channel) whose report.json was written at 2026-12-23 02:14 UTC, and the run ended in SIGNOFF OPEN. The last column of each table gives the view that the figure was simulated on and the bench that printed it. "Extracted layout" means the capacitance extractions of the drawn core, bias bank and buffer, joined by the wiring that the macro's own extraction adds between them (benches/channel.spice). "Extracted core" means the drawn core's extraction joined to the schematic buffer and bias bank, and "schematic" means a bench that builds its blocks from their own subcircuits (op, ota_dc and pres). The view is read from each run folder's cells.spice and deck.
 
 ### At the corners
 
 | row | limit | tt | slow_cold | fast_hot | status | view, bench |
 |---|---|---|---|---|---|---|
 | `f0_low` centre frequency, low range, within 20% of 700 Hz | 560 to 840 Hz | 687.6 Hz | 605.9 Hz | 788.2 Hz | met | extracted layout, ac_low |
-| `f0_high` centre frequency, high range, within 20% of 3.5 kHz | 2800 to 4200 Hz | 3372 Hz | 2970 Hz | 3865 Hz | met | extracted layout, ac_high |
-| `thd_low` THD at the low-range centre frequency and 0.6 Vpp output | at most 1% | 0.4827% | 0.5589% | 0.3959% | met | extracted layout, thd_low |
-| `thd_low_swing` output swing at which thd_low was taken | at least 0.6 V | 0.6024 V | 0.6027 V | 0.6021 V | met | extracted layout, thd_low |
-| `thd_high` THD at the high-range centre frequency and 0.6 Vpp output | at most 1% | 0.4232% | 0.426% | 0.3075% | met | extracted layout, thd_high |
-| `thd_high_swing` output swing at which thd_high was taken | at least 0.6 V | 0.603 V | 0.6027 V | 0.6027 V | met | extracted layout, thd_high |
-| `noise_low` output noise from .noise, 100 Hz to 10 kHz, low range | at most 280 uVrms | 183.2 uVrms | 167.3 uVrms | 204.2 uVrms | met | extracted layout, noise_low |
-| `noise_high` output noise from .noise, 100 Hz to 10 kHz, high range | at most 280 uVrms | 189.7 uVrms | 177 uVrms | 206.9 uVrms | met | extracted layout, noise_high |
-| `dr_low` 0.6 Vpp (0.212 Vrms) over integrated output noise, low range | at least 57 dB | 61.28 dB | 62.06 dB | 60.33 dB | met | extracted layout, noise_low |
-| `dr_high` 0.6 Vpp (0.212 Vrms) over integrated output noise, high range | at least 57 dB | 60.97 dB | 61.57 dB | 60.22 dB | met | extracted layout, noise_high |
-| `dr_low_stretch` stretch: dynamic range of 60 dB, low range | at least 60 dB | 61.28 dB | 62.06 dB | 60.33 dB | met (stretch) | extracted layout, noise_low |
-| `dr_high_stretch` stretch: dynamic range of 60 dB, high range | at least 60 dB | 60.97 dB | 61.57 dB | 60.22 dB | met (stretch) | extracted layout, noise_high |
+| `f0_high` centre frequency, high range, within 20% of 3.5 kHz | 2800 to 4200 Hz | 3372 Hz | 2970 Hz | 3864 Hz | met | extracted layout, ac_high |
+| `thd_low` THD at the low-range centre frequency and 0.6 Vpp output | at most 1% | 0.4812% | 0.558% | 0.3955% | met | extracted layout, thd_low |
+| `thd_low_swing` output swing at which thd_low was taken | at least 0.6 V | 0.6013 V | 0.6021 V | 0.603 V | met | extracted layout, thd_low |
+| `thd_high` THD at the high-range centre frequency and 0.6 Vpp output | at most 1% | 0.4235% | 0.4327% | 0.3063% | met | extracted layout, thd_high |
+| `thd_high_swing` output swing at which thd_high was taken | at least 0.6 V | 0.6026 V | 0.6024 V | 0.6009 V | met | extracted layout, thd_high |
+| `noise_low` output noise from .noise, 100 Hz to 10 kHz, low range | at most 280 uVrms | 183.5 uVrms | 167.6 uVrms | 204.6 uVrms | met | extracted layout, noise_low |
+| `noise_high` output noise from .noise, 100 Hz to 10 kHz, high range | at most 280 uVrms | 189.9 uVrms | 177.3 uVrms | 207.1 uVrms | met | extracted layout, noise_high |
+| `dr_low` 0.6 Vpp (0.212 Vrms) over integrated output noise, low range | at least 57 dB | 61.26 dB | 62.04 dB | 60.31 dB | met | extracted layout, noise_low |
+| `dr_high` 0.6 Vpp (0.212 Vrms) over integrated output noise, high range | at least 57 dB | 60.96 dB | 61.56 dB | 60.21 dB | met | extracted layout, noise_high |
+| `dr_low_stretch` stretch: dynamic range of 60 dB, low range | at least 60 dB | 61.26 dB | 62.04 dB | 60.31 dB | met (stretch) | extracted layout, noise_low |
+| `dr_high_stretch` stretch: dynamic range of 60 dB, high range | at least 60 dB | 60.96 dB | 61.56 dB | 60.21 dB | met (stretch) | extracted layout, noise_high |
 | `supply` mean supply current in the high range, from a transient | at most 4 uA | 3.038 uA | not run | not run | met | extracted layout, supply |
 | `function_low_typical` transient gain at 700 Hz in the low range | -6 to 0 dB | -4.501, -4.496 dB | not run | not run | met | extracted layout, func |
 | `function_high_typical` transient gain at 3.5 kHz after RANGE switches to high | -6 to 0 dB | -4.485 dB | not run | not run | met | extracted layout, func |
-| `function_low` transient gain at 700 Hz in the low range | -6 to 0 dB | -4.501, -4.496 dB | -4.571, -4.564 dB | -4.581, -4.578 dB | met | extracted layout, func |
-| `function_high` transient gain at 3.5 kHz after RANGE switches to high | -6 to 0 dB | -4.485 dB | -4.58 dB | -4.535 dB | met | extracted layout, func |
-| `stability_low` smallest phase margin of the G1, G2 and G3 loops, low range | at least 45 deg | 85.23 deg | 85.83 deg | 84.46 deg | met | extracted layout, loop_low |
-| `stability_high` smallest phase margin of the G1, G2 and G3 loops, high range | at least 45 deg | 85.37 deg | 85.96 deg | 84.57 deg | met | extracted layout, loop_high |
-| `model_low` model centre frequency against the transistors, low range | ±5% | 1.892% | 1.849% | 1.696% | met | model, model |
-| `model_high` model centre frequency against the transistors, high range | ±5% | 1.809% | 1.813% | 1.732% | met | model, model |
+| `function_low` transient gain at 700 Hz in the low range | -6 to 0 dB | -4.501, -4.496 dB | -4.571, -4.564 dB | -4.58, -4.578 dB | met | extracted layout, func |
+| `function_high` transient gain at 3.5 kHz after RANGE switches to high | -6 to 0 dB | -4.485 dB | -4.581 dB | -4.534 dB | met | extracted layout, func |
+| `stability_low` smallest phase margin of the G1, G2 and G3 loops, low range | at least 45 deg | 85.28 deg | 85.86 deg | 84.52 deg | met | extracted layout, loop_low |
+| `stability_high` smallest phase margin of the G1, G2 and G3 loops, high range | at least 45 deg | 85.42 deg | 86 deg | 84.63 deg | met | extracted layout, loop_high |
+| `model_low` model centre frequency against the transistors, low range | ±5% | 1.887% | 1.842% | 1.695% | met | model, model |
+| `model_high` model centre frequency against the transistors, high range | ±5% | 1.816% | 1.814% | 1.744% | met | model, model |
 | `sweep_updown` stretch: largest gap between upward and downward stepped sweeps at 0.6 Vpp | at most 1 dB | 0.001 dB | not run | not run | met (stretch) | extracted layout, sweep |
 | `g1_range_ratio` G1 transconductance, high range over low range | 4.85 to 5.15 | 4.964 | 4.966 | 4.958 | met | schematic, ota_dc |
 | `g2_range_ratio` G2 transconductance, high range over low range | 4.85 to 5.15 | 4.987 | 4.989 | 4.985 | met | schematic, ota_dc |
 | `g1_range_ratio_extracted` G1 transconductance at the operating point, high range over low range, from the DC sweeps of the extracted core | 4.85 to 5.15 | 4.972 | 4.975 | 4.974 | met | extracted layout, model |
 | `g2_range_ratio_extracted` G2 transconductance at the operating point, high range over low range, from the DC sweeps of the extracted core | 4.85 to 5.15 | 4.988 | 4.99 | 4.987 | met | extracted layout, model |
-| `pseudo_res_share` pseudo-resistor conductance over G3's, low range | at most 5% | 0.07208% | 0.06615% | 0.9663% | met | schematic, pres |
-| `trim_low` low-range f0 with the code that the trim deck picks at 27 C and 1.8 V, against 700 Hz | ±2% | -0.02414% | 0.02057% | -0.9026% | met | extracted layout, trim |
-| `trim_high` high-range f0 with the code that the trim deck picks at 27 C and 1.8 V, against 3.5 kHz | ±2% | -0.2391% | -0.4623% | -0.7851% | met | extracted layout, trim |
-| `trim_held_low` worst low-range f0 against 700 Hz with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V | ±4% | 1.362% | 1.517% | -1.845% | met | extracted layout, trim |
-| `trim_held_high` worst high-range f0 against 3.5 kHz with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V | ±4% | -1.383% | -1.753% | -1.795% | met | extracted layout, trim |
-| `trim_bottom_low` low-range f0 at code 0 over f0 at code 16 | at most 0.85 | 0.7103 | 0.7106 | 0.7099 | met | extracted layout, trim_steps |
+| `pseudo_res_share` pseudo-resistor conductance over G3's, low range | at most 5% | 0.07204% | 0.0661% | 0.9659% | met | schematic, pres |
+| `trim_low` low-range f0 with the code that the trim deck picks at 27 C and 1.8 V, against 700 Hz | ±2% | -0.02586% | 0.01686% | -0.9013% | met | extracted layout, trim |
+| `trim_high` high-range f0 with the code that the trim deck picks at 27 C and 1.8 V, against 3.5 kHz | ±2% | -0.2546% | -0.4774% | -0.7997% | met | extracted layout, trim |
+| `trim_held_low` worst low-range f0 against 700 Hz with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V | ±4% | 1.361% | 1.515% | -1.847% | met | extracted layout, trim |
+| `trim_held_high` worst high-range f0 against 3.5 kHz with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V | ±4% | -1.399% | -1.769% | -1.812% | met | extracted layout, trim |
+| `trim_bottom_low` low-range f0 at code 0 over f0 at code 16 | at most 0.85 | 0.7104 | 0.7107 | 0.7101 | met | extracted layout, trim_steps |
 | `trim_top_low` low-range f0 at code 31 over f0 at code 16 | at least 1.22 | 1.264 | 1.263 | 1.265 | met | extracted layout, trim_steps |
-| `trim_rising_low` smallest rise of the low-range f0 from one code to the next, across every carry of two or more bits | at least 0% | 1.465% | 1.463% | 1.467% | met | extracted layout, trim_steps |
-| `trim_step_low` largest rise of the low-range f0 from one code to the next, across every carry of two or more bits | at most 3% | 2.577% | 2.577% | 2.581% | met | extracted layout, trim_steps |
-| `trim_bottom_high` high-range f0 at code 0 over f0 at code 16 | at most 0.85 | 0.7112 | 0.7117 | 0.7107 | met | extracted layout, trim_steps |
+| `trim_rising_low` smallest rise of the low-range f0 from one code to the next, across every carry of two or more bits | at least 0% | 1.464% | 1.462% | 1.466% | met | extracted layout, trim_steps |
+| `trim_step_low` largest rise of the low-range f0 from one code to the next, across every carry of two or more bits | at most 3% | 2.576% | 2.576% | 2.578% | met | extracted layout, trim_steps |
+| `trim_bottom_high` high-range f0 at code 0 over f0 at code 16 | at most 0.85 | 0.7114 | 0.7118 | 0.7109 | met | extracted layout, trim_steps |
 | `trim_top_high` high-range f0 at code 31 over f0 at code 16 | at least 1.22 | 1.262 | 1.261 | 1.262 | met | extracted layout, trim_steps |
-| `trim_rising_high` smallest rise of the high-range f0 from one code to the next, across every carry of two or more bits | at least 0% | 1.453% | 1.452% | 1.454% | met | extracted layout, trim_steps |
-| `trim_step_high` largest rise of the high-range f0 from one code to the next, across every carry of two or more bits | at most 3% | 2.573% | 2.567% | 2.58% | met | extracted layout, trim_steps |
-| `model_thd_low` THD at the model's f0 and 0.6 Vpp from the state-space model with the corner's OTA curves, low range | at most 1% | 0.3822% | 0.4539% | 0.3358% | met | model, model |
-| `model_thd_high` THD at the model's f0 and 0.6 Vpp from the state-space model with the corner's OTA curves, high range | at most 1% | 0.3108% | 0.3466% | 0.2517% | met | model, model |
+| `trim_rising_high` smallest rise of the high-range f0 from one code to the next, across every carry of two or more bits | at least 0% | 1.452% | 1.451% | 1.454% | met | extracted layout, trim_steps |
+| `trim_step_high` largest rise of the high-range f0 from one code to the next, across every carry of two or more bits | at most 3% | 2.571% | 2.566% | 2.578% | met | extracted layout, trim_steps |
+| `model_thd_low` THD at the model's f0 and 0.6 Vpp from the state-space model with the corner's OTA curves, low range | at most 1% | 0.3812% | 0.453% | 0.3355% | met | model, model |
+| `model_thd_high` THD at the model's f0 and 0.6 Vpp from the state-space model with the corner's OTA curves, high range | at most 1% | 0.3104% | 0.3454% | 0.2518% | met | model, model |
 | `model_jump_low` 1 where G2's describing function gives more than one operating point between f0/2 and 2 f0 at the drive for 0.6 Vpp, low range | at most 0 | 0 | 0 | 0 | met | model, model |
 | `model_jump_high` 1 where G2's describing function gives more than one operating point between f0/2 and 2 f0 at the drive for 0.6 Vpp, high range | at most 0 | 0 | 0 | 0 | met | model, model |
 
@@ -126,50 +126,50 @@ These rows set the supply end, the trim code or the band that the condition colu
 | `g2_tail_headroom` G2 tail VSD over its saturation voltage, va 25 mV above the level G1 gives it | at least 0 mV | 1.98 V | 579.9 mV | 482.7 mV | 692.6 mV | met | schematic, op |
 | `g2_pair_headroom` G2 output-side pair device VSD over its saturation voltage, the smaller of slices A and B, fout at 0.9 V | at least 0 mV | 1.62 V | 268.3 mV | 348.7 mV | 139.9 mV | met | schematic, op |
 | `g2_pair_headroom` G2 output-side pair device VSD over its saturation voltage, the smaller of slices A and B, fout at 0.9 V | at least 0 mV | 1.98 V | 341.8 mV | 453.9 mV | 206.4 mV | met | schematic, op |
-| `g3_pair_headroom` G3 pair device on da VSD over its saturation voltage, fout at 0.3 V, output at vb's level | at least 0 mV | 1.62 V | 23.21 mV | 38.6 mV | 22.8 mV | met | schematic, op |
-| `g3_pair_headroom` G3 pair device on da VSD over its saturation voltage, fout at 0.3 V, output at vb's level | at least 0 mV | 1.98 V | 76.17 mV | 93.79 mV | 75.02 mV | met | schematic, op |
+| `g3_pair_headroom` G3 pair device on da VSD over its saturation voltage, fout at 0.3 V, output at vb's level | at least 0 mV | 1.62 V | 125.9 mV | 145.5 mV | 118.6 mV | met | schematic, op |
+| `g3_pair_headroom` G3 pair device on da VSD over its saturation voltage, fout at 0.3 V, output at vb's level | at least 0 mV | 1.98 V | 180.6 mV | 201.7 mV | 172.5 mV | met | schematic, op |
 | `g2_mirror_headroom` G2 output mirror device VDS over its saturation voltage, fout at 0.3 V | at least 0 mV | 1.62 V | 236.6 mV | 243.4 mV | 225.4 mV | met | schematic, op |
 | `g2_mirror_headroom` G2 output mirror device VDS over its saturation voltage, fout at 0.3 V | at least 0 mV | 1.98 V | 236.5 mV | 243.4 mV | 225.4 mV | met | schematic, op |
-| `buffer_headroom` buffer tail VSD over its saturation voltage, fout at 0.9 V | at least 0 mV | 1.62 V | 245.7 mV | 121.3 mV | 389.9 mV | met | schematic, op |
-| `buffer_headroom` buffer tail VSD over its saturation voltage, fout at 0.9 V | at least 0 mV | 1.98 V | 605.5 mV | 480.9 mV | 749.7 mV | met | schematic, op |
-| `thd_low_supply` THD at the low-range f0 and 0.6 Vpp, settled, at each end of the supply | at most 1% | 1.62 V | 0.4631% | 0.5589% | 0.4347% | met | extracted layout, thd_low |
-| `thd_low_supply` THD at the low-range f0 and 0.6 Vpp, settled, at each end of the supply | at most 1% | 1.98 V | 0.4983% | 0.5902% | 0.3959% | met | extracted layout, thd_low |
-| `thd_low_supply_swing` output swing at which thd_low_supply was taken | at least 0.6 V | 1.62 V | 0.6023 V | 0.6027 V | 0.6017 V | met | extracted layout, thd_low |
-| `thd_low_supply_swing` output swing at which thd_low_supply was taken | at least 0.6 V | 1.98 V | 0.6025 V | 0.6028 V | 0.6021 V | met | extracted layout, thd_low |
-| `thd_high_supply` THD at the high-range f0 and 0.6 Vpp, settled, at each end of the supply | at most 1% | 1.62 V | 0.3785% | 0.426% | 0.3192% | met | extracted layout, thd_high |
-| `thd_high_supply` THD at the high-range f0 and 0.6 Vpp, settled, at each end of the supply | at most 1% | 1.98 V | 0.4434% | 0.545% | 0.3075% | met | extracted layout, thd_high |
-| `thd_high_supply_swing` output swing at which thd_high_supply was taken | at least 0.6 V | 1.62 V | 0.603 V | 0.6027 V | 0.6024 V | met | extracted layout, thd_high |
-| `thd_high_supply_swing` output swing at which thd_high_supply was taken | at least 0.6 V | 1.98 V | 0.6029 V | 0.603 V | 0.6027 V | met | extracted layout, thd_high |
-| `settled_low` fout's mean minus vref over the thd_low window, under 0.6 Vpp after G3's loop has settled | ±20 mV | 1.62 V | 1.82 mV | 1.241 mV | 2.597 mV | met | extracted layout, thd_low |
-| `settled_low` fout's mean minus vref over the thd_low window, under 0.6 Vpp after G3's loop has settled | ±20 mV | 1.98 V | 1.384 mV | 0.789 mV | 1.332 mV | met | extracted layout, thd_low |
-| `settled_high` fout's mean minus vref over the thd_high window, under 0.6 Vpp after G3's loop has settled | ±20 mV | 1.62 V | -2.769 mV | -3.471 mV | -1.851 mV | met | extracted layout, thd_high |
-| `settled_high` fout's mean minus vref over the thd_high window, under 0.6 Vpp after G3's loop has settled | ±20 mV | 1.98 V | -2.818 mV | -3.48 mV | -2.069 mV | met | extracted layout, thd_high |
-| `noise_low_code0` output noise at code 0, low range | at most 280 uVrms | code 0, 1.62 V | not run | not run | 195.3 uVrms | met | extracted layout, noise_low |
-| `noise_low_code0` output noise at code 0, low range | at most 280 uVrms | code 0, 1.98 V | not run | not run | 195.7 uVrms | met | extracted layout, noise_low |
-| `noise_high_code0` output noise at code 0, high range, upper edge near 7 kHz | at most 280 uVrms | code 0, 1.62 V | not run | not run | 205 uVrms | met | extracted layout, noise_high |
-| `noise_high_code0` output noise at code 0, high range, upper edge near 7 kHz | at most 280 uVrms | code 0, 1.98 V | not run | not run | 204.7 uVrms | met | extracted layout, noise_high |
-| `dr_low_code0` dynamic range at code 0, low range | at least 57 dB | code 0, 1.62 V | not run | not run | 60.72 dB | met | extracted layout, noise_low |
-| `dr_low_code0` dynamic range at code 0, low range | at least 57 dB | code 0, 1.98 V | not run | not run | 60.7 dB | met | extracted layout, noise_low |
-| `dr_high_code0` dynamic range at code 0, high range | at least 57 dB | code 0, 1.62 V | not run | not run | 60.3 dB | met | extracted layout, noise_high |
-| `dr_high_code0` dynamic range at code 0, high range | at least 57 dB | code 0, 1.98 V | not run | not run | 60.31 dB | met | extracted layout, noise_high |
-| `thd_high_code0` THD at the high-range f0 and 0.6 Vpp at code 0, settled | at most 1% | code 0, 1.62 V | not run | not run | 0.3736% | met | extracted layout, thd_high |
-| `thd_high_code0` THD at the high-range f0 and 0.6 Vpp at code 0, settled | at most 1% | code 0, 1.98 V | not run | not run | 0.3007% | met | extracted layout, thd_high |
-| `thd_high_code0_swing` output swing at which thd_high_code0 was taken | at least 0.6 V | code 0, 1.62 V | not run | not run | 0.6025 V | met | extracted layout, thd_high |
-| `thd_high_code0_swing` output swing at which thd_high_code0 was taken | at least 0.6 V | code 0, 1.98 V | not run | not run | 0.6028 V | met | extracted layout, thd_high |
-| `pseudo_res_share_code0` pseudo-resistor conductance over G3's at code 0, low range | at most 5% | code 0, 1.62 V | not run | not run | 0.8922% | met | schematic, pres |
-| `pseudo_res_share_code0` pseudo-resistor conductance over G3's at code 0, low range | at most 5% | code 0, 1.98 V | not run | not run | 0.9012% | met | schematic, pres |
-| `thd_low_code31` THD at the low-range f0 and 0.6 Vpp at code 31, settled | at most 1% | code 31, 1.62 V | not run | 0.5951% | not run | met | extracted layout, thd_low |
-| `thd_low_code31_swing` output swing at which thd_low_code31 was taken | at least 0.6 V | code 31, 1.62 V | not run | 0.6006 V | not run | met | extracted layout, thd_low |
-| `thd_high_code31` THD at the high-range f0 and 0.6 Vpp at code 31, settled | at most 1% | code 31, 1.62 V | not run | 0.4152% | not run | met | extracted layout, thd_high |
-| `thd_high_code31_swing` output swing at which thd_high_code31 was taken | at least 0.6 V | code 31, 1.62 V | not run | 0.6028 V | not run | met | extracted layout, thd_high |
+| `buffer_headroom` buffer tail VSD over its saturation voltage, fout at 0.9 V | at least 0 mV | 1.62 V | 304.2 mV | 175.3 mV | 455.6 mV | met | schematic, op |
+| `buffer_headroom` buffer tail VSD over its saturation voltage, fout at 0.9 V | at least 0 mV | 1.98 V | 664 mV | 534.9 mV | 815.4 mV | met | schematic, op |
+| `thd_low_supply` THD at the low-range f0 and 0.6 Vpp, settled, at each end of the supply | at most 1% | 1.62 V | 0.4616% | 0.558% | 0.4361% | met | extracted layout, thd_low |
+| `thd_low_supply` THD at the low-range f0 and 0.6 Vpp, settled, at each end of the supply | at most 1% | 1.98 V | 0.4966% | 0.5889% | 0.3955% | met | extracted layout, thd_low |
+| `thd_low_supply_swing` output swing at which thd_low_supply was taken | at least 0.6 V | 1.62 V | 0.6014 V | 0.6021 V | 0.603 V | met | extracted layout, thd_low |
+| `thd_low_supply_swing` output swing at which thd_low_supply was taken | at least 0.6 V | 1.98 V | 0.6012 V | 0.6017 V | 0.603 V | met | extracted layout, thd_low |
+| `thd_high_supply` THD at the high-range f0 and 0.6 Vpp, settled, at each end of the supply | at most 1% | 1.62 V | 0.3791% | 0.4327% | 0.319% | met | extracted layout, thd_high |
+| `thd_high_supply` THD at the high-range f0 and 0.6 Vpp, settled, at each end of the supply | at most 1% | 1.98 V | 0.4437% | 0.5462% | 0.3063% | met | extracted layout, thd_high |
+| `thd_high_supply_swing` output swing at which thd_high_supply was taken | at least 0.6 V | 1.62 V | 0.6022 V | 0.6024 V | 0.603 V | met | extracted layout, thd_high |
+| `thd_high_supply_swing` output swing at which thd_high_supply was taken | at least 0.6 V | 1.98 V | 0.6026 V | 0.6033 V | 0.6009 V | met | extracted layout, thd_high |
+| `settled_low` fout's mean minus vref over the thd_low window, under 0.6 Vpp after G3's loop has settled | ±20 mV | 1.62 V | 2.37 mV | 1.929 mV | 3.114 mV | met | extracted layout, thd_low |
+| `settled_low` fout's mean minus vref over the thd_low window, under 0.6 Vpp after G3's loop has settled | ±20 mV | 1.98 V | 1.907 mV | 1.439 mV | 1.829 mV | met | extracted layout, thd_low |
+| `settled_high` fout's mean minus vref over the thd_high window, under 0.6 Vpp after G3's loop has settled | ±20 mV | 1.62 V | -2.533 mV | -3.231 mV | -1.775 mV | met | extracted layout, thd_high |
+| `settled_high` fout's mean minus vref over the thd_high window, under 0.6 Vpp after G3's loop has settled | ±20 mV | 1.98 V | -2.653 mV | -3.249 mV | -1.985 mV | met | extracted layout, thd_high |
+| `noise_low_code0` output noise at code 0, low range | at most 280 uVrms | code 0, 1.62 V | not run | not run | 195.7 uVrms | met | extracted layout, noise_low |
+| `noise_low_code0` output noise at code 0, low range | at most 280 uVrms | code 0, 1.98 V | not run | not run | 196.1 uVrms | met | extracted layout, noise_low |
+| `noise_high_code0` output noise at code 0, high range, upper edge near 7 kHz | at most 280 uVrms | code 0, 1.62 V | not run | not run | 205.2 uVrms | met | extracted layout, noise_high |
+| `noise_high_code0` output noise at code 0, high range, upper edge near 7 kHz | at most 280 uVrms | code 0, 1.98 V | not run | not run | 205 uVrms | met | extracted layout, noise_high |
+| `dr_low_code0` dynamic range at code 0, low range | at least 57 dB | code 0, 1.62 V | not run | not run | 60.7 dB | met | extracted layout, noise_low |
+| `dr_low_code0` dynamic range at code 0, low range | at least 57 dB | code 0, 1.98 V | not run | not run | 60.68 dB | met | extracted layout, noise_low |
+| `dr_high_code0` dynamic range at code 0, high range | at least 57 dB | code 0, 1.62 V | not run | not run | 60.29 dB | met | extracted layout, noise_high |
+| `dr_high_code0` dynamic range at code 0, high range | at least 57 dB | code 0, 1.98 V | not run | not run | 60.3 dB | met | extracted layout, noise_high |
+| `thd_high_code0` THD at the high-range f0 and 0.6 Vpp at code 0, settled | at most 1% | code 0, 1.62 V | not run | not run | 0.3732% | met | extracted layout, thd_high |
+| `thd_high_code0` THD at the high-range f0 and 0.6 Vpp at code 0, settled | at most 1% | code 0, 1.98 V | not run | not run | 0.2996% | met | extracted layout, thd_high |
+| `thd_high_code0_swing` output swing at which thd_high_code0 was taken | at least 0.6 V | code 0, 1.62 V | not run | not run | 0.6026 V | met | extracted layout, thd_high |
+| `thd_high_code0_swing` output swing at which thd_high_code0 was taken | at least 0.6 V | code 0, 1.98 V | not run | not run | 0.6029 V | met | extracted layout, thd_high |
+| `pseudo_res_share_code0` pseudo-resistor conductance over G3's at code 0, low range | at most 5% | code 0, 1.62 V | not run | not run | 0.8918% | met | schematic, pres |
+| `pseudo_res_share_code0` pseudo-resistor conductance over G3's at code 0, low range | at most 5% | code 0, 1.98 V | not run | not run | 0.9008% | met | schematic, pres |
+| `thd_low_code31` THD at the low-range f0 and 0.6 Vpp at code 31, settled | at most 1% | code 31, 1.62 V | not run | 0.5998% | not run | met | extracted layout, thd_low |
+| `thd_low_code31_swing` output swing at which thd_low_code31 was taken | at least 0.6 V | code 31, 1.62 V | not run | 0.6042 V | not run | met | extracted layout, thd_low |
+| `thd_high_code31` THD at the high-range f0 and 0.6 Vpp at code 31, settled | at most 1% | code 31, 1.62 V | not run | 0.424% | not run | met | extracted layout, thd_high |
+| `thd_high_code31_swing` output swing at which thd_high_code31 was taken | at least 0.6 V | code 31, 1.62 V | not run | 0.603 V | not run | met | extracted layout, thd_high |
 | `g2_tail_headroom_code31` G2 tail VSD over its saturation voltage at code 31 | at least 0 mV | code 31, 1.62 V | not run | 169.6 mV | not run | met | schematic, op |
 | `g2_pair_headroom_code31` G2 output-side pair device VSD over its saturation voltage at code 31, the smaller of slices A and B, fout at 0.9 V | at least 0 mV | code 31, 1.62 V | not run | 313 mV | not run | met | schematic, op |
 | `g2_mirror_headroom_code31` G2 output mirror device VDS over its saturation voltage at code 31, fout at 0.3 V | at least 0 mV | code 31, 1.62 V | not run | 239.1 mV | not run | met | schematic, op |
-| `buffer_headroom_code31` buffer tail VSD over its saturation voltage at code 31, fout at 0.9 V | at least 0 mV | code 31, 1.62 V | not run | 121.3 mV | not run | met | schematic, op |
+| `buffer_headroom_code31` buffer tail VSD over its saturation voltage at code 31, fout at 0.9 V | at least 0 mV | code 31, 1.62 V | not run | 175.3 mV | not run | met | schematic, op |
 | `supply_code31` mean supply current in the high range at code 31 | at most 4 uA | code 31 | 3.705 uA | not run | not run | met | extracted layout, supply |
 | `supply_low` mean supply current in the low range at code 16 | at most 1 uA | low band | 0.7295 uA | not run | not run | met | extracted layout, supply |
-| `function_low_codes` transient gain at 700 Hz with each band at the other end code, range and code switched together | -6 to 0 dB | low-band code 31, high-band code 0 | -4.798, -4.811 dB | -4.641, -4.663 dB | -5.125, -5.131 dB | met | extracted layout, func |
-| `function_high_codes` transient gain at 3.5 kHz with each band at the other end code, range and code switched together | -6 to 0 dB | low-band code 31, high-band code 0 | -4.845 dB | -5.246 dB | -4.552 dB | met | extracted layout, func |
+| `function_low_codes` transient gain at 700 Hz with each band at the other end code, range and code switched together | -6 to 0 dB | low-band code 31, high-band code 0 | -4.798, -4.811 dB | -4.641, -4.663 dB | -5.125, -5.13 dB | met | extracted layout, func |
+| `function_high_codes` transient gain at 3.5 kHz with each band at the other end code, range and code switched together | -6 to 0 dB | low-band code 31, high-band code 0 | -4.845 dB | -5.247 dB | -4.551 dB | met | extracted layout, func |
 
 Rows held at fewer corners:
 
@@ -185,24 +185,24 @@ Mismatch is sampled with fixed seeds. A row with a statistic is judged on its bo
 
 | row | limit | corner | samples | result | status | view, bench |
 |---|---|---|---|---|---|---|
-| `offset` filter-node DC minus the 0.6 V reference, mean +/- 3 sigma | ±20 mV | tt | 30 | mean ± 3 sigma spans -9.01 to 5.481 mV | met | extracted layout, mc |
-| `thd_low_mismatch` THD at the low-range f0 and 0.6 Vpp on each mismatch sample | at most 1% | tt | 20 | 0.4478 to 0.5522%, worst at sample 4 | met | extracted layout, thd_low |
-| `thd_high_mismatch` THD at the high-range f0 and 0.6 Vpp on each mismatch sample | at most 1% | tt | 20 | 0.3759 to 0.483%, worst at sample 12 | met | extracted layout, thd_high |
-| `settled_low_mismatch` fout's settled mean under 0.6 Vpp, low range, mean +/- 3 sigma | ±20 mV | tt | 20 | mean ± 3 sigma spans -9.847 to 13.41 mV | met | extracted layout, thd_low |
-| `settled_high_mismatch` fout's settled mean under 0.6 Vpp, high range, mean +/- 3 sigma | ±20 mV | tt | 20 | mean ± 3 sigma spans -13.98 to 8.843 mV | met | extracted layout, thd_high |
-| `f0_low_mismatch` low-range centre frequency on each mismatch sample | 560 to 840 Hz | tt | 30 | 668.8 to 711.3 Hz, worst at sample 30 | met | extracted layout, bands |
-| `f0_low_mismatch` low-range centre frequency on each mismatch sample | 560 to 840 Hz | slow_cold | 30 | 588.4 to 627.9 Hz, worst at sample 30 | met | extracted layout, bands |
-| `f0_low_mismatch` low-range centre frequency on each mismatch sample | 560 to 840 Hz | fast_hot | 30 | 768.3 to 813.2 Hz, worst at sample 1 | met | extracted layout, bands |
-| `f0_high_mismatch` high-range centre frequency on each mismatch sample | 2800 to 4200 Hz | tt | 30 | 3258 to 3486 Hz, worst at sample 30 | met | extracted layout, bands |
-| `f0_high_mismatch` high-range centre frequency on each mismatch sample | 2800 to 4200 Hz | slow_cold | 30 | 2863 to 3076 Hz, worst at sample 30 | met | extracted layout, bands |
-| `f0_high_mismatch` high-range centre frequency on each mismatch sample | 2800 to 4200 Hz | fast_hot | 30 | 3745 to 3984 Hz, worst at sample 12 | met | extracted layout, bands |
-| `band_ratio_mismatch` band ratio, high-range f0 over low-range f0, mean +/- 3 sigma; 6% off five would take one band out of its window at a corner | 4.7 to 5.3 | tt | 30 | mean ± 3 sigma spans 4.767 to 5.05 | met | extracted layout, bands |
-| `offset_corners` filter-node DC minus the 0.6 V reference at rest, mean +/- 3 sigma | ±20 mV | slow_cold | 30 | mean ± 3 sigma spans -9.418 to 5.164 mV | met | extracted layout, mc |
-| `offset_corners` filter-node DC minus the 0.6 V reference at rest, mean +/- 3 sigma | ±20 mV | fast_hot | 30 | mean ± 3 sigma spans -8.463 to 5.886 mV | met | extracted layout, mc |
-| `trim_low_mismatch` trimmed low-range f0 against 700 Hz on each mismatch sample | ±2% | tt | 20 | -0.8427 to 0.7806%, worst at sample 3 | met | extracted layout, trim |
-| `trim_high_mismatch` trimmed high-range f0 against 3.5 kHz on each mismatch sample | ±2% | tt | 20 | -0.7434 to 0.7717%, worst at sample 13 | met | extracted layout, trim |
-| `trim_held_low_mismatch` held low-range f0 against 700 Hz on each mismatch sample | ±4% | tt | 20 | -1.899 to 2.028%, worst at sample 14 | met | extracted layout, trim |
-| `trim_held_high_mismatch` held high-range f0 against 3.5 kHz on each mismatch sample | ±4% | tt | 20 | -1.946 to 2.289%, worst at sample 13 | met | extracted layout, trim |
+| `offset` filter-node DC minus the 0.6 V reference, mean +/- 3 sigma | ±20 mV | tt | 30 | mean ± 3 sigma spans -7.706 to 4.872 mV | met | extracted layout, mc |
+| `thd_low_mismatch` THD at the low-range f0 and 0.6 Vpp on each mismatch sample | at most 1% | tt | 20 | 0.4514 to 0.546%, worst at sample 8 | met | extracted layout, thd_low |
+| `thd_high_mismatch` THD at the high-range f0 and 0.6 Vpp on each mismatch sample | at most 1% | tt | 20 | 0.3909 to 0.4543%, worst at sample 19 | met | extracted layout, thd_high |
+| `settled_low_mismatch` fout's settled mean under 0.6 Vpp, low range, mean +/- 3 sigma | ±20 mV | tt | 20 | mean ± 3 sigma spans -8.761 to 11.4 mV | met | extracted layout, thd_low |
+| `settled_high_mismatch` fout's settled mean under 0.6 Vpp, high range, mean +/- 3 sigma | ±20 mV | tt | 20 | mean ± 3 sigma spans -13.13 to 6.42 mV | met | extracted layout, thd_high |
+| `f0_low_mismatch` low-range centre frequency on each mismatch sample | 560 to 840 Hz | tt | 30 | 660.9 to 721.2 Hz, worst at sample 2 | met | extracted layout, bands |
+| `f0_low_mismatch` low-range centre frequency on each mismatch sample | 560 to 840 Hz | slow_cold | 30 | 581.3 to 637.6 Hz, worst at sample 2 | met | extracted layout, bands |
+| `f0_low_mismatch` low-range centre frequency on each mismatch sample | 560 to 840 Hz | fast_hot | 30 | 759.8 to 822.9 Hz, worst at sample 17 | met | extracted layout, bands |
+| `f0_high_mismatch` high-range centre frequency on each mismatch sample | 2800 to 4200 Hz | tt | 30 | 3279 to 3476 Hz, worst at sample 23 | met | extracted layout, bands |
+| `f0_high_mismatch` high-range centre frequency on each mismatch sample | 2800 to 4200 Hz | slow_cold | 30 | 2883 to 3069 Hz, worst at sample 23 | met | extracted layout, bands |
+| `f0_high_mismatch` high-range centre frequency on each mismatch sample | 2800 to 4200 Hz | fast_hot | 30 | 3769 to 3970 Hz, worst at sample 17 | met | extracted layout, bands |
+| `band_ratio_mismatch` band ratio, high-range f0 over low-range f0, mean +/- 3 sigma; 6% off five would take one band out of its window at a corner | 4.7 to 5.3 | tt | 30 | mean ± 3 sigma spans 4.779 to 5.038 | met | extracted layout, bands |
+| `offset_corners` filter-node DC minus the 0.6 V reference at rest, mean +/- 3 sigma | ±20 mV | slow_cold | 30 | mean ± 3 sigma spans -8.075 to 4.568 mV | met | extracted layout, mc |
+| `offset_corners` filter-node DC minus the 0.6 V reference at rest, mean +/- 3 sigma | ±20 mV | fast_hot | 30 | mean ± 3 sigma spans -7.261 to 5.3 mV | met | extracted layout, mc |
+| `trim_low_mismatch` trimmed low-range f0 against 700 Hz on each mismatch sample | ±2% | tt | 20 | -0.8531 to 0.883%, worst at sample 6 | met | extracted layout, trim |
+| `trim_high_mismatch` trimmed high-range f0 against 3.5 kHz on each mismatch sample | ±2% | tt | 20 | -0.8797 to 0.8674%, worst at sample 1 | met | extracted layout, trim |
+| `trim_held_low_mismatch` held low-range f0 against 700 Hz on each mismatch sample | ±4% | tt | 20 | -1.954 to 2.292%, worst at sample 6 | met | extracted layout, trim |
+| `trim_held_high_mismatch` held high-range f0 against 3.5 kHz on each mismatch sample | ±4% | tt | 20 | -2.01 to 2.574%, worst at sample 9 | met | extracted layout, trim |
 
 The crossings that the sign-off corners leave out (slow and cold at the high supply, fast and hot at the low supply, and the MIM corners against the transistor corners) are run by `make crossings` outside CI. They are recorded in [doc/recorded_runs.rst](recorded_runs.rst) and are not part of this run.
 
@@ -212,13 +212,13 @@ Each planted fault is simulated alone in the same run, and a fault passes when a
 
 | fault | result | by |
 |---|---|---|
-| `g2_degeneration_shorted` | caught | caught by spec:f0_low: 904.86 Hz (at least 560, at most 840) at fast_hot; 3 values from 690.05 to 904.86, 1 outside |
-| `g3_output_on_va` | caught | caught by spec:function_low_typical: -23.515 dB (at least -6, at most 0) at tt; 2 values from -23.515 to -23.514, 2 outside |
-| `g2_degeneration_shorted_ratio` | caught | caught by spec:g2_range_ratio_extracted: 3.9641 (at least 4.85, at most 5.15) at fast_hot; 3 values from 3.9641 to 4.0041, 3 outside |
+| `g2_degeneration_shorted` | caught | caught by spec:f0_low: 904.72 Hz (at least 560, at most 840) at fast_hot; 3 values from 690.04 to 904.72, 1 outside |
+| `g3_output_on_va` | caught | caught by spec:function_low_typical: -23.517 dB (at least -6, at most 0) at tt; 2 values from -23.517 to -23.516, 2 outside |
+| `g2_degeneration_shorted_ratio` | caught | caught by spec:g2_range_ratio_extracted: 3.9641 (at least 4.85, at most 5.15) at fast_hot; 3 values from 3.9641 to 4.004, 3 outside |
 
 ### Drawn core
 
-The core sign-off run (`signoff run signoff/core.toml`, folder build/signoff/core, report.json written at 2026-12-22 22:32 UTC, SIGNOFF PASS) gives the layout figures below.
+The core sign-off run (`signoff run signoff/core.toml`, folder build/signoff/core, report.json written at 2026-12-23 01:48 UTC, SIGNOFF PASS) gives the layout figures below.
 
 | figure | limit | value | status | view |
 |---|---|---|---|---|
@@ -232,7 +232,7 @@ The bias bank scales the G1 and G2 references by (36 + k)/52, where k is the cod
 
 To trim a band, measure f0 at code 16 at 27 C and 1.8 V and take the code k = 52 (f_target / f16)^(1/0.85) − 36, rounded and limited to 0 to 31. Then measure that code and its two neighbours, and keep the one nearest the target (700 Hz or 3.5 kHz). The trim bench does this at every corner, keeping the corner's process and passives, and then holds the kept code over 0, 27 and 70 C and 1.62, 1.8 and 1.98 V.
 
-The figures below come from the channel sign-off run (build/signoff/channel, 2026-12-22) where it holds them. The rest come from the runs that `make trim-records` records in build/trim, which run outside CI and are not judged by the sign-off, so their tables give no status.
+The figures below come from the channel sign-off run (build/signoff/channel, 2026-12-23) where it holds them. The rest come from the runs that `make trim-records` records in build/trim, which run outside CI and are not judged by the sign-off, so their tables give no status.
 
 ### Trimmed centre frequency
 
@@ -240,12 +240,12 @@ The trim bench prints the kept code, its f0 and the drift from the trimmed f0 in
 
 | band | corner | code | f0 at the code | against the target | held, against the target | held, against the trimmed f0 | view, bench |
 |---|---|---|---|---|---|---|---|
-| low | tt | 17 | 699.8 Hz | -0.0241% | 1.36% | 1.39% | extracted layout, trim |
-| low | slow_cold | 24 | 700.1 Hz | 0.0206% | 1.52% | 1.5% | extracted layout, trim |
-| low | fast_hot | 10 | 693.7 Hz | -0.903% | -1.84% | 1.36% | extracted layout, trim |
-| high | tt | 18 | 3492 Hz | -0.239% | -1.38% | 1.42% | extracted layout, trim |
-| high | slow_cold | 25 | 3484 Hz | -0.462% | -1.75% | 1.54% | extracted layout, trim |
-| high | fast_hot | 11 | 3473 Hz | -0.785% | -1.79% | 1.35% | extracted layout, trim |
+| low | tt | 17 | 699.8 Hz | -0.0259% | 1.36% | 1.39% | extracted layout, trim |
+| low | slow_cold | 24 | 700.1 Hz | 0.0169% | 1.51% | 1.5% | extracted layout, trim |
+| low | fast_hot | 10 | 693.7 Hz | -0.901% | -1.85% | 1.36% | extracted layout, trim |
+| high | tt | 18 | 3491 Hz | -0.255% | -1.4% | 1.42% | extracted layout, trim |
+| high | slow_cold | 25 | 3483 Hz | -0.477% | -1.77% | 1.54% | extracted layout, trim |
+| high | fast_hot | 11 | 3472 Hz | -0.8% | -1.81% | 1.35% | extracted layout, trim |
 
 ### Over mismatch
 
@@ -253,67 +253,67 @@ Every mismatch sample is trimmed on its own, and the table gives the spread over
 
 | corner | band | samples | trimmed, against the target | held, against the target | run | view |
 |---|---|---|---|---|---|---|
-| tt | low | 20 | -0.8427 to 0.7806% | -1.899 to 2.028% | sign-off run | extracted layout |
-| tt | high | 20 | -0.7434 to 0.7717% | -1.946 to 2.289% | sign-off run | extracted layout |
-| slow_cold | low | 20 | -0.7314 to 0.7459% | -1.805 to 2.219% | build/trim/mismatch_slow_cold, 2026-12-22 | extracted layout |
-| slow_cold | high | 20 | -0.7254 to 0.622% | -1.931 to 2.197% | build/trim/mismatch_slow_cold, 2026-12-22 | extracted layout |
-| fast_hot | low | 20 | -0.9719 to 0.9783% | -1.86 to 2.479% | build/trim/mismatch_fast_hot, 2026-12-22 | extracted layout |
-| fast_hot | high | 20 | -0.928 to 0.7809% | -1.965 to 2.18% | build/trim/mismatch_fast_hot, 2026-12-22 | extracted layout |
+| tt | low | 20 | -0.8531 to 0.883% | -1.954 to 2.292% | sign-off run | extracted layout |
+| tt | high | 20 | -0.8797 to 0.8674% | -2.01 to 2.574% | sign-off run | extracted layout |
+| slow_cold | low | 20 | -0.6291 to 0.7709% | -2.003 to 2.525% | build/trim/mismatch_slow_cold, 2026-12-23 | extracted layout |
+| slow_cold | high | 20 | -0.6834 to 0.6569% | -1.993 to 2.198% | build/trim/mismatch_slow_cold, 2026-12-23 | extracted layout |
+| fast_hot | low | 20 | -0.871 to 0.9416% | -1.97 to 2.478% | build/trim/mismatch_fast_hot, 2026-12-23 | extracted layout |
+| fast_hot | high | 20 | -0.9537 to 0.9363% | -1.853 to 2.418% | build/trim/mismatch_fast_hot, 2026-12-23 | extracted layout |
 
 ### Centre frequency against code
 
-The sign-off rows judge the codes on each side of a carry. The table gives f0 in Hz at every code, from `signoff sim signoff/channel.toml trim_steps --at every=1` at each corner, read from the bench's run.log because the figures of single codes are not rows. The runs are tt from build/trim/codes_tt/spec/trim_steps/tt_every_1.0/run.log (2026-12-22, extracted layout), slow_cold from build/trim/codes_slow_cold/spec/trim_steps/slow_cold_every_1.0/run.log (2026-12-22, extracted layout) and fast_hot from build/trim/codes_fast_hot/spec/trim_steps/fast_hot_every_1.0/run.log (2026-12-22, extracted layout).
+The sign-off rows judge the codes on each side of a carry. The table gives f0 in Hz at every code, from `signoff sim signoff/channel.toml trim_steps --at every=1` at each corner, read from the bench's run.log because the figures of single codes are not rows. The runs are tt from build/trim/codes_tt/spec/trim_steps/tt_every_1.0/run.log (2026-12-23, extracted layout), slow_cold from build/trim/codes_slow_cold/spec/trim_steps/slow_cold_every_1.0/run.log (2026-12-23, extracted layout) and fast_hot from build/trim/codes_fast_hot/spec/trim_steps/fast_hot_every_1.0/run.log (2026-12-23, extracted layout).
 
 | code | low, tt | low, slow_cold | low, fast_hot | high, tt | high, slow_cold | high, fast_hot |
 |---|---|---|---|---|---|---|
-| 0 | 488.4 | 430.5 | 559.5 | 2398 | 2114 | 2747 |
-| 1 | 501 | 441.6 | 574 | 2460 | 2168 | 2818 |
-| 2 | 513.5 | 452.7 | 588.4 | 2522 | 2222 | 2888 |
-| 3 | 526.1 | 463.8 | 602.8 | 2583 | 2276 | 2959 |
-| 4 | 538.7 | 474.8 | 617.2 | 2645 | 2331 | 3030 |
-| 5 | 551.2 | 485.9 | 631.6 | 2706 | 2384 | 3100 |
-| 6 | 563.7 | 496.9 | 645.9 | 2767 | 2438 | 3170 |
-| 7 | 576.1 | 507.8 | 660.3 | 2828 | 2492 | 3240 |
-| 8 | 588.6 | 518.9 | 674.6 | 2889 | 2546 | 3310 |
+| 0 | 488.5 | 430.6 | 559.7 | 2399 | 2114 | 2747 |
+| 1 | 501.1 | 441.7 | 574.1 | 2460 | 2168 | 2818 |
+| 2 | 513.6 | 452.8 | 588.5 | 2522 | 2223 | 2889 |
+| 3 | 526.2 | 463.9 | 602.9 | 2583 | 2277 | 2959 |
+| 4 | 538.7 | 474.9 | 617.3 | 2645 | 2331 | 3030 |
+| 5 | 551.2 | 485.9 | 631.7 | 2706 | 2385 | 3100 |
+| 6 | 563.7 | 496.9 | 646 | 2767 | 2438 | 3170 |
+| 7 | 576.2 | 507.9 | 660.3 | 2828 | 2492 | 3240 |
+| 8 | 588.7 | 518.9 | 674.6 | 2889 | 2546 | 3310 |
 | 9 | 601.1 | 529.8 | 688.9 | 2950 | 2599 | 3380 |
-| 10 | 613.5 | 540.7 | 703.1 | 3011 | 2652 | 3450 |
-| 11 | 625.9 | 551.6 | 717.4 | 3071 | 2705 | 3519 |
-| 12 | 638.3 | 562.5 | 731.6 | 3132 | 2759 | 3589 |
-| 13 | 650.6 | 573.4 | 745.8 | 3192 | 2812 | 3658 |
-| 14 | 662.9 | 584.2 | 760 | 3252 | 2864 | 3727 |
-| 15 | 675.2 | 595 | 774.1 | 3312 | 2917 | 3796 |
-| 16 | 687.6 | 605.9 | 788.2 | 3372 | 2970 | 3865 |
-| 17 | 699.8 | 616.7 | 802.3 | 3432 | 3023 | 3934 |
-| 18 | 712.1 | 627.4 | 816.4 | 3492 | 3075 | 4002 |
-| 19 | 724.3 | 638.2 | 830.4 | 3551 | 3127 | 4071 |
-| 20 | 736.5 | 648.9 | 844.5 | 3611 | 3180 | 4139 |
-| 21 | 748.7 | 659.6 | 858.5 | 3670 | 3231 | 4207 |
-| 22 | 760.8 | 670.3 | 872.4 | 3729 | 3283 | 4275 |
-| 23 | 772.9 | 680.9 | 886.4 | 3788 | 3335 | 4343 |
-| 24 | 785.1 | 691.6 | 900.3 | 3847 | 3387 | 4410 |
-| 25 | 797.1 | 702.2 | 914.2 | 3906 | 3439 | 4478 |
-| 26 | 809.2 | 712.8 | 928 | 3964 | 3490 | 4545 |
-| 27 | 821.2 | 723.4 | 941.9 | 4023 | 3541 | 4612 |
-| 28 | 833.2 | 734 | 955.7 | 4081 | 3593 | 4679 |
-| 29 | 845.2 | 744.5 | 969.5 | 4139 | 3644 | 4746 |
-| 30 | 857.2 | 755 | 983.2 | 4197 | 3695 | 4813 |
-| 31 | 869.1 | 765.4 | 996.9 | 4255 | 3746 | 4880 |
+| 10 | 613.5 | 540.8 | 703.1 | 3011 | 2652 | 3449 |
+| 11 | 625.9 | 551.7 | 717.4 | 3071 | 2705 | 3519 |
+| 12 | 638.3 | 562.6 | 731.6 | 3131 | 2759 | 3588 |
+| 13 | 650.6 | 573.4 | 745.8 | 3192 | 2811 | 3657 |
+| 14 | 663 | 584.3 | 759.9 | 3252 | 2864 | 3727 |
+| 15 | 675.2 | 595 | 774 | 3312 | 2917 | 3795 |
+| 16 | 687.6 | 605.9 | 788.2 | 3372 | 2970 | 3864 |
+| 17 | 699.8 | 616.7 | 802.3 | 3432 | 3022 | 3933 |
+| 18 | 712 | 627.4 | 816.3 | 3491 | 3075 | 4001 |
+| 19 | 724.3 | 638.2 | 830.3 | 3551 | 3127 | 4070 |
+| 20 | 736.5 | 648.9 | 844.4 | 3610 | 3179 | 4138 |
+| 21 | 748.6 | 659.6 | 858.3 | 3669 | 3231 | 4206 |
+| 22 | 760.8 | 670.3 | 872.3 | 3728 | 3283 | 4274 |
+| 23 | 772.9 | 680.9 | 886.2 | 3787 | 3335 | 4341 |
+| 24 | 785 | 691.6 | 900.1 | 3846 | 3387 | 4409 |
+| 25 | 797 | 702.2 | 914 | 3905 | 3438 | 4476 |
+| 26 | 809.1 | 712.8 | 927.9 | 3963 | 3490 | 4544 |
+| 27 | 821.1 | 723.3 | 941.7 | 4022 | 3541 | 4611 |
+| 28 | 833.1 | 733.9 | 955.5 | 4080 | 3592 | 4678 |
+| 29 | 845.1 | 744.4 | 969.2 | 4138 | 3643 | 4745 |
+| 30 | 857.1 | 754.9 | 983 | 4196 | 3694 | 4811 |
+| 31 | 869 | 765.4 | 996.7 | 4254 | 3745 | 4878 |
 
 ### Supply current against code
 
-The mean supply current at tt is from the supply bench at each code and band, recorded in build/trim/supply (2026-12-22, extracted layout).
+The mean supply current at tt is from the supply bench at each code and band, recorded in build/trim/supply (2026-12-23, extracted layout).
 
 | code | low band | high band |
 |---|---|---|
 | 0 | 0.561 uA | 2.33 uA |
 | 8 | 0.645 uA | 2.68 uA |
-| 16 | 0.729 uA | 3.04 uA |
+| 16 | 0.73 uA | 3.04 uA |
 | 24 | 0.814 uA | 3.39 uA |
 | 31 | 0.888 uA | 3.7 uA |
 
 ### Switching range with the codes
 
-The func bench runs the low band until 30 ms, switches range and the code to the high band until 45 ms, and switches back until 75 ms. A settling time runs from a range edge until the gain stays within 0.5 dB of its final value. The gain is read in windows of one 700 Hz period (1.43 ms), so every time is a whole number of windows. The gain at 700 Hz is given before and after the high-band segment. The runs are tt from build/trim/func_tt (2026-12-22, extracted layout), slow_cold from build/trim/func_slow_cold (2026-12-22, extracted layout) and fast_hot from build/trim/func_fast_hot (2026-12-22, extracted layout).
+The func bench runs the low band until 30 ms, switches range and the code to the high band until 45 ms, and switches back until 75 ms. A settling time runs from a range edge until the gain stays within 0.5 dB of its final value. The gain is read in windows of one 700 Hz period (1.43 ms), so every time is a whole number of windows. The gain at 700 Hz is given before and after the high-band segment. The runs are tt from build/trim/func_tt (2026-12-23, extracted layout), slow_cold from build/trim/func_slow_cold (2026-12-23, extracted layout) and fast_hot from build/trim/func_fast_hot (2026-12-23, extracted layout).
 
 | corner | low-band code | high-band code | low to high | high to low | gain at 3.5 kHz | gain at 700 Hz | view, bench |
 |---|---|---|---|---|---|---|---|
@@ -326,39 +326,95 @@ The func bench runs the low band until 30 ms, switches range and the code to the
 | tt | 31 | 0 | 2.86 ms | 1.43 ms | -4.845 dB | -4.798, -4.811 dB | extracted layout, func |
 | tt | 31 | 16 | 2.86 ms | 1.43 ms | -4.484 dB | -4.798, -4.801 dB | extracted layout, func |
 | tt | 31 | 31 | 1.43 ms | 1.43 ms | -4.718 dB | -4.798, -4.793 dB | extracted layout, func |
-| slow_cold | 0 | 0 | 2.86 ms | 1.43 ms | -5.257 dB | -5.152, -5.146 dB | extracted layout, func |
-| slow_cold | 0 | 16 | 2.86 ms | 1.43 ms | -4.587 dB | -5.152, -5.132 dB | extracted layout, func |
-| slow_cold | 0 | 31 | 2.86 ms | 1.43 ms | -4.595 dB | -5.152, -5.119 dB | extracted layout, func |
-| slow_cold | 16 | 0 | 2.86 ms | 1.43 ms | -5.25 dB | -4.571, -4.58 dB | extracted layout, func |
-| slow_cold | 16 | 16 | 2.86 ms | 1.43 ms | -4.58 dB | -4.571, -4.564 dB | extracted layout, func |
-| slow_cold | 16 | 31 | 2.86 ms | 1.43 ms | -4.588 dB | -4.571, -4.552 dB | extracted layout, func |
-| slow_cold | 31 | 0 | 4.29 ms | 1.43 ms | -5.246 dB | -4.641, -4.663 dB | extracted layout, func |
+| slow_cold | 0 | 0 | 2.86 ms | 1.43 ms | -5.258 dB | -5.153, -5.147 dB | extracted layout, func |
+| slow_cold | 0 | 16 | 2.86 ms | 1.43 ms | -4.587 dB | -5.153, -5.132 dB | extracted layout, func |
+| slow_cold | 0 | 31 | 2.86 ms | 1.43 ms | -4.596 dB | -5.153, -5.12 dB | extracted layout, func |
+| slow_cold | 16 | 0 | 2.86 ms | 1.43 ms | -5.251 dB | -4.571, -4.58 dB | extracted layout, func |
+| slow_cold | 16 | 16 | 2.86 ms | 1.43 ms | -4.581 dB | -4.571, -4.564 dB | extracted layout, func |
+| slow_cold | 16 | 31 | 2.86 ms | 1.43 ms | -4.589 dB | -4.571, -4.552 dB | extracted layout, func |
+| slow_cold | 31 | 0 | 4.29 ms | 1.43 ms | -5.247 dB | -4.641, -4.663 dB | extracted layout, func |
 | slow_cold | 31 | 16 | 2.86 ms | 1.43 ms | -4.577 dB | -4.641, -4.646 dB | extracted layout, func |
-| slow_cold | 31 | 31 | 2.86 ms | 1.43 ms | -4.584 dB | -4.641, -4.633 dB | extracted layout, func |
-| fast_hot | 0 | 0 | 2.86 ms | 1.43 ms | -4.553 dB | -4.503, -4.501 dB | extracted layout, func |
-| fast_hot | 0 | 16 | 1.43 ms | 1.43 ms | -4.536 dB | -4.503, -4.497 dB | extracted layout, func |
-| fast_hot | 0 | 31 | 2.86 ms | 4.29 ms | -5.018 dB | -4.503, -4.494 dB | extracted layout, func |
-| fast_hot | 16 | 0 | 2.86 ms | 1.43 ms | -4.552 dB | -4.581, -4.583 dB | extracted layout, func |
-| fast_hot | 16 | 16 | 1.43 ms | 1.43 ms | -4.535 dB | -4.581, -4.578 dB | extracted layout, func |
-| fast_hot | 16 | 31 | 1.43 ms | 1.43 ms | -5.017 dB | -4.581, -4.575 dB | extracted layout, func |
-| fast_hot | 31 | 0 | 2.86 ms | 1.43 ms | -4.552 dB | -5.125, -5.131 dB | extracted layout, func |
+| slow_cold | 31 | 31 | 2.86 ms | 1.43 ms | -4.585 dB | -4.641, -4.634 dB | extracted layout, func |
+| fast_hot | 0 | 0 | 2.86 ms | 1.43 ms | -4.552 dB | -4.502, -4.5 dB | extracted layout, func |
+| fast_hot | 0 | 16 | 1.43 ms | 1.43 ms | -4.535 dB | -4.502, -4.496 dB | extracted layout, func |
+| fast_hot | 0 | 31 | 2.86 ms | 4.29 ms | -5.017 dB | -4.502, -4.493 dB | extracted layout, func |
+| fast_hot | 16 | 0 | 2.86 ms | 1.43 ms | -4.551 dB | -4.58, -4.582 dB | extracted layout, func |
+| fast_hot | 16 | 16 | 1.43 ms | 1.43 ms | -4.534 dB | -4.58, -4.578 dB | extracted layout, func |
+| fast_hot | 16 | 31 | 1.43 ms | 1.43 ms | -5.016 dB | -4.58, -4.574 dB | extracted layout, func |
+| fast_hot | 31 | 0 | 2.86 ms | 1.43 ms | -4.551 dB | -5.125, -5.13 dB | extracted layout, func |
 | fast_hot | 31 | 16 | 1.43 ms | 1.43 ms | -4.534 dB | -5.125, -5.126 dB | extracted layout, func |
-| fast_hot | 31 | 31 | 1.43 ms | 1.43 ms | -5.017 dB | -5.125, -5.123 dB | extracted layout, func |
+| fast_hot | 31 | 31 | 1.43 ms | 1.43 ms | -5.016 dB | -5.125, -5.122 dB | extracted layout, func |
+
+## Tuning the channel
+
+The poles follow the G1 and G2 tail currents, so the master current into ibias tunes the centre frequency in both bands, while the trim, the band ratio and the attenuation stay as they are. `make tune F0=...` solves for the band and master current that centre a target frequency at tt, and the README's Tuning the channel section gives f0 against the master current from a recorded sweep.
+
+The rows below are judged at the two ends of the tuning span in the channel sign-off run (build/signoff/channel, 2026-12-23): the bottom, the low band at the master current that puts f0 at 100 Hz at tt, and the top, the high band at the master current that puts f0 at 10 kHz. The condition column gives the master current and the other settings of each row's runs.
+
+| row | limit | condition | tt | slow_cold | fast_hot | status | view, bench |
+|---|---|---|---|---|---|---|---|
+| `tune_bottom_f0` centre frequency at the bottom tuning point, low range, 2.4 nA master current, within 20% of 100 Hz | 80 to 120 Hz | 2.4 nA master, gmin 100 fS | 100 Hz | 87.02 Hz | 116.9 Hz | met | extracted layout, ac_low |
+| `tune_bottom_thd` THD at f0 and 0.6 Vpp, settled, low range, 2.4 nA master current | at most 1% | 2.4 nA master, gmin 100 fS | 0.5805% | 0.6572% | 0.5735% | met | extracted layout, thd_low |
+| `tune_bottom_thd_swing` output swing at which tune_bottom_thd was taken | at least 0.6 V | 2.4 nA master, gmin 100 fS | 0.6013 V | 0.6022 V | 0.6029 V | met | extracted layout, thd_low |
+| `tune_bottom_settled` fout's mean minus vref under 0.6 Vpp after G3's loop has settled, low range, 2.4 nA master current | ±20 mV | 2.4 nA master, gmin 100 fS | 2.87 mV | 2.77 mV | -7.028 mV | met | extracted layout, thd_low |
+| `tune_bottom_thd_supply` THD at f0 and 0.6 Vpp at 1.62 V, low range, 2.4 nA master current | at most 1% | 2.4 nA master, 1.62 V, gmin 100 fS | not run | not run | 1.163% | open | extracted layout, thd_low |
+| `tune_bottom_thd_supply_swing` output swing at which tune_bottom_thd_supply was taken | at least 0.6 V | 2.4 nA master, 1.62 V, gmin 100 fS | not run | not run | 0.6005 V | met | extracted layout, thd_low |
+| `tune_bottom_settled_supply` fout's settled mean minus vref under 0.6 Vpp at 1.62 V, low range, 2.4 nA master current | ±20 mV | 2.4 nA master, 1.62 V, gmin 100 fS | not run | not run | 0.103 mV | met | extracted layout, thd_low |
+| `tune_bottom_noise` output noise from 20 Hz to 20 kHz, or to twice the upper -3 dB edge where that is higher, low range, 2.4 nA master current | at most 280 uVrms | 2.4 nA master, noise from 20 Hz, gmin 100 fS | 113.6 uVrms | 99.34 uVrms | 132.7 uVrms | met | extracted layout, noise_low |
+| `tune_bottom_dr` 0.6 Vpp over tune_bottom_noise | at least 57 dB | 2.4 nA master, noise from 20 Hz, gmin 100 fS | 65.43 dB | 66.59 dB | 64.08 dB | met | extracted layout, noise_low |
+| `tune_bottom_dr_stretch` stretch: dynamic range of 60 dB over tune_bottom_noise | at least 60 dB | 2.4 nA master, noise from 20 Hz, gmin 100 fS | 65.43 dB | 66.59 dB | 64.08 dB | met (stretch) | extracted layout, noise_low |
+| `tune_bottom_stability` least phase margin of the G1, G2 and G3 loops, low range, 2.4 nA master current | at least 45 deg | 2.4 nA master, gmin 100 fS | 85.48 deg | 85.97 deg | 85.15 deg | met | extracted layout, loop_low |
+| `tune_bottom_g2_tail_headroom` G2 tail VSD over its saturation voltage, low range, 2.4 nA master current, 1.62 V | at least 0 mV | 2.4 nA master, low band, 1.62 V, gmin 100 fS | 402 mV | 300.7 mV | 524.7 mV | met | schematic, op |
+| `tune_bottom_g2_pair_headroom` G2 output-side pair device VSD over its saturation voltage, slice A (slice B is off in the low range), fout at 0.9 V, low range, 2.4 nA master current, 1.62 V | at least 0 mV | 2.4 nA master, low band, 1.62 V, gmin 100 fS | 201 mV | 312.4 mV | 63.84 mV | met | schematic, op |
+| `tune_bottom_g2_mirror_headroom` G2 output mirror device VDS over its saturation voltage, fout at 0.3 V, low range, 2.4 nA master current, 1.62 V | at least 0 mV | 2.4 nA master, low band, 1.62 V, gmin 100 fS | 260.9 mV | 264.5 mV | 255.2 mV | met | schematic, op |
+| `tune_bottom_g3_pair_headroom` G3 pair device on da VSD over its saturation voltage, fout at 0.3 V, low range, 2.4 nA master current, 1.62 V | at least 0 mV | 2.4 nA master, low band, 1.62 V, gmin 100 fS | 278.4 mV | 277.7 mV | 303.2 mV | met | schematic, op |
+| `tune_bottom_buffer_headroom` buffer tail VSD over its saturation voltage, fout at 0.9 V, low range, 2.4 nA master current, 1.62 V | at least 0 mV | 2.4 nA master, low band, 1.62 V, gmin 100 fS | 502.6 mV | 360.7 mV | 674.3 mV | met | schematic, op |
+| `tune_bottom_pseudo_res_share` pseudo-resistor conductance over G3's, low range, 2.4 nA master current | at most 5% | 2.4 nA master, gmin 100 fS | 0.101% | 0.04886% | 4.862% | met | schematic, pres |
+| `tune_bottom_trim` f0 with the code that the trim deck picks at 27 C and 1.8 V, against 100 Hz, 2.4 nA master current | ±2% | 2.4 nA master, low band trimmed, trimmed to 100 Hz, gmin 100 fS | 0.016% | not run | not run | met | extracted layout, trim |
+| `tune_bottom_trim_held` worst f0 against 100 Hz with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V, 2.4 nA master current | ±4% | 2.4 nA master, low band trimmed, trimmed to 100 Hz, gmin 100 fS | 2.228% | not run | not run | met | extracted layout, trim |
+| `tune_bottom_powerup` time from the supply ramp until fout stays within 20 mV of vref, low range, 2.4 nA master current, within the bench's window of 1 s at 20 nA scaled as 1/ibias | at most 8333 ms | 2.4 nA master, gmin 100 fS | 2659 ms | 3783 ms | 1655 ms | met | extracted layout, powerup |
+| `tune_top_f0` centre frequency at the top tuning point, high range, 73 nA master current, within 20% of 10 kHz | 8000 to 12,000 Hz | 73 nA master | 10,004 Hz | 8825 Hz | 11,416 Hz | met | extracted layout, ac_high |
+| `tune_top_thd` THD at f0 and 0.6 Vpp, settled, high range, 73 nA master current | at most 1% | 73 nA master | 0.3596% | 0.2498% | 0.2645% | met | extracted layout, thd_high |
+| `tune_top_thd_swing` output swing at which tune_top_thd was taken | at least 0.6 V | 73 nA master | 0.6019 V | 0.6026 V | 0.6001 V | met | extracted layout, thd_high |
+| `tune_top_settled` fout's mean minus vref under 0.6 Vpp after G3's loop has settled, high range, 73 nA master current | ±20 mV | 73 nA master | -4.256 mV | -5.479 mV | -3.443 mV | met | extracted layout, thd_high |
+| `tune_top_thd_supply` THD at f0 and 0.6 Vpp at 1.98 V, high range, 73 nA master current | at most 1% | 73 nA master, 1.98 V | not run | 0.4745% | not run | met | extracted layout, thd_high |
+| `tune_top_thd_supply_swing` output swing at which tune_top_thd_supply was taken | at least 0.6 V | 73 nA master, 1.98 V | not run | 0.6027 V | not run | met | extracted layout, thd_high |
+| `tune_top_settled_supply` fout's settled mean minus vref under 0.6 Vpp at 1.98 V, high range, 73 nA master current | ±20 mV | 73 nA master, 1.98 V | not run | -4.855 mV | not run | met | extracted layout, thd_high |
+| `tune_top_noise` output noise from 20 Hz to 20 kHz, or to twice the upper -3 dB edge where that is higher, high range, 73 nA master current | at most 280 uVrms | 73 nA master, noise from 20 Hz | 177.4 uVrms | 167.8 uVrms | 190.4 uVrms | met | extracted layout, noise_high |
+| `tune_top_dr` 0.6 Vpp over tune_top_noise | at least 57 dB | 73 nA master, noise from 20 Hz | 61.55 dB | 62.04 dB | 60.94 dB | met | extracted layout, noise_high |
+| `tune_top_dr_stretch` stretch: dynamic range of 60 dB over tune_top_noise | at least 60 dB | 73 nA master, noise from 20 Hz | 61.55 dB | 62.04 dB | 60.94 dB | met (stretch) | extracted layout, noise_high |
+| `tune_top_stability` least phase margin of the G1, G2 and G3 loops, high range, 73 nA master current | at least 45 deg | 73 nA master | 84.83 deg | 85.41 deg | 84.03 deg | met | extracted layout, loop_high |
+| `tune_top_g2_tail_headroom` G2 tail VSD over its saturation voltage, high range, 73 nA master current, 1.62 V | at least 0 mV | 73 nA master, 1.62 V | 179.3 mV | 91.27 mV | 280.4 mV | met | schematic, op |
+| `tune_top_g2_pair_headroom` G2 output-side pair device VSD over its saturation voltage, the smaller of slices A and B, fout at 0.9 V, high range, 73 nA master current, 1.62 V | at least 0 mV | 73 nA master, 1.62 V | 243.6 mV | 227.9 mV | 165 mV | met | schematic, op |
+| `tune_top_g2_mirror_headroom` G2 output mirror device VDS over its saturation voltage, fout at 0.3 V, high range, 73 nA master current, 1.62 V | at least 0 mV | 73 nA master, 1.62 V | 203 mV | 214.2 mV | 184.5 mV | met | schematic, op |
+| `tune_top_g3_pair_headroom` G3 pair device on da VSD over its saturation voltage, fout at 0.3 V, high range, 73 nA master current, 1.62 V | at least 0 mV | 73 nA master, 1.62 V | 66.12 mV | 93.51 mV | 45.5 mV | met | schematic, op |
+| `tune_top_buffer_headroom` buffer tail VSD over its saturation voltage, fout at 0.9 V, high range, 73 nA master current, 1.62 V | at least 0 mV | 73 nA master, 1.62 V | 188.8 mV | 67.38 mV | 329.1 mV | met | schematic, op |
+| `tune_top_supply` mean supply current, high range, 73 nA master current, against the 4 uA of 20 nA scaled with the master current | at most 14.6 uA | 73 nA master | 10.69 uA | not run | not run | met (stretch) | extracted layout, supply |
+| `tune_top_trim` f0 with the code that the trim deck picks at 27 C and 1.8 V, against 10 kHz, 73 nA master current | ±2% | 73 nA master, high band trimmed, trimmed to 10,000 Hz | 0.043% | not run | not run | met | extracted layout, trim |
+| `tune_top_trim_held` worst f0 against 10 kHz with the trimmed code held over 0 to 70 C and 1.62 to 1.98 V, 73 nA master current | ±4% | 73 nA master, high band trimmed, trimmed to 10,000 Hz | 1.703% | not run | not run | met | extracted layout, trim |
+| `tune_top_powerup` time from the supply ramp until fout stays within 20 mV of vref, high range, 73 nA master current, within the bench's window of 1 s at 20 nA scaled as 1/ibias | at most 274 ms | 73 nA master, high band | 26.11 ms | 57.08 ms | 17.96 ms | met | extracted layout, powerup |
+
+Rows held at fewer corners:
+
+- `tune_bottom_thd_supply`, `tune_bottom_thd_supply_swing` and `tune_bottom_settled_supply` (the bottom has least margin at fast_hot, whose own 1.98 V the three-corner rows hold, so only the other supply end is added)
+- `tune_bottom_trim`, `tune_bottom_trim_held`, `tune_top_trim` and `tune_top_trim_held` (the trim deck at the tuning points runs at typical in CI)
+- `tune_top_thd_supply`, `tune_top_thd_supply_swing` and `tune_top_settled_supply` (the top has least headroom at slow_cold, whose own 1.62 V the three-corner rows hold, so only the other supply end is added)
+- `tune_top_supply` (the specification states the supply current at typical)
 
 ## Model
 
-The model is a state-space biquad. Each OTA in it is its large-signal curve, taken by a DC sweep at the same corner, and its capacitances and noise sources are scaled from the transistor simulations. Every figure in this section comes from the model records in build/model (6 files, one for each band and corner, the newest written at 2026-12-22 22:41 UTC), and each record names the block simulations that it was built from (`./build/signoff/channel/spec/model/fast_hot/blocks.json`, `./build/signoff/channel/spec/model/slow_cold/blocks.json` and `./build/signoff/channel/spec/model/tt/blocks.json`). The transistor columns are those stored in the records beside the model's figures unless a cell names the sign-off run. `model_low` is met in the sign-off run (worst 1.89%). `model_high` is met in the sign-off run (worst 1.81%).
+The model is a state-space biquad. Each OTA in it is its large-signal curve, taken by a DC sweep at the same corner, and its capacitances and noise sources are scaled from the transistor simulations. Every figure in this section comes from the model records in build/model (6 files, one for each band and corner, the newest written at 2026-12-23 02:54 UTC), and each record names the block simulations that it was built from (`./build/signoff/channel/spec/model/fast_hot/blocks.json`, `./build/signoff/channel/spec/model/slow_cold/blocks.json` and `./build/signoff/channel/spec/model/tt/blocks.json`). The transistor columns are those stored in the records beside the model's figures unless a cell names the sign-off run. `model_low` is met in the sign-off run (worst 1.89%). `model_high` is met in the sign-off run (worst 1.82%).
 
 ### Centre frequency
 
 | band | corner | model f0 | transistor f0 | error | limit | model Q |
 |---|---|---|---|---|---|---|
-| low | tt | 700.6 Hz | 687.6 Hz | 1.89% | ±5% | 0.462 |
-| low | slow_cold | 617.1 Hz | 605.9 Hz | 1.85% | ±5% | 0.46 |
-| low | fast_hot | 801.6 Hz | 788.2 Hz | 1.7% | ±5% | 0.465 |
-| high | tt | 3433 Hz | 3372 Hz | 1.81% | ±5% | 0.464 |
+| low | tt | 700.5 Hz | 687.6 Hz | 1.89% | ±5% | 0.462 |
+| low | slow_cold | 617.1 Hz | 605.9 Hz | 1.84% | ±5% | 0.46 |
+| low | fast_hot | 801.5 Hz | 788.2 Hz | 1.69% | ±5% | 0.465 |
+| high | tt | 3433 Hz | 3372 Hz | 1.82% | ±5% | 0.464 |
 | high | slow_cold | 3024 Hz | 2970 Hz | 1.81% | ±5% | 0.462 |
-| high | fast_hot | 3932 Hz | 3865 Hz | 1.73% | ±5% | 0.467 |
+| high | fast_hot | 3932 Hz | 3864 Hz | 1.74% | ±5% | 0.467 |
 
 ### Distortion, noise and dynamic range
 
@@ -366,12 +422,12 @@ The model's THD is its periodic solution at the drive that gives the stated outp
 
 | band | corner | model THD | transistor THD | model noise | transistor noise | 1% THD amplitude | model dynamic range |
 |---|---|---|---|---|---|---|---|
-| low | tt | 0.382% at 0.6 Vpp | 0.483% at 0.602 Vpp (record) | 179.5 uVrms | 183.2 uVrms | 1.04 Vpp | 66.21 dB |
-| low | slow_cold | 0.454% at 0.6 Vpp | 0.559% at 0.603 Vpp (record) | 163.9 uVrms | 167.3 uVrms | 1.01 Vpp | 66.79 dB |
-| low | fast_hot | 0.336% at 0.6 Vpp | 0.396% at 0.602 Vpp (record) | 200.4 uVrms | 204.2 uVrms | 0.891 Vpp | 63.93 dB |
-| high | tt | 0.311% at 0.6 Vpp | 0.423% at 0.603 Vpp (record) | 184.5 uVrms | 189.7 uVrms | 0.968 Vpp | 65.37 dB |
-| high | slow_cold | 0.347% at 0.6 Vpp | 0.426% at 0.603 Vpp (record) | 172 uVrms | 177 uVrms | 0.965 Vpp | 65.94 dB |
-| high | fast_hot | 0.252% at 0.6 Vpp | 0.307% at 0.603 Vpp (record) | 201.5 uVrms | 206.9 uVrms | 0.931 Vpp | 64.26 dB |
+| low | tt | 0.381% at 0.6 Vpp | 0.481% at 0.601 Vpp (record) | 179.5 uVrms | 183.5 uVrms | 1.04 Vpp | 66.23 dB |
+| low | slow_cold | 0.453% at 0.6 Vpp | 0.558% at 0.602 Vpp (record) | 163.9 uVrms | 167.6 uVrms | 1.02 Vpp | 66.82 dB |
+| low | fast_hot | 0.336% at 0.6 Vpp | 0.396% at 0.603 Vpp (record) | 200.4 uVrms | 204.6 uVrms | 0.887 Vpp | 63.89 dB |
+| high | tt | 0.31% at 0.6 Vpp | 0.423% at 0.603 Vpp (record) | 184.5 uVrms | 189.9 uVrms | 0.971 Vpp | 65.39 dB |
+| high | slow_cold | 0.345% at 0.6 Vpp | 0.433% at 0.602 Vpp (record) | 172 uVrms | 177.3 uVrms | 0.967 Vpp | 65.97 dB |
+| high | fast_hot | 0.252% at 0.6 Vpp | 0.306% at 0.601 Vpp (record) | 201.5 uVrms | 207.1 uVrms | 0.93 Vpp | 64.25 dB |
 
 ### Stepped sweeps and jump resonance
 
@@ -379,12 +435,12 @@ The model steps a fixed drive upward and then downward from f0/2 to 2 f0, and th
 
 | band | corner | output at f0 | input drive | largest up and down gap | most branches | jump predicted |
 |---|---|---|---|---|---|---|
-| low | tt | 0.6 Vpp | 0.996 Vpp | 1.48e-08 dB | 1 | no |
-| low | slow_cold | 0.6 Vpp | 0.998 Vpp | 3.59e-09 dB | 1 | no |
-| low | fast_hot | 0.6 Vpp | 0.995 Vpp | 6.74e-10 dB | 1 | no |
-| high | tt | 0.6 Vpp | 0.98 Vpp | 1.63e-08 dB | 1 | no |
-| high | slow_cold | 0.6 Vpp | 0.982 Vpp | 2.03e-08 dB | 1 | no |
-| high | fast_hot | 0.6 Vpp | 0.98 Vpp | 8.98e-09 dB | 1 | no |
+| low | tt | 0.6 Vpp | 0.996 Vpp | 1.96e-09 dB | 1 | no |
+| low | slow_cold | 0.6 Vpp | 0.998 Vpp | 3.43e-09 dB | 1 | no |
+| low | fast_hot | 0.6 Vpp | 0.995 Vpp | 7.72e-10 dB | 1 | no |
+| high | tt | 0.6 Vpp | 0.98 Vpp | 1.57e-08 dB | 1 | no |
+| high | slow_cold | 0.6 Vpp | 0.982 Vpp | 1.79e-08 dB | 1 | no |
+| high | fast_hot | 0.6 Vpp | 0.98 Vpp | 8.46e-09 dB | 1 | no |
 
 ## Open items
 
@@ -392,13 +448,13 @@ The items of signoff/pending below are still open. A key of the form NAME:CHECK:
 
 | item | reason |
 |---|---|
-| `tuning` | the centre frequency set by the master current from 100 Hz to 10 kHz is not built: no ibias parameter on the benches, no tuning rows at the two ends, no make tune and no bank bench (review items 28 to 30) |
+| `channel:spec:tune_bottom_thd_supply` | THD at the bottom tuning point (2.4 nA, low band) at fast_hot and 1.62 V is 1.163% (best figure, thd_low, gmin 0.1 pS), over 1%; 0.57% at fast_hot's own 1.98 V and 0.84% at 1.70 V. G2's output-side pair keeps only 63.8 mV of margin at fout 0.9 V there (op bench) because its VSG falls with the master current while va stays 0.1 V above vref. Raising va or lowering the pair's W/L would take margin from G2's tail at the top tuning point (91 mV at slow_cold), so no circuit change has been tried yet (doc/tuning.rst) |
 
 ## Plots
 
 ![Response in both bands](response.png)
 
-Response in both bands at the three corners, extracted layout, from the ac_low and ac_high benches of the channel sign-off run of 2026-12-22 (doc/plot_response.py).
+Response in both bands at the three corners, extracted layout, from the ac_low and ac_high benches of the channel sign-off run of 2026-12-23 (doc/plot_response.py).
 
 ![THD against amplitude](thd.png)
 
@@ -410,12 +466,20 @@ Output noise density of the model against that of the transistors, and the model
 
 ![Stepped sweeps](sweep.png)
 
-Upward and downward stepped sweeps of the model with the describing-function branches, from the model records, and the extracted-core points of the sweep bench of the channel sign-off run of 2026-12-22 (doc/plot_sweep.py).
+Upward and downward stepped sweeps of the model with the describing-function branches, from the model records, and the extracted-core points of the sweep bench of the channel sign-off run of 2026-12-23 (doc/plot_sweep.py).
 
 ![Centre frequency against trim code](trim.png)
 
 Centre frequency against the trim code in both bands at tt, slow_cold and fast_hot, extracted layout, from the trim_steps code sweeps that `make trim-records` writes in build/trim (doc/plot_trim.py). The shaded bands are the windows of the trimmed and the held f0 around 700 Hz and 3.5 kHz.
 
-![Layout of the core](layout.png)
+![Layout of the macro](layout.png)
 
-The drawn core, rendered from build/gds/core.gds by layout/render.py.
+The drawn macro with its pins, rendered from build/gds/channel.gds by layout/render.py.
+
+![Centre frequency against the master current](tuning.png)
+
+f0 against the master current in both bands at the three corners, code 16, extracted layout, from the ac_low and ac_high benches that `make tuning-sweep` runs (doc/tuning_sweep.csv, doc/plot_tuning.py), with the fit of each band.
+
+![Bank of sixteen channels](bank.png)
+
+Sixteen channels on one input, centred from 100 Hz to 10 kHz with the settings that `make bank-settings` solves (doc/bank_settings.csv), ac at tt on the extracted layout, from `make bank` (doc/plot_bank.py).
