@@ -24,7 +24,7 @@ The whole channel is drawn as one macro with its LEF abstract. The core (the thr
 
 ## Macro
 
-The channel is one macro of 1357.9 um by 689.7 um (936,523 um², layout, `signoff run signoff/macro.toml` of 2026-12-22, which ended in SIGNOFF PASS with DRC clean, LVS matching 218 devices and 12 ports, and the LEF check passed), with the core above and the bias bank and buffer below it. Every port is on the outline, so a router reaches it from outside, and nothing else is labelled at the top level, so the sensitive nodes va, vb and fout cannot be reached. The abstract (build/lef/channel.lef, CLASS BLOCK) obstructs li1 and met1 to met5 over the whole outline except the pins, because the capacitor plates of va, vb and C3 are open from above and a met5 wire over the feedback array would couple onto vb.
+The channel is one macro of 1357.9 um by 689.7 um (936,523 um², layout, `signoff run signoff/macro.toml` of 2026-12-23, which ended in SIGNOFF PASS with DRC clean, LVS matching 216 devices and 12 ports, and the LEF check passed), with the core above and the bias bank and buffer below it. Every port is on the outline, so a router reaches it from outside, and nothing else is labelled at the top level, so the sensitive nodes va, vb and fout cannot be reached. The abstract (build/lef/channel.lef, CLASS BLOCK) obstructs li1 and met1 to met5 over the whole outline except the pins, because the capacitor plates of va, vb and C3 are open from above and a met5 wire over the feedback array would couple onto vb.
 
 | pin | side | metal | direction | level |
 |---|---|---|---|---|
@@ -449,6 +449,7 @@ The items of signoff/pending below are still open. A key of the form NAME:CHECK:
 | item | reason |
 |---|---|
 | `channel:spec:tune_bottom_thd_supply` | THD at the bottom tuning point (2.4 nA, low band) at fast_hot and 1.62 V is 1.163% (best figure, thd_low, gmin 0.1 pS), over 1%; 0.57% at fast_hot's own 1.98 V and 0.84% at 1.70 V. G2's output-side pair keeps only 63.8 mV of margin at fout 0.9 V there (op bench) because its VSG falls with the master current while va stays 0.1 V above vref. Raising va or lowering the pair's W/L would take margin from G2's tail at the top tuning point (91 mV at slow_cold), so no circuit change has been tried yet (doc/tuning.rst) |
+| `tune_bottom_trim_held_crossing` | at the crossing fast_hot_cap_high (ff, 1.98 V, 70 C, MIM and resistors high) the bottom tuning point's trimmed code, held over 0 to 70 C and 1.62 to 1.98 V, reads 4.05% off 100 Hz against 4% (make crossings of 2026-12-23, doc/recorded_runs.rst); CI holds the row at tt, where it reads 2.23% |
 
 ## Plots
 
