@@ -18,6 +18,7 @@ TRIM_RUNS := build/trim
 RANGE ?= low
 IBIAS ?= 20n
 GMIN ?= 1e-12
+WIDE ?= 0
 TYP_AT = --at ibias=$(IBIAS) --at gmin=$(GMIN) --at trim=16 --at vdd=1.8
 JOBS ?= $(shell nproc)
 
@@ -108,10 +109,10 @@ typ: range tools venv extracted
 	  sys.exit("typ: no figure for " + ", ".join(missing) if missing else 0)' build/typ/filter/spec/values.csv build/typ/supply/spec/values.csv
 
 noise: range tools venv extracted
-	signoff sim $(CONFIG) noise_$(RANGE) --corner tt -j $(JOBS)
+	signoff sim $(CONFIG) noise_$(RANGE) --corner tt --at ibias=$(IBIAS) --at gmin=$(GMIN) --at wide=$(WIDE) -j $(JOBS)
 
 mc: tools venv extracted
-	signoff sim $(CONFIG) mc --corner tt -j $(JOBS)
+	signoff sim $(CONFIG) mc --corner tt --at ibias=$(IBIAS) --at gmin=$(GMIN) -j $(JOBS)
 
 # draw and sign off every block and the macro, write the LEF, and print DRC, LVS and the
 # wiring of the sensitive nets

@@ -285,8 +285,8 @@ It prints the model's f0 against the channel's, THD at the level, the stepped sw
 | target | what it does |
 |---|---|
 | `make typ RANGE=low\|high [IBIAS=2.5n] [GMIN=1e-13]` | ac, thd and supply benches at tt and code 16, at the master current IBIAS (20n by default) and the simulator's gmin GMIN (1e-12 by default), without the mismatch rows; `make typ RANGE=low IBIAS=2.5n` took 294 s on a fresh clone with 8 cores, the Python environment, the drawing of every block and their extractions included |
-| `make noise RANGE=low\|high` | integrated output noise from .noise, with the largest device contributions |
-| `make mc` | filter-node offset over the fixed-seed mismatch set |
+| `make noise RANGE=low\|high [IBIAS=...] [GMIN=...] [WIDE=1]` | integrated output noise from .noise at tt, with the largest device contributions; WIDE=1 integrates from 20 Hz to 20 kHz or to twice the upper edge |
+| `make mc [IBIAS=...] [GMIN=...]` | filter-node offset over the fixed-seed mismatch set at tt |
 | `make gds` | draws the core, the bank, the buffer and the macro into build/gds/ |
 | `make extracted` | extracts the core, the bank and the buffer and merges their parallel fingers into build/extracted/BLOCK_reduced.spice, which the channel benches simulate |
 | `make lef` | writes the macro's abstract, build/lef/channel.lef |
