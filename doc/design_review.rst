@@ -279,7 +279,7 @@ A reviewer read the plan for the channel as a macro with its LEF and for tuning 
      - Tuning rows at every corner and supply end would add about ten minutes to CI.
      - serious
      - THD and the settled mean at the three corners and one added supply end at the worst corner; the trim deck at the points at tt only; the offset over mismatch at the bottom in ``make tune-records``. Each analysis finds its own operating point instead of repeating an ``op`` ahead of it, and the thd search aims its first drive so that most searches accept their first short run.
-     - CI time printed by .ci/run and each configuration's time printed by ``make check``.
+     - CI time printed by .ci/run: 1611 s, 1746 s and 1838 s in three clean-clone runs of 2026-12-23, so the slowest is over 30 minutes (signoff/pending).
 
 The review's minor points on the macro are answered as follows. ``layout/wiring.py`` reads the macro's netlist, where g1out, g2out and g3out are joined to va, fout and vb, and takes each block's own extracted capacitance off the macro's total on every net once, so fout's 386 fF inside the core is not counted twice (tests/test_layout_netlist.py checks a short join and a block larger than the macro).
 

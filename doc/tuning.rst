@@ -90,4 +90,4 @@ At 2.37 nA, fast_hot and 1.62 V, THD at 0.6 Vpp was 1.09% (``thd_low``, gmin 0.1
 Simulation time
 ~~~~~~~~~~~~~~~
 
-The tuning rows add about 30 runs to the channel sign-off, eight of them thd runs, and the bottom's thd runs settle for 2.5 s of simulated time. To keep CI within 30 minutes, each analysis now finds its own operating point (an ``op`` ahead of ``ac`` or ``tran`` doubled it, and each one runs gmin stepping for about a second), which took the trim deck from 53 s to 31 s at tt with the same figures. The thd search aims its first drive at 0.6036 Vpp, so most searches accept their first short run. The benches are listed longest first. With the tuning rows, two clean-clone CI runs of 2026-12-23 took 1611 s and 1746 s, of which the channel sign-off took 1572 s and 1709 s, against 1652 s and 1619 s before. That leaves less than a minute of margin in the slower run, so a further row at the tuning points needs a saving elsewhere first.
+The tuning rows add about 30 runs to the channel sign-off, eight of them thd runs, and the bottom's thd runs settle for 2.5 s of simulated time. To keep CI within 30 minutes, each analysis now finds its own operating point (an ``op`` ahead of ``ac`` or ``tran`` doubled it, and each one runs gmin stepping for about a second), which took the trim deck from 53 s to 31 s at tt with the same figures. The thd search aims its first drive at 0.6036 Vpp, so most searches accept their first short run. The benches are listed longest first. With the tuning rows, three clean-clone CI runs of 2026-12-23 took 1611 s, 1746 s and 1838 s, of which the channel sign-off took 1572 s, 1709 s and 1801 s, against 1652 s and 1619 s before. The three runs differ only in documents and in make targets that CI does not run, so the spread is the machine's. The slowest is 38 s over 30 minutes, which stands in signoff/pending. The thd runs dominate: 62 at 20 nA, most of them the mismatch rows, and eight at the tuning points, of which the bottom's four settle for 2.5 s of simulated time each.

@@ -450,6 +450,7 @@ The items of signoff/pending below are still open. A key of the form NAME:CHECK:
 |---|---|
 | `channel:spec:tune_bottom_thd_supply` | THD at the bottom tuning point (2.4 nA, low band) at fast_hot and 1.62 V is 1.163% (best figure, thd_low, gmin 0.1 pS), over 1%; 0.57% at fast_hot's own 1.98 V and 0.84% at 1.70 V. G2's output-side pair keeps only 63.8 mV of margin at fout 0.9 V there (op bench) because its VSG falls with the master current while va stays 0.1 V above vref. Raising va or lowering the pair's W/L would take margin from G2's tail at the top tuning point (91 mV at slow_cold), so no circuit change has been tried yet (doc/tuning.rst) |
 | `tune_bottom_trim_held_crossing` | at the crossing fast_hot_cap_high (ff, 1.98 V, 70 C, MIM and resistors high) the bottom tuning point's trimmed code, held over 0 to 70 C and 1.62 to 1.98 V, reads 4.05% off 100 Hz against 4% (make crossings of 2026-12-23, doc/recorded_runs.rst); CI holds the row at tt, where it reads 2.23% |
+| `ci_time` | CI took 1611 s, 1746 s and 1838 s in three clean-clone runs of 2026-12-23 on commits that differ only in documents, so the slowest is 38 s over 30 minutes. The channel sign-off holds 70 thd runs, and the bottom tuning point's four settle for 2.5 s of simulated time each; no saving has been made yet (doc/tuning.rst) |
 
 ## Plots
 
