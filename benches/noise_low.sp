@@ -43,6 +43,7 @@ option gmin=$&gmin_value
 * spectrum, then the per-device totals
 set nstart = 100
 set nstop = 10e3
+set sweepstop = 10e3
 if wide > 0
   ac dec 100 1 1meg
   let gain = db(v(out)/v(in))
@@ -55,9 +56,15 @@ if wide > 0
   end
   set nstart = 20
   set nstop = "$&value"
+  * the sweep runs on to the first point of its 50-a-decade grid at least 0.04% above the band's
+  * top, so that the post integrates the whole band through rounding of the printed values
+  let steps = ceil(50*log10(value/20) + 0.01)
+  let last = 20*10^(steps/50)*1.001
+  set sweepstop = "$&last"
 end
 echo "noise band $nstart Hz to $nstop Hz"
-noise v(out) vsrc dec 50 $nstart $nstop 1
+echo "noise sweep $nstart Hz to $sweepstop Hz"
+noise v(out) vsrc dec 50 $nstart $sweepstop 1
 setplot noise1
 write noise_low.raw onoise_spectrum
 setplot noise2

@@ -33,8 +33,8 @@ def write_ascii_raw(path, plotname, names, columns):
     path.write_text("\n".join(lines) + "\n\n")
 
 
-def run_post(folder, band_line):
-    """Run the post script on a flat spectrum with the given band line in run.log; return its figures."""
+def run_post(folder, band_line, sweep_line=f"noise sweep {SPAN[0]:g} Hz to {SPAN[1]:g} Hz"):
+    """Run the post script on a flat spectrum with the given band and sweep lines in run.log; return its figures."""
     f = np.logspace(math.log10(SPAN[0]), math.log10(SPAN[1]), 401)
     write_ascii_raw(folder / "noise_low.raw", "Noise Spectral Density Curves",
                     ["frequency", "onoise_spectrum"], [f, np.full_like(f, DENSITY)])
@@ -42,7 +42,7 @@ def run_post(folder, band_line):
                     ["onoise_total", "onoise_total.m.xdut.m1.msky130_fd_pr__nfet_01v8.1overf",
                      "onoise_total.m.xdut.m1.msky130_fd_pr__nfet_01v8.id"],
                     [[1e-4], [5e-5], [8e-5]])
-    (folder / "run.log").write_text(f"ngspice output\n{band_line}\nmore output\n")
+    (folder / "run.log").write_text(f"ngspice output\n{band_line}\n{sweep_line}\nmore output\n")
     result = subprocess.run([sys.executable, str(POST), "noise_low"], cwd=ROOT, capture_output=True,
                             text=True, env={**os.environ, "SIGNOFF_DIR": str(folder)})
     assert result.returncode == 0, result.stdout + result.stderr
@@ -61,3 +61,13 @@ def test_post_integrates_the_printed_band(tmp_path, low, high):
 def test_post_fails_without_its_band_line(tmp_path):
     with pytest.raises(AssertionError, match="noise band"):
         run_post(tmp_path, "no band printed here")
+
+
+def test_post_fails_without_its_sweep_line(tmp_path):
+    with pytest.raises(AssertionError, match="noise sweep"):
+        run_post(tmp_path, "noise band 20 Hz to 20000 Hz", "no sweep printed here")
+
+
+def test_post_fails_on_a_band_beyond_the_sweep(tmp_path):
+    with pytest.raises(AssertionError, match="not covered by the sweep"):
+        run_post(tmp_path, "noise band 20 Hz to 200000 Hz")

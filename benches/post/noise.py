@@ -11,8 +11,18 @@ LISTED = 12
 def main():
     name = sys.argv[1]
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    # The deck prints the band to integrate and the span that it swept, which may run on past the band
+    with open(os.path.join(folder, "run.log")) as log:
+        text = log.read()
+    spans = {}
+    for kind in ("band", "sweep"):
+        found = re.findall(rf"^noise {kind} ([0-9.eE+-]+) Hz to ([0-9.eE+-]+) Hz$", text, re.M)
+        if len(found) != 1:
+            raise SystemExit(f"noise: expected one 'noise {kind}' line in run.log, found {len(found)}")
+        spans[kind] = tuple(float(value) for value in found[0])
+    low, high = spans["band"]
     spectrum = rawfile.read(os.path.join(folder, f"{name}.raw"))[-1]
-    vn = measure.integrate_noise(spectrum.scale, spectrum["onoise_spectrum"])
+    vn = measure.integrate_noise(spectrum.scale, spectrum["onoise_spectrum"], low, high)
 
     # List the largest contributors, each device split into flicker and the rest
     totals = rawfile.read(os.path.join(folder, f"{name}_devices.raw"))[-1]
@@ -27,12 +37,8 @@ def main():
     ranked = sorted(devices.items(), key=lambda item: -(item[1][0] + item[1][1]))
     if not ranked:
         raise SystemExit(f"noise: no device totals in {name}_devices.raw")
-    with open(os.path.join(folder, "run.log")) as log:
-        bands = re.findall(r"^noise band ([0-9.eE+-]+) Hz to ([0-9.eE+-]+) Hz$", log.read(), re.M)
-    if len(bands) != 1:
-        raise SystemExit(f"noise: expected one 'noise band' line in run.log, found {len(bands)}")
-    low, high = (float(value) for value in bands[0])
-    print(f"noise: largest of {len(ranked)} devices, {low:g} Hz to {high:g} Hz (flicker, thermal and shot)")
+    print(f"noise: largest of {len(ranked)} devices, swept {spans['sweep'][0]:g} Hz to {spans['sweep'][1]:g} Hz "
+          "(flicker, thermal and shot)")
     for device, (flicker, rest) in ranked[:LISTED]:
         print(f"noise: {device:48s} {flicker ** 0.5 * 1e6:8.2f} uV {rest ** 0.5 * 1e6:8.2f} uV")
     print(f"vn_uv = {vn * 1e6:.2f}")
