@@ -284,4 +284,4 @@ A reviewer read the plan for the channel as a macro with its LEF and for tuning 
 The review's minor points on the macro are answered as follows. ``layout/wiring.py`` reads the macro's netlist, where g1out, g2out and g3out are joined to va, fout and vb, and takes each block's own extracted capacitance off the macro's total on every net once, so fout's 386 fF inside the core is not counted twice (tests/test_layout_netlist.py checks a short join and a block larger than the macro).
 
 
-The minor points on tuning are answered as follows. The tuning noise rows integrate from 20 Hz to 20 kHz, or to twice the upper −3 dB edge where that is higher, which at the top point's tt run was 36.3 kHz. ``benches/model.py`` and the loop decks take the master current as the other benches do. Their bank's wire loads are still the estimates of 30 to 60 fF on the bias lines, where the macro's extraction gives 18 to 72 fF (benches/channel.spice), so the macro's wiring has not reached them.
+The minor points on tuning are answered as follows. The tuning noise rows integrate from 20 Hz to 20 kHz, or to twice the upper −3 dB edge where that is higher, which at the top point reaches 50.5 kHz at tt. The noise post script once integrated 100 Hz to 10 kHz whatever band its deck printed; it now integrates the printed band, which tests/test_noise_post.py checks. ``benches/model.py`` and the loop decks take the master current as the other benches do. Their bank's wire loads are still the estimates of 30 to 60 fF on the bias lines, where the macro's extraction gives 18 to 72 fF (benches/channel.spice), so the macro's wiring has not reached them.

@@ -65,7 +65,7 @@ Checks and extraction
      - 175.0 x 29.7 um, 5,196 um²
      - no violation
      - 2 devices, 5 ports
-     - level shift 103 to 409 mV, tail 109 to 138 nA
+     - level shift 103 to 409 mV and tail 109 to 138 nA, low band
    * - macro
      - 1357.9 x 689.7 um, 936,523 um²
      - no violation

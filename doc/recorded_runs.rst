@@ -39,10 +39,13 @@ Crossings
 
 Rows with supply, band or code points run at those points at every crossing too (``signoff sim`` runs every point of a bench's rows at the corner it is given, including the end codes that CI holds at one corner only). Every row of signoff/channel.toml was met at every crossing except supply_code31, which CI holds at tt alone: at fast_hot_low_supply and fast_hot_cap_high the high band draws 4.10 and 4.12 uA at code 31 against 4 uA. A die at fast_hot is trimmed to code 11 in the high band (trim deck), where it draws 3.13 uA (``signoff sim signoff/channel.toml supply --corner fast_hot --at trim=11``), so code 31 and fast_hot do not meet in use. The specification states the supply current at typical, where code 31 draws 3.70 uA. No block stopped working, so no new row came from these runs.
 
-``make crossings`` was run again on 2026-12-23, after the buffer's tail and G3's cascodes were changed and the tuning rows were added. Every row at 20 nA was met again at every crossing except supply_code31 (4.10 uA at fast_hot_low_supply, 4.12 uA at fast_hot_cap_high, as before). The tuning rows missed at two crossings:
+``make crossings`` was run again on 2026-12-23, after the buffer's tail and G3's cascodes were changed and the tuning rows were added. Every row at 20 nA was met again at every crossing except supply_code31 (4.10 uA at fast_hot_low_supply, 4.12 uA at fast_hot_cap_high, as before). The tuning rows missed at three crossings:
 
 - tune_bottom_thd and tune_bottom_thd_supply at fast_hot_low_supply, 1.163% against 1%, and tune_bottom_thd_supply at fast_hot_cap_high and 1.62 V, 1.157%. This is the condition of the open row tune_bottom_thd_supply (fast_hot and 1.62 V), which stands in signoff/pending.
 - tune_bottom_trim_held at fast_hot_cap_high, 4.05% against 4%. The trim deck picks the code at 27 C and 1.8 V with that corner's process and passives, and f0 then rises by 4.05% at 70 C. CI runs the trim deck at the tuning points at tt alone (2.23%), so this miss stands in signoff/pending as the project's own item.
+- tune_top_dr_stretch, a stretch row that gates nothing, at fast_hot_low_supply, slow_cold_cap_low and fast_hot_cap_high (58.89, 59.83 and 59.77 dB against 60 dB). tune_top_dr holds 57 dB at every crossing.
+
+The dynamic range in the table below comes from noise_low and noise_high at the two tuning points alone, over the band that the rows name (``signoff sim runs/crossings.toml noise_low --at ibias=2.4e-9 --at gmin=1e-13 --at wide=1`` and ``noise_high --at ibias=73e-9 --at wide=1`` at each crossing, 2026-12-23); the other rows come from ``make crossings``.
 
 .. list-table:: Tuning rows at the crossings, 2026-12-23 (worst over each row's points)
    :header-rows: 1
@@ -73,10 +76,10 @@ Rows with supply, band or code points run at those points at every crossing too 
      - 4.23, -3.79
      - -7.77, -4.95
    * - dynamic range at the bottom and the top (dB)
-     - 66.57, 62.12
-     - 64.11, 60.86
-     - 65.05, 61.67
-     - 65.59, 61.31
+     - 62.99, 60.68
+     - 61.27, 58.89
+     - 61.92, 59.83
+     - 62.27, 59.77
    * - pseudo-resistor share at the bottom (%)
      - 0.046
      - 4.49

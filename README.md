@@ -12,7 +12,7 @@ G3: (+) fout, (−) vref, out vb
 bias: ibias, range, trim[4:0] → tail gates of G1, G2 (two slices each), G3 and the buffer
 ```
 
-G1 sets the lower pole and G2 the upper one. G1's vp side is eight times weaker than its vn side, so G1 holds va about 0.1 V above vref, and vb follows through G3's loop. That keeps G2's output-side pair device saturated at the 0.9 V peak of fout down to 1.62 V. G3 holds fout at the 0.6 V reference through vb, and a PMOS source follower lifts the output by 0.2 to 0.5 V, depending on the corner, to drive the next channel. In the high band G1 and G2 switch in a second slice four times the first, at the same current density, so their transconductance scales by five.
+G1 sets the lower pole and G2 the upper one. G1's vp side is eight times weaker than its vn side, so G1 holds va about 0.1 V above vref, and vb follows through G3's loop. That keeps G2's output-side pair device saturated at the 0.9 V peak of fout down to 1.62 V. G3 holds fout at the 0.6 V reference through vb, and a PMOS source follower lifts the output by 0.1 to 0.41 V in the low band, and more in the high band, to drive the next channel. In the high band G1 and G2 switch in a second slice four times the first, at the same current density, so their transconductance scales by five.
 
 The whole channel is drawn and delivered as one hard macro with its LEF abstract (see Macro). Every channel bench simulates the extractions of the drawn core, bias bank and buffer, joined by the wiring that the macro's own extraction adds between them. doc/layout.rst describes the layout, and doc/layout.png shows it.
 
@@ -85,7 +85,7 @@ The channel is one macro of 1357.9 um by 689.7 um (936,523 um², layout, `signof
 | pin | side | metal | direction | level |
 |---|---|---|---|---|
 | in | left, 393.7 um up | met1 | input | AC coupled, about 15 pF to the channel |
-| out | bottom, 1099.3 um | met2 | output | fout + 0.1 to 0.41 V, drives one channel's `in` |
+| out | bottom, 1099.3 um | met2 | output | fout + 0.1 to 0.41 V in the low band, higher in the high band, where the buffer's tail is five times larger; drives one channel's `in` |
 | vref | bottom, 404.3 um | met2 | input | 0.6 V, no DC load |
 | ibias | bottom, 424.8 um | met2 | input | 20 nA PTAT current into an NMOS diode; shield its line |
 | range | bottom, 423.8 um | met2 | input | CMOS, low at vss, high from vdd − 0.36 V to vdd (simulated at both ends); static |
@@ -193,14 +193,14 @@ The sign-off holds the channel to its own rows at two tuning points, code 16: th
 | f0 | ±20% of the target | 100.0 Hz | 87.0 Hz | 116.9 Hz | 10004 Hz | 8825 Hz | 11416 Hz |
 | THD at 0.6 Vpp | at most 1% | 0.58% | 0.66% | 0.57% | 0.36% | 0.25% | 0.26% |
 | fout's settled mean | ±20 mV | 2.9 mV | 2.8 mV | −7.0 mV | −4.3 mV | −5.5 mV | −3.4 mV |
-| output noise, 20 Hz to 20 kHz or to twice the upper edge | at most 280 uVrms | 113.6 uV | 99.3 uV | 132.7 uV | 177.4 uV | 167.8 uV | 190.4 uV |
-| dynamic range | at least 57 dB (60 dB stretch) | 65.4 dB | 66.6 dB | 64.1 dB | 61.6 dB | 62.0 dB | 60.9 dB |
+| output noise, 20 Hz to 20 kHz or to twice the upper edge | at most 280 uVrms | 165.1 uV | 150.0 uV | 184.8 uV | 215.1 uV | 197.2 uV | 239.8 uV |
+| dynamic range over that band | at least 57 dB (60 dB stretch) | 62.2 dB | 63.0 dB | 61.2 dB | 59.9 dB, stretch unmet | 60.6 dB | 58.9 dB, stretch unmet |
 | least phase margin of the G1, G2 and G3 loops | at least 45° | 85.5° | 86.0° | 85.2° | 84.8° | 85.4° | 84.0° |
 | least headroom margin at 1.62 V (G2 tail, pair and mirror, G3 pair, buffer tail) | at least 0 | 201.0 mV (G2 pair) | 264.5 mV (G2 mirror) | 63.8 mV (G2 pair) | 66.1 mV (G3 pair) | 67.4 mV (buffer) | 45.5 mV (G3 pair) |
 | pseudo-resistor share of G3 | at most 5% | 0.10% | 0.05% | 4.86% | | | |
 | power-up until fout stays within 20 mV of vref | the bench's window | 2.66 s | 3.78 s | 1.66 s | 26.1 ms | 57.1 ms | 18.0 ms |
 
-At the worst corner's other supply end, the bottom (fast_hot, 1.62 V) gives THD 1.16% with a settled mean of 0.1 mV, which misses the 1% limit and stands in signoff/pending, and the top (slow_cold, 1.98 V) gives 0.47% and −4.9 mV. G2's output-side pair is the cause at the bottom: its VSG falls with the master current while va stays about 0.1 V above vref, so at fout's 0.9 V peak it keeps 63.8 mV of margin at fast_hot and 1.62 V. THD there was 0.84% at 1.70 V. Keep the supply at 1.70 V or more for a channel tuned near the bottom of the span.
+The noise band reaches 50.5 kHz at the top at tt, so the top's dynamic range meets 57 dB but misses the 60 dB stretch at tt and fast_hot. At the worst corner's other supply end, the bottom (fast_hot, 1.62 V) gives THD 1.16% with a settled mean of 0.1 mV, which misses the 1% limit and stands in signoff/pending, and the top (slow_cold, 1.98 V) gives 0.47% and −4.9 mV. G2's output-side pair is the cause at the bottom: its VSG falls with the master current while va stays about 0.1 V above vref, so at fout's 0.9 V peak it keeps 63.8 mV of margin at fast_hot and 1.62 V. THD there was 0.84% at 1.70 V. Keep the supply at 1.70 V or more for a channel tuned near the bottom of the span.
 
 The trim deck at each point at tt picks its code at 27 C and 1.8 V and holds it over 0 to 70 C and 1.62 to 1.98 V: trimmed within 0.016% of 100 Hz and held within 2.23% at the bottom, trimmed within 0.043% of 10 kHz and held within 1.70% at the top. The top draws 10.7 uA at tt. Over 30 mismatch samples at the bottom (tt), the filter-node offset at rest spans −8.4 to +6.1 mV as mean ± 3 sigma (`make tune-records`, outside CI).
 
@@ -212,23 +212,23 @@ Every figure in this section comes from the clean-clone sign-off run of 2026-12-
 
 `make tune F0=1250` gives the band, the master current and the trim code that centre the channel on the target at tt, and f0 with that setting at tt, slow_cold and fast_hot. It solves by simulation: starting from f0 at 20 nA and the exponents above, it runs the ac bench of each band and steps along the secant of log f0 against log ibias until f0 is within 0.5% of the target. The code stays at 16 unless no band reaches the target with it. A target outside 100 Hz to 10 kHz, or one that needs a master current outside 2.35 to 74 nA in every band at every code, stops the command with an error. The runs are kept in build/tune/.
 
-From about 500 Hz to 2 kHz both bands reach the target, and the band is chosen by this rule: the one that draws the lower supply current at tt, provided that its dynamic range (the noise bench with `wide=1`) holds 60 dB. Where only one band holds 60 dB, that band is chosen, and where neither does, the one with the higher dynamic range. The command prints the figures that decided. At each target in the table below the high band is chosen, because it reaches the same f0 with about a sixth of the master current:
+From about 500 Hz to 2 kHz both bands reach the target, and the band is chosen by this rule: the one that draws the lower supply current at tt, provided that its dynamic range (the noise bench with `wide=1`) holds 60 dB. Where only one band holds 60 dB, that band is chosen, and where neither does, the one with the higher dynamic range. The command prints the figures that decided. At each target in the table below the high band is chosen. It reaches the same f0 with about a sixth of the master current and draws less supply current, and at 1585 Hz it is the only band that holds 60 dB:
 
 | target | low band | high band |
 |---|---|---|
-| 631 Hz | 18.18 nA, 0.664 uA, 61.39 dB | 3.089 nA, 0.489 uA, 62.18 dB |
-| 857.7 Hz | 25.73 nA, 0.933 uA, 60.98 dB | 4.339 nA, 0.680 uA, 61.86 dB |
-| 1166 Hz | 36.79 nA, 1.323 uA, 60.61 dB | 6.093 nA, 0.948 uA, 61.58 dB |
-| 1250 Hz | 39.95 nA, 1.434 uA, 60.53 dB | 6.58 nA, 1.022 uA, 61.52 dB |
-| 1585 Hz | 53.12 nA, 1.891 uA, 60.28 dB | 8.561 nA, 1.322 uA, 61.34 dB |
+| 631 Hz | 18.18 nA, 0.664 uA, 60.54 dB | 3.089 nA, 0.489 uA, 61.35 dB |
+| 857.7 Hz | 25.73 nA, 0.934 uA, 60.31 dB | 4.34 nA, 0.681 uA, 61.19 dB |
+| 1166 Hz | 36.79 nA, 1.323 uA, 60.07 dB | 6.094 nA, 0.948 uA, 61.02 dB |
+| 1250 Hz | 39.95 nA, 1.434 uA, 60.02 dB | 6.581 nA, 1.022 uA, 60.98 dB |
+| 1585 Hz | 53.12 nA, 1.891 uA, 59.83 dB | 8.562 nA, 1.322 uA, 60.84 dB |
 
 Each cell gives the master current, the supply current and the dynamic range at tt, from `make tune` and `make bank-settings` of 2026-12-23.
 
 | target | band | ibias | trim | f0 at tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|
-| 100 Hz | low | 2.375 nA | 16 | 100.0 Hz | 86.7 Hz | 117.0 Hz |
-| 1250 Hz | high | 6.58 nA | 16 | 1249.9 Hz | 1092.7 Hz | 1446.8 Hz |
-| 10 kHz | high | 72.96 nA | 16 | 10001 Hz | 8821 Hz | 11413 Hz |
+| 100 Hz | low | 2.373 nA | 16 | 100.0 Hz | 86.7 Hz | 117.0 Hz |
+| 1250 Hz | high | 6.581 nA | 16 | 1249.9 Hz | 1092.8 Hz | 1446.7 Hz |
+| 10 kHz | high | 72.96 nA | 16 | 10000 Hz | 8822 Hz | 11411 Hz |
 
 A target that one band reaches takes 30 to 50 s, and one in the overlap about 85 s, with three runs at once.
 
@@ -238,22 +238,22 @@ Sixteen channels with centres spaced evenly in log f from 100 Hz to 10 kHz share
 
 | channel | target | band | ibias | f0 in the bank | gain at f0 |
 |---|---|---|---|---|---|
-| 1 | 100 Hz | low | 2.375 nA | 100.0 Hz | −4.07 dB |
-| 2 | 135.9 Hz | low | 3.335 nA | 135.9 Hz | −4.13 dB |
-| 3 | 184.8 Hz | low | 4.675 nA | 184.8 Hz | −4.19 dB |
+| 1 | 100 Hz | low | 2.373 nA | 100.0 Hz | −4.06 dB |
+| 2 | 135.9 Hz | low | 3.334 nA | 135.9 Hz | −4.13 dB |
+| 3 | 184.8 Hz | low | 4.674 nA | 184.8 Hz | −4.19 dB |
 | 4 | 251.2 Hz | low | 6.533 nA | 250.9 Hz | −4.24 dB |
 | 5 | 341.5 Hz | low | 9.19 nA | 342.3 Hz | −4.30 dB |
 | 6 | 464.2 Hz | low | 12.93 nA | 466.1 Hz | −4.37 dB |
-| 7 | 631 Hz | high | 3.089 nA | 631.0 Hz | −4.16 dB |
-| 8 | 857.7 Hz | high | 4.339 nA | 857.6 Hz | −4.17 dB |
-| 9 | 1166 Hz | high | 6.093 nA | 1165.9 Hz | −4.19 dB |
-| 10 | 1585 Hz | high | 8.561 nA | 1585.0 Hz | −4.22 dB |
-| 11 | 2154 Hz | high | 12.05 nA | 2154.0 Hz | −4.25 dB |
-| 12 | 2929 Hz | high | 17.1 nA | 2938.8 Hz | −4.31 dB |
-| 13 | 3981 Hz | high | 24.2 nA | 3980.8 Hz | −4.38 dB |
-| 14 | 5412 Hz | high | 34.63 nA | 5411.0 Hz | −4.49 dB |
-| 15 | 7356 Hz | high | 50.01 nA | 7356.8 Hz | −4.64 dB |
-| 16 | 10 kHz | high | 72.96 nA | 10001.1 Hz | −4.82 dB |
+| 7 | 631 Hz | high | 3.089 nA | 630.9 Hz | −4.16 dB |
+| 8 | 857.7 Hz | high | 4.34 nA | 857.7 Hz | −4.17 dB |
+| 9 | 1166 Hz | high | 6.094 nA | 1166.0 Hz | −4.19 dB |
+| 10 | 1585 Hz | high | 8.562 nA | 1585.0 Hz | −4.22 dB |
+| 11 | 2154 Hz | high | 12.05 nA | 2153.7 Hz | −4.25 dB |
+| 12 | 2929 Hz | high | 17.1 nA | 2938.5 Hz | −4.31 dB |
+| 13 | 3981 Hz | high | 24.2 nA | 3980.3 Hz | −4.38 dB |
+| 14 | 5412 Hz | high | 34.64 nA | 5411.6 Hz | −4.49 dB |
+| 15 | 7356 Hz | high | 50.02 nA | 7357.1 Hz | −4.64 dB |
+| 16 | 10 kHz | high | 72.96 nA | 9999.8 Hz | −4.82 dB |
 
 Every channel is at code 16. Each f0 is measured on out over in, as in the ac benches, and lies within 0.41% of its target, as it does alone. The sixteen channels load the source through 10 kOhm, so the shared input falls by 0.1 dB at 10 kHz and 1.2 dB at 40 kHz.
 
@@ -312,7 +312,7 @@ It prints the model's f0 against the channel's, THD at the level, the stepped sw
 | port | direction | level | note |
 |---|---|---|---|
 | in | input | any DC, AC coupled | about 15 pF load |
-| out | output | fout + 0.1 to 0.41 V | drives the next channel's `in` |
+| out | output | fout + 0.1 to 0.41 V in the low band, higher in the high band, where the buffer's tail is five times larger | drives the next channel's `in` |
 | vref | input | 0.6 V | gates and pseudo-resistors only |
 | ibias | input | PTAT, 20 nA at 27 C | sunk by an NMOS diode in the bank |
 | range | input | CMOS level, high at least vdd − 0.36 V | 0 selects 700 Hz, 1 selects 3.5 kHz; static |
