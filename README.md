@@ -206,7 +206,7 @@ The trim deck at each point at tt picks its code at 27 C and 1.8 V and holds it 
 
 Power-up grows as 1/ibias, because every time constant of G3's loop does, so a channel tuned to the bottom needs up to 3.8 s (slow_cold) before its output is valid. The `powerup` bench's window is 1 s at 20 nA scaled as 1/ibias, and each row requires fout to settle within it. A start-up aid would hold va and vb at vref through a power-on pulse, or raise G3's tail for its first milliseconds. Either needs a pulse from the system and a switch on va and vb that leaks well below G3's 16 pA at the bottom, and neither is built.
 
-Every figure in this section comes from the clean-clone sign-off run of 2026-12-23 (`signoff run signoff/channel.toml`, extracted layout, except the op bench's G2 and G3 margins, which use their schematic OTAs with the drawn bank and buffer), unless it names another run.
+Every figure in this section comes from the sign-off run whose report was written at 2026-12-23 14:10 UTC (`signoff run signoff/channel.toml`, extracted layout, except the op bench's G2 and G3 margins, which use their schematic OTAs with the drawn bank and buffer), unless it names another run.
 
 ### Finding the master current for a target
 
